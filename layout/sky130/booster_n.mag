@@ -1,7 +1,10 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798149208
+timestamp 1798149839
+<< checkpaint >>
+rect -1296 1104 4412 4186
+rect -1260 -1260 3350 1104
 << nwell >>
 rect -600 1700 3600 3400
 << mvnmos >>

@@ -1,13 +1,9 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798149081
-<< error_p >>
-rect 0 26 58 1026
-rect 558 26 616 1026
-rect 1116 26 1174 1026
-rect 1674 26 1732 1026
-rect 2232 26 2290 1026
+timestamp 1798149838
+<< checkpaint >>
+rect -1260 -1260 3550 2374
 << mvnmos >>
 rect 58 26 558 1026
 rect 616 26 1116 1026

@@ -1,7 +1,12 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798149113
+timestamp 1798149839
+<< checkpaint >>
+rect -1260 4174 3550 4182
+rect 11190 4174 16000 4182
+rect -1260 -1260 16000 4174
+rect 4249 -2860 10491 -1260
 << mvnmos >>
 rect 2548 1826 3048 2826
 rect 3106 1826 3606 2826
@@ -1817,19 +1822,19 @@ rect -250 -1128 -228 -1072
 rect -172 -1128 -150 -1072
 rect -250 -1150 -150 -1128
 use dummy_n  dummy_n_0
-timestamp 1798149081
+timestamp 1798149838
 transform 1 0 0 0 1 0
 box 0 0 2290 1122
 use dummy_n  dummy_n_1
-timestamp 1798149081
+timestamp 1798149838
 transform 1 0 12450 0 1 0
 box 0 0 2290 1122
 use dummy_n  dummy_n_2
-timestamp 1798149081
+timestamp 1798149838
 transform 1 0 0 0 1 1800
 box 0 0 2290 1122
 use dummy_n  dummy_n_3
-timestamp 1798149081
+timestamp 1798149838
 transform 1 0 12450 0 1 1800
 box 0 0 2290 1122
 << labels >>

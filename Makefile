@@ -1,0 +1,48 @@
+# CRUBS build and test entry points
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+TCLSH ?= tclsh
+MAGIC_SKY130 := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# leaf cells in drawing order (subcells first)
+SKY130_CELLS := dummy_n cap_unit input_pair booster_n
+SIGNOFF_CONFIGS := signoff/boosted_opamp_sky130.toml signoff/boosted_opamp_sg13g2.toml
+
+.PHONY: all layout test unit signoff pending lock
+
+all: layout pending
+
+layout:
+	@for cell in $(SKY130_CELLS); do \
+	  echo "layout: sky130 $$cell"; \
+	  (cd layout/sky130 && $(MAGIC_SKY130) $$cell.tcl > ../../build/layout_$$cell.log 2>&1) \
+	    || { echo "layout: $$cell failed, see build/layout_$$cell.log"; exit 1; }; \
+	  test -s layout/sky130/$$cell.mag || { echo "layout: $$cell.mag was not written"; exit 1; }; \
+	done
+
+layout: | build
+build:
+	@mkdir -p build
+
+# own tests first, then the whole sign-off of both kits; either failing fails the target
+test: | build
+	@status=0; $(TCLSH) tests/run.tcl || status=1; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  report=build/signoff_$$(basename $$config .toml).txt; \
+	  signoff run $$config > $$report 2>&1; code=$$?; cat $$report; \
+	  case "$$(tail -n 1 $$report)" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "signoff: $$config did not end in PASS or OPEN (exit $$code)"; status=1;; \
+	  esac; \
+	done; exit $$status
+
+unit: | build
+	@$(TCLSH) tests/run.tcl
+
+pending:
+	@echo "signoff/pending, what is not met or not built yet:"
+	@cat signoff/pending
+
+# for a developer after the locked limits change; CI never runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .

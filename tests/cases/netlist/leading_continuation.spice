@@ -1,0 +1,2 @@
++ w=5 l=1
+* garbled case: a continuation line before any card

@@ -1,0 +1,3 @@
+* garbled case: a subcircuit that is never closed
+.subckt unit a b
+XM1 a b b b sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1

@@ -53,7 +53,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - With only sky130 built, a missing SG13G2 configuration ends in SIGNOFF ERROR and its spec rows in SIGNOFF FAIL.
      - high
      - Both configurations are committed from the first landing, with the unbuilt SG13G2 items and spec rows in signoff/pending.
-     - CI's `signoff run` on both configurations. Built: both end SIGNOFF OPEN (make test, on the landing of the first leaf cells).
+     - CI's `signoff run` on both configurations. Built: both ended SIGNOFF OPEN in the clean-clone .ci/run of the first leaf-cell landing.
    * - DR9
      - tclsh exits 1 on any uncaught error, so a crash of the sizer reads as "cannot be met".
      - medium

@@ -12,15 +12,19 @@ SIGNOFF_CONFIGS := signoff/boosted_opamp_sky130.toml signoff/boosted_opamp_sg13g
 
 all: layout pending
 
+# LAYOUT_DIR lets the rebuild test draw a copy of the scripts elsewhere
+LAYOUT_DIR ?= layout/sky130
+LAYOUT_LOGS := $(CURDIR)/build/layout
+
 layout:
+	@mkdir -p $(LAYOUT_LOGS)
 	@for cell in $(SKY130_CELLS); do \
-	  echo "layout: sky130 $$cell"; \
-	  (cd layout/sky130 && $(MAGIC_SKY130) $$cell.tcl > ../../build/layout_$$cell.log 2>&1) \
-	    || { echo "layout: $$cell failed, see build/layout_$$cell.log"; exit 1; }; \
-	  test -s layout/sky130/$$cell.mag || { echo "layout: $$cell.mag was not written"; exit 1; }; \
+	  echo "layout: sky130 $$cell in $(LAYOUT_DIR)"; \
+	  (cd $(LAYOUT_DIR) && $(MAGIC_SKY130) $$cell.tcl > $(LAYOUT_LOGS)/$$cell.log 2>&1 < /dev/null) \
+	    || { echo "layout: $$cell.tcl failed, see $(LAYOUT_LOGS)/$$cell.log"; exit 1; }; \
+	  test -s $(LAYOUT_DIR)/$$cell.mag || { echo "layout: $$cell.mag was not written"; exit 1; }; \
 	done
 
-layout: | build
 build:
 	@mkdir -p build
 

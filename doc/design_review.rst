@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings of the design reviews of the CRUBS plan, one row each. A finding is covered by the test or run in the last column. Where that test or run does not exist yet, the column says "not yet built" and the part that will carry it stands in signoff/pending.
 
-DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). DR15 was checked here with a small-signal ngspice model. DR14 has not been simulated, because the op-amp and its ac bench do not exist yet.
+DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). The figures in the failing cases are the reviews' own hand calculations and have not been rerun here, except for DR15, which was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). DR14 has not been simulated, because the op-amp and its ac bench do not exist yet.
 
 .. list-table::
    :header-rows: 1

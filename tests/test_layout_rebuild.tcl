@@ -21,22 +21,16 @@ test layout_every_script_is_built {
 }
 
 test layout_sky130_rebuilds_committed {
-    if {[auto_execok magic] eq ""} { error "magic is not on the path" }
-    set rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-    if {![file readable $rcfile]} { error "$rcfile: not found, so no layout can be built" }
-
     set folder build/tests/rebuild/sky130
     file delete -force $folder
     file mkdir $folder
     foreach script [glob layout/sky130/*.tcl] { file copy $script $folder }
 
+    if {[catch {exec make --no-print-directory layout LAYOUT_DIR=$folder 2>@1} message]} {
+        error "make layout in $folder failed: $message"
+    }
     set differences {}
     foreach cell [makefile_cells SKY130_CELLS] {
-        set log [file normalize $folder/$cell.log]
-        set status [catch {
-            exec sh -c "cd $folder && magic -dnull -noconsole -rcfile $rcfile $cell.tcl > $log 2>&1 < /dev/null"
-        } message]
-        if {$status} { error "magic failed on $cell.tcl ($message), see $log" }
         set difference [mag_compare::difference layout/sky130/$cell.mag $folder/$cell.mag]
         if {$difference ne ""} { lappend differences $difference }
     }

@@ -39,7 +39,7 @@ The sky130 leaf cells are drawn by Magic Tcl scripts in layout/sky130/, one per 
 |---|---|---|
 | `input_pair` | M1 and M2, four units each of 4 fingers 5 µm × 2.5 µm (200 µm² of gate per device), ABBA over BAAB, `dummy_n` at both ends of each row, tail MB (8 fingers 5 µm × 2 µm), substrate guard ring | design/sky130/cells/input_pair.spice |
 | `booster_n` | NMOS booster MGB, shifter diode MLS, PMOS load MPL and shifter source MPS (5 to 1), guard rings | design/sky130/cells/booster_n.spice |
-| `cap_unit` | one cap_mim_m3_1 of 21 µm × 21 µm, about 0.9 pF, so three units make Cc | design/sky130/cells/cap_unit.spice |
+| `cap_unit` | one cap_mim_m3_1 of 21 µm × 21 µm, 0.895 pF at tt (ngspice in tests/test_cap_unit_value.tcl), so three units make 2.68 pF of Cc | design/sky130/cells/cap_unit.spice |
 | `dummy_n` | the shorted end dummy of the input-pair rows | design/sky130/cells/dummy_n.spice |
 
 `dummy_n` has no substrate tap of its own, so alone it breaks the kit's latch-up rule. It is signed off only as part of `input_pair`, whose ring taps it, and is not listed as a cell of its own in the sign-off configuration.

@@ -8,7 +8,10 @@ MAGIC_SKY130 := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/ma
 SKY130_CELLS := dummy_n cap_unit input_pair booster_n
 SIGNOFF_CONFIGS := signoff/boosted_opamp_sky130.toml signoff/boosted_opamp_sg13g2.toml
 
-.PHONY: all layout test unit signoff pending lock
+# the sizer's ngspice runs at once, one thread each
+JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+
+.PHONY: all layout test unit signoff pending lock tables
 
 all: layout pending
 
@@ -27,6 +30,10 @@ layout:
 
 build:
 	@mkdir -p build
+
+# gm/ID tables of sky130 at every locked corner, into build/tables/sky130
+tables:
+	$(TCLSH) sizer/crubs.tcl characterise --kit sky130 --jobs $(JOBS)
 
 # own tests first, then the whole sign-off of both kits; either failing fails the target
 test: | build

@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings of the design reviews of the CRUBS plan, one row each. A finding is covered by the test or run in the last column. Where that test or run does not exist yet, the column says "not yet built" and the part that will carry it stands in signoff/pending.
 
-DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). The figures in the failing cases are the reviews' own hand calculations and have not been rerun here, except for DR15, which was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). DR14 has not been simulated, because the op-amp and its ac bench do not exist yet.
+DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). The figures in the failing cases are the reviews' own hand calculations. Those of DR1, DR2 and DR10 are evaluated again by the `equations` tests in tests/test_equations.tcl, and DR15 was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). The others have not been rerun. DR14 has not been simulated, because the op-amp and its ac bench do not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - Equation 16 assumes CL much larger than 2Cc. At CL = 10 pF (gm1 = 0.6 mS, C2 = 0.2 pF, 18 MHz) it leads to about 48° of phase margin at tt.
      - high
      - Size Cc and gm10 from the poles with CL + 2Cc kept, for 65° at the worst corner. Equation 16 is only reported.
-     - Unit test of `equations` at that point (about 48°) and of `size` refusing it. Not yet built.
+     - `equations_dr1_fgbw_mode` in tests/test_equations.tcl (the `--fgbw` mode gives 47.9° and gm10 = 0.144 mS at that point). The `size` refusal is not yet built (row crubs:sizer:size).
    * - DR2
      - Printed equation 12 counts one Cc current, while both reach node 2, so it gives half the second pole.
      - high
      - Report equation 12 as printed and size with the corrected form. The 220 MHz real pole that the plan's test expects is itself wrong for real cascodes (see DR15).
-     - Unit test of the corrected pole against a device-level netlist, and the accuracy study. Not yet built. The expected figure follows DR15.
+     - `equations_dr2_second_pole` (220.5 MHz corrected against 110 MHz printed, the two-pole limit of ideal cascodes). The device-level netlist and the accuracy study are not yet built, and their expected figure follows DR15.
    * - DR3
      - Cc on nodes 1 and 3 pulls the cascode-source pole down to about 40 MHz, and the booster loops cross over near 190 MHz with negative margin.
      - high
@@ -58,12 +58,12 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - tclsh exits 1 on any uncaught error, so a crash of the sizer reads as "cannot be met".
      - medium
      - Every command runs under `try`, with exit status 2 for bad input, 3 for an unmeetable target and 4 for an internal error.
-     - Cases for a `nan` table, a truncated table, a negative CL and an unmeetable specification, and a planted division by zero. Not yet built.
+     - tests/test_tables.tcl (tables with `nan`, `-inf`, a garbled number, a short line, missing rows, rows out of order, another kit or corner in the header, a missing file), tests/test_equations.tcl (a negative CL, an unknown option, `nan`) and tests/planted/divide_by_zero.patch, under which the worked example exits 4 with its errorInfo. Each asserts the exact exit status and message. The unmeetable specification waits for `size` (row crubs:sizer:size).
    * - DR10
      - The worked example gives 2.873 pF and 27.70 MHz. Only the paper's rounded 2.8 pF gives 28.42 MHz, so a 1 % test against 28.4 MHz fails correct code.
      - medium
      - Expect 2.873 pF, 27.70 MHz, 28.42 MHz at 2.8 pF, 56.3° from equations 12 and 15, and a Miller Cc of 31.9 pF, each to 0.5 %.
-     - The worked-example unit test of `equations`. Not yet built.
+     - `equations_worked_example`, through the command line, and tests/planted/drop_two_pi.patch, under which that check fails. `equations_mixed_units_margin` gives 83.9° when hertz meet rad/s.
    * - DR11
      - The offset budget leaves out the PMOS mirror (total 1.00 mV) and the pole near 48 MHz that a large mirror adds.
      - low
@@ -78,7 +78,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The per-size sky130 models are micro-binned and refuse off-bin sizes.
      - low
      - Not a fault as stated, because the tool and `signoff` load the continuous combined library. The tables are still swept at every finger width the sizing uses.
-     - Unit test that every device in the sizes file has a characterised finger width. Not yet built.
+     - `kits_sky130_uses_the_combined_library` holds the kit file to the combined library. The test that every device in the sizes file has a characterised finger width waits for the sizes file (row crubs:sizer:size).
    * - DR14
      - The NMOS boosters sit on the tail node, so an input drives the tail and, through MGB2, node 1 and Cc. An ac bench that drives inp sees a left-half-plane zero, while the follower closes its loop through inn, where the same term is a right-half-plane zero. By the case's estimate a bench reading 60° and 11 MHz can hide a loop near 46° and 9 MHz.
      - high
@@ -88,4 +88,4 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - With the cascode gm finite (0.67 mS, from the 40 MHz cascode-source pole) the second pole is a complex pair, 1 + s·C2(CL + 2Cc)/(2·gm10·Cc) + s²·C2·CL/(2·gm10·gmc). At gm10 = 1 mS, Cc = 2.65 pF, C2 = 0.25 pF and CL = 10 pF that is 116 MHz with Q near 1.9, not a real pole at 220 MHz.
      - high
      - The sizer uses the quadratic with the cascode gm from the tables in its solver and report, and its test checks the pair's frequency and Q against the device-level netlist.
-     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89). The sizer side is not yet built (row crubs:sizer:second_pole_cascode).
+     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89), and `equations_dr15_cascode_pair`, where `equations --gmc` gives the same pair. Sizing with the cascode gm from the tables is not yet built (row crubs:sizer:second_pole_cascode).

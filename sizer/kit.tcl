@@ -1,0 +1,288 @@
+# Kit files: devices, model library, corner sections, sweep grid and corners
+
+namespace eval crubs::kit {
+    variable folder [file join [file dirname [file normalize [info script]]] kits]
+    variable device_keys {model polarity instance probe parameters columns
+        length_min length_max width_min width_max finger_widths lengths}
+    variable column_names {id gm gds gmb cgg cgd cdd vth vdsat}
+    variable reading
+}
+
+# The kit file of a name, or a kit file given by its path (NAME.tcl), or bad
+# input listing the kits there are
+proc crubs::kit::path {name} {
+    variable folder
+    if {[file extension $name] eq ".tcl"} {
+        if {![file isfile $name]} { crubs::bad_input "$name: kit file not found" }
+        return $name
+    }
+    set path [file join $folder $name.tcl]
+    if {![regexp {^[A-Za-z0-9_]+$} $name] || ![file isfile $path]} {
+        set known [lmap file [lsort [glob -nocomplain -directory $folder *.tcl]] {
+            file rootname [file tail $file]
+        }]
+        crubs::bad_input "no kit file for '$name' in $folder (kits: [join $known {, }])"
+    }
+    return $path
+}
+
+# Reads a kit file into a dict. The file is Tcl, run command by command in a
+# safe interpreter, so an error can name the line it comes from.
+proc crubs::kit::load {name} {
+    variable reading
+    set path [path $name]
+    set text [read_file $path]
+
+    set reading [dict create file $path name "" library "" sections {} \
+        spiceinit {} defaults {} devices {} sweep {} floor "" corners {} supply_max ""]
+    set child [interp create -safe]
+    foreach command {kit library section spiceinit defaults device sweep floor corner supply_max} {
+        interp alias $child $command {} crubs::kit::on_$command
+    }
+
+    # commands one at a time, with the line each starts on
+    set command ""
+    set start 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$command eq ""} { set start $number }
+        append command $line \n
+        if {![info complete $command]} continue
+        try {
+            interp eval $child $command
+        } trap {CRUBS INPUT} {message} {
+            interp delete $child
+            crubs::bad_input "$path:$start: $message"
+        } on error {message} {
+            interp delete $child
+            crubs::bad_input "$path:$start: $message"
+        }
+        set command ""
+    }
+    interp delete $child
+    if {[string trim $command] ne ""} {
+        crubs::bad_input "$path:$start: command not closed at the end of the file"
+    }
+    return [check $reading]
+}
+
+proc crubs::kit::on_kit {name} {
+    variable reading
+    dict set reading name $name
+}
+
+proc crubs::kit::on_library {path} {
+    variable reading
+    dict set reading library $path
+}
+
+# corner process -> lines of the deck that load its models
+proc crubs::kit::on_section {process lines} {
+    variable reading
+    dict set reading sections $process $lines
+}
+
+proc crubs::kit::on_spiceinit {lines} {
+    variable reading
+    dict set reading spiceinit $lines
+}
+
+proc crubs::kit::on_supply_max {volts} {
+    variable reading
+    number $volts "supply_max"
+    dict set reading supply_max $volts
+}
+
+proc crubs::kit::on_floor {amperes_per_micron} {
+    variable reading
+    number $amperes_per_micron "floor"
+    dict set reading floor $amperes_per_micron
+}
+
+# sweep vgs|vds|vsb {start stop step} ... in volts, magnitudes for either polarity
+proc crubs::kit::on_sweep {name args} {
+    variable reading
+    if {$name ni {vgs vds vsb}} {
+        error "sweep '$name' is not one of vgs, vds, vsb"
+    }
+    if {[llength $args] == 0} { error "sweep $name has no range" }
+    foreach range $args {
+        if {[llength $range] != 3} {
+            error "sweep $name range '$range' must be {start stop step}"
+        }
+        foreach value $range { number $value "sweep $name" }
+    }
+    dict set reading sweep $name [crubs::kit::expand_ranges $args]
+}
+
+# keys that every device takes unless it sets its own
+proc crubs::kit::on_defaults {body} {
+    variable reading
+    device_keys defaults $body
+    dict set reading defaults [dict merge [dict get $reading defaults] $body]
+}
+
+proc crubs::kit::on_device {name body} {
+    variable reading
+    device_keys "device $name" $body
+    dict set reading devices $name $body
+}
+
+# Known keys with well-formed values; whether every key is there is checked
+# once the defaults are known
+proc crubs::kit::device_keys {what body} {
+    variable device_keys
+    if {[catch {dict size $body}]} { error "$what: keys and values do not pair up" }
+    dict for {key value} $body {
+        if {$key ni $device_keys} {
+            error "$what: unknown key '$key' (keys: [join $device_keys {, }])"
+        }
+        switch -- $key {
+            polarity {
+                if {$value ni {n p}} { error "$what: polarity must be n or p" }
+            }
+            length_min - length_max - width_min - width_max { number $value "$what $key" }
+            finger_widths - lengths {
+                foreach number $value { number $number "$what $key" }
+            }
+        }
+    }
+}
+
+proc crubs::kit::on_corner {name args} {
+    variable reading
+    if {[llength $args] % 2} { error "corner $name: keys and values do not pair up" }
+    foreach {key value} $args {
+        if {$key ni {process temperature vdd}} {
+            error "corner $name: unknown key '$key' (keys: process, temperature, vdd)"
+        }
+    }
+    foreach key {process temperature vdd} {
+        if {![dict exists $args $key]} { error "corner $name: missing key '$key'" }
+    }
+    if {![string is double -strict [dict get $args temperature]]} {
+        error "corner $name: temperature '[dict get $args temperature]' is not a number"
+    }
+    number [dict get $args vdd] "corner $name vdd"
+    dict set reading corners $name $args
+}
+
+# A finite, non-negative number or an error naming the setting
+proc crubs::kit::number {value what} {
+    if {![crubs::is_finite $value] || $value < 0} {
+        error "$what: '$value' is not a finite non-negative number"
+    }
+}
+
+# {start stop step} ranges -> one ascending list, each value rounded to 1 uV
+proc crubs::kit::expand_ranges {ranges} {
+    set values {}
+    foreach range $ranges {
+        lassign $range start stop step
+        if {$step <= 0 || $stop < $start} {
+            error "range '$range' must run upward with a positive step"
+        }
+        set count [expr {round(($stop - $start) / $step)}]
+        if {abs($start + $count * $step - $stop) > 1e-9} {
+            error "range '$range' does not end on its step"
+        }
+        for {set i 0} {$i <= $count} {incr i} {
+            lappend values [format %.6f [expr {$start + $i * $step}]]
+        }
+    }
+    set values [lmap value $values { expr {double($value)} }]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] <= [lindex $values [expr {$i - 1}]]} {
+            error "ranges '$ranges' overlap or run backwards at [lindex $values $i]"
+        }
+    }
+    return $values
+}
+
+# Whole-file checks once every command has run; returns the kit with each
+# device's defaults filled in
+proc crubs::kit::check {kit} {
+    variable column_names
+    variable device_keys
+    set path [dict get $kit file]
+    foreach key {name library floor supply_max} {
+        if {[dict get $kit $key] eq ""} { crubs::bad_input "$path: '$key' is not set" }
+    }
+    foreach sweep {vgs vds vsb} {
+        if {![dict exists $kit sweep $sweep]} { crubs::bad_input "$path: no sweep of $sweep" }
+    }
+    if {[dict size [dict get $kit devices]] == 0} { crubs::bad_input "$path: no device" }
+    if {[dict size [dict get $kit corners]] == 0} { crubs::bad_input "$path: no corner" }
+    dict for {name corner} [dict get $kit corners] {
+        if {![dict exists $kit sections [dict get $corner process]]} {
+            crubs::bad_input "$path: corner $name names process '[dict get $corner process]', which has no section"
+        }
+    }
+    dict for {name device} [dict get $kit devices] {
+        set device [dict merge [dict get $kit defaults] $device]
+        foreach key $device_keys {
+            if {![dict exists $device $key]} {
+                crubs::bad_input "$path: device $name has no '$key', neither its own nor from defaults"
+            }
+        }
+        dict set kit devices $name $device
+        set columns [dict get $device columns]
+        foreach column $column_names {
+            if {![dict exists $columns $column]} {
+                crubs::bad_input "$path: device $name has no column '$column'"
+            }
+        }
+        foreach length [dict get $device lengths] {
+            if {$length < [dict get $device length_min] || $length > [dict get $device length_max]} {
+                crubs::bad_input "$path: device $name length $length um is outside [dict get $device length_min] to [dict get $device length_max] um"
+            }
+        }
+        foreach width [dict get $device finger_widths] {
+            if {$width < [dict get $device width_min] || $width > [dict get $device width_max]} {
+                crubs::bad_input "$path: device $name finger width $width um is outside [dict get $device width_min] to [dict get $device width_max] um"
+            }
+        }
+    }
+    return $kit
+}
+
+proc crubs::kit::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# $PDK_ROOT in a kit path, refused when unset or when the file is missing
+proc crubs::kit::resolve {kit text} {
+    if {[string first {$PDK_ROOT} $text] >= 0} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            crubs::bad_input "[dict get $kit file]: PDK_ROOT is not set"
+        }
+        set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $text]
+    }
+    return $text
+}
+
+proc crubs::kit::library {kit} {
+    set path [resolve $kit [dict get $kit library]]
+    if {![file readable $path]} {
+        crubs::bad_input "[dict get $kit file]: model library $path is not readable"
+    }
+    return $path
+}
+
+proc crubs::kit::device {kit name} {
+    if {![dict exists $kit devices $name]} {
+        crubs::bad_input "kit [dict get $kit name] has no device '$name' (devices: [join [dict keys [dict get $kit devices]] {, }])"
+    }
+    return [dict get $kit devices $name]
+}
+
+proc crubs::kit::corner {kit name} {
+    if {![dict exists $kit corners $name]} {
+        crubs::bad_input "kit [dict get $kit name] has no corner '$name' (corners: [join [dict keys [dict get $kit corners]] {, }])"
+    }
+    return [dict get $kit corners $name]
+}

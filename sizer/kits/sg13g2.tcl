@@ -1,0 +1,76 @@
+# SG13G2: the 3.3 V hv devices, PSP 103 through the kit's OSDI files
+kit sg13g2
+
+library {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib}
+
+# process -> deck lines; the first letter of a skew names the NMOS. Slow takes
+# the worst-case capacitors and fast the best-case, as in the locked limits.
+section tt {.lib {library} mos_tt
+    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ}
+section ss {.lib {library} mos_ss
+    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs}
+section ff {.lib {library} mos_ff
+    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs}
+section sf {.lib {library} mos_sf
+    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ}
+section fs {.lib {library} mos_fs
+    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ}
+
+# ngspice must load the compiled models before it reads the netlist
+spiceinit {
+    osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+    osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+    osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+    osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+}
+
+# PSP reports its capacitances without the overlaps, and the gate-bulk overlap
+# only as the instance parameter lp_cgbov. It simulates any size without
+# complaint, so the kit holds L and W to the ranges the models are valid for.
+defaults {
+    parameters {ids gm gds gmb vth vdss cgg cgsol cgdol lp_cgbov cgd cdd cjd}
+    columns {
+        id {$ids} gm {$gm} gds {$gds} gmb {$gmb}
+        cgg {$cgg + $cgsol + $cgdol + $lp_cgbov} cgd {$cgd + $cgdol} cdd {$cdd + $cgdol + $cjd}
+        vth {$vth} vdsat {$vdss}
+    }
+    length_max 10
+    width_min 0.3
+    width_max 10
+    finger_widths {2 5}
+}
+
+# Every instance gets an explicit l, because the subcircuit's default length
+# lies below the valid range
+device nmos {
+    model sg13_hv_nmos
+    polarity n
+    instance {{name} {drain} {gate} {source} {bulk} sg13_hv_nmos w={width}u l={length}u ng=1}
+    probe {@n.{name}.nsg13_hv_nmos[{parameter}]}
+    length_min 0.45
+    lengths {0.45 0.6 0.8 1 1.5 2 3 4}
+}
+
+device pmos {
+    model sg13_hv_pmos
+    polarity p
+    instance {{name} {drain} {gate} {source} {bulk} sg13_hv_pmos w={width}u l={length}u ng=1}
+    probe {@n.{name}.nsg13_hv_pmos[{parameter}]}
+    length_min 0.4
+    lengths {0.4 0.6 0.8 1 1.5 2 3 4}
+}
+
+sweep vgs {0 2.7 0.025}
+sweep vds {0.025 1.0 0.025} {1.1 3.6 0.1}
+sweep vsb {0 1.5 0.25}
+supply_max 3.6
+
+floor 1e-12
+
+corner tt           process tt temperature 27  vdd 3.3
+corner ss_hot_low   process ss temperature 125 vdd 2.7
+corner ss_cold_low  process ss temperature -40 vdd 2.7
+corner ff_cold_high process ff temperature -40 vdd 3.6
+corner ff_hot_high  process ff temperature 125 vdd 3.6
+corner sf_cold_low  process sf temperature -40 vdd 2.7
+corner fs_cold_low  process fs temperature -40 vdd 2.7

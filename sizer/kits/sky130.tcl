@@ -1,0 +1,65 @@
+# sky130: the 5 V devices of the combined continuous models
+kit sky130
+
+# The combined library is continuous in W and L and is the one signoff loads.
+# The per-size models under libs.ref are micro-binned and fail off their bins.
+library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+
+# process -> deck lines; each section also loads nominal resistors and capacitors
+section tt {.lib {library} tt}
+section ss {.lib {library} ss}
+section ff {.lib {library} ff}
+section sf {.lib {library} sf}
+section fs {.lib {library} fs}
+
+spiceinit {}
+
+# BSIM4 reports its intrinsic capacitances without the overlaps, and its cgd
+# as a matrix element with a negative sign
+defaults {
+    parameters {id gm gds gmbs vth vdsat cgg cgso cgdo cgd cdd capbd}
+    columns {
+        id {$id} gm {$gm} gds {$gds} gmb {$gmbs}
+        cgg {$cgg + $cgso + $cgdo} cgd {$cgdo - $cgd} cdd {$cdd + $cgdo + $capbd}
+        vth {$vth} vdsat {$vdsat}
+    }
+    length_min 0.5
+    length_max 20
+    width_min 0.42
+    width_max 100
+    finger_widths {2 5}
+    lengths {0.5 0.6 0.8 1 1.5 2 3 4}
+}
+
+# The library sets .option scale=1.0u, so w and l are written in um
+device nmos {
+    model sky130_fd_pr__nfet_g5v0d10v5
+    polarity n
+    instance {{name} {drain} {gate} {source} {bulk} sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length} nf=1}
+    probe {@m.{name}.msky130_fd_pr__nfet_g5v0d10v5[{parameter}]}
+}
+
+device pmos {
+    model sky130_fd_pr__pfet_g5v0d10v5
+    polarity p
+    instance {{name} {drain} {gate} {source} {bulk} sky130_fd_pr__pfet_g5v0d10v5 w={width} l={length} nf=1}
+    probe {@m.{name}.msky130_fd_pr__pfet_g5v0d10v5[{parameter}]}
+}
+
+# magnitudes in volts; VDS is fine below 1 V, where the knee lies
+sweep vgs {0 2.7 0.025}
+sweep vds {0.025 1.0 0.025} {1.1 3.6 0.1}
+sweep vsb {0 1.5 0.25}
+supply_max 3.6
+
+# leakage floor in A per um of finger width; points at or below it form no gm/ID
+floor 1e-12
+
+# the corners of the locked limits
+corner tt           process tt temperature 27  vdd 3.3
+corner ss_hot_low   process ss temperature 125 vdd 2.7
+corner ss_cold_low  process ss temperature -40 vdd 2.7
+corner ff_cold_high process ff temperature -40 vdd 3.6
+corner ff_hot_high  process ff temperature 125 vdd 3.6
+corner sf_cold_low  process sf temperature -40 vdd 2.7
+corner fs_cold_low  process fs temperature -40 vdd 2.7

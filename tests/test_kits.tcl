@@ -1,0 +1,95 @@
+# Kit files: both load, their corners are the locked ones, bad files are refused by line
+source sizer/errors.tcl
+source sizer/kit.tcl
+source tests/helpers.tcl
+
+namespace eval kit_tests {}
+
+# [[corner]] blocks of a limits file -> name {process P temperature T vdd V}
+proc kit_tests::locked_corners {path} {
+    set corners {}
+    set name ""
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$name ne ""} { dict set corners $name $corner }
+            set name ""
+            set inside [expr {$line eq {[[corner]]}}]
+            set corner {}
+            continue
+        }
+        if {![info exists inside] || !$inside || $line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            error "$path:$number: unreadable line '$line'"
+        }
+        set value [string trim $value \"]
+        switch $key {
+            name { set name $value }
+            process { dict set corner process $value }
+            temp { dict set corner temperature $value }
+            vdd { dict set corner vdd $value }
+        }
+    }
+    if {$name ne ""} { dict set corners $name $corner }
+    return $corners
+}
+
+namespace eval kit_tests {
+
+test kits_corners_are_the_locked_ones {
+    foreach kit {sky130 sg13g2} {
+        set settings [crubs::kit::load $kit]
+        set locked [kit_tests::locked_corners signoff/boosted_opamp_$kit.limits.toml]
+        assert {[dict size $locked] == 7} "signoff/boosted_opamp_$kit.limits.toml: [dict size $locked] corners read"
+        assert {[lsort [dict keys $locked]] eq [lsort [dict keys [dict get $settings corners]]]} \
+            "$kit: kit corners [dict keys [dict get $settings corners]], locked [dict keys $locked]"
+        dict for {name corner} $locked {
+            foreach key {process temperature vdd} {
+                set want [dict get $corner $key]
+                set have [dict get $settings corners $name $key]
+                assert {$want eq $have || ([string is double $want] && $want == $have)} \
+                    "$kit corner $name: $key is $have in the kit file, $want in the locked limits"
+            }
+        }
+    }
+}
+
+# every instance carries an explicit length, because SG13G2's default is below the valid range
+test kits_instances_name_their_length {
+    foreach kit {sky130 sg13g2} {
+        dict for {name device} [dict get [crubs::kit::load $kit] devices] {
+            assert {[string match "* l={length}*" [dict get $device instance]]} "$kit $name: no l= in the instance"
+        }
+    }
+}
+
+test kits_sky130_uses_the_combined_library {
+    set library [dict get [crubs::kit::load sky130] library]
+    assert {[string match "*/libs.tech/combined/sky130.lib.spice" $library]} "sky130 library is $library"
+}
+
+# refusals, each naming the file and, where one command is at fault, its line
+foreach {name arguments message} [list \
+    nokit {--kit nokit} \
+        "no kit file for 'nokit' in [file normalize sizer/kits] (kits: sg13g2, sky130)" \
+    missing_file {--kit tests/cases/kits/absent.tcl} \
+        "tests/cases/kits/absent.tcl: kit file not found" \
+    unknown_device_key {--kit tests/cases/kits/unknown_key.tcl} \
+        "tests/cases/kits/unknown_key.tcl:6: device nmos: unknown key 'threshold' (keys: model, polarity, instance, probe, parameters, columns, length_min, length_max, width_min, width_max, finger_widths, lengths)" \
+    corner_without_section {--kit tests/cases/kits/corner_without_section.tcl} \
+        "tests/cases/kits/corner_without_section.tcl: corner ss_hot_low names process 'ss', which has no section" \
+    length_below_range {--kit tests/cases/kits/length_below_range.tcl} \
+        "tests/cases/kits/length_below_range.tcl: device nmos length 0.44 um is outside 0.45 to 10 um" \
+    sweep_backwards {--kit tests/cases/kits/sweep_backwards.tcl} \
+        "tests/cases/kits/sweep_backwards.tcl:3: range '1.5 0.5 0.25' must run upward with a positive step" \
+    unclosed_command {--kit tests/cases/kits/unclosed.tcl} \
+        "tests/cases/kits/unclosed.tcl:3: command not closed at the end of the file" \
+] {
+    test kits_$name [list apply {{arguments message} {
+        expect_refusal [run_crubs sizer characterise $arguments] 2 $message
+    }} $arguments $message]
+}
+
+}

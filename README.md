@@ -2,7 +2,7 @@
 
 CRUBS is a gm/ID sizing tool in plain Tcl for gain-boosted two-stage op-amps with indirect compensation, after "High Gain Amplifier with Enhanced Cascoded Compensation". The first stage is a telescopic amplifier whose cascodes are regulated by single-transistor boosters, and the compensation capacitors return through the low-impedance cascode nodes. We prove the tool on one op-amp (`boosted_opamp`, 3.3 V, CL = 10 pF), sized, laid out and signed off on sky130 and on SG13G2.
 
-The sizing tool is not built yet. What exists today are the first sky130 leaf cells and the sign-off configurations of both kits. signoff/pending lists every part and every row of the specification that is not built or not met.
+What exists today is the first half of the sizing tool (kit files, the gm/ID tables it sweeps in ngspice, their look-up and the design equations of the reference), the first sky130 leaf cells and the sign-off configurations of both kits. The `size` and `compare` commands are not built yet. signoff/pending lists every part and every row of the specification that is not built or not met.
 
 ## Required tools
 
@@ -14,7 +14,8 @@ The sizing tool is not built yet. What exists today are the first sky130 leaf ce
 | KLayout | the kits' DRC decks inside `signoff` |
 | tclsh 8.6 with tcllib | the sizing tool and our own tests |
 | `signoff` | the project's sign-off |
-| GNU make, bash | the build |
+| GNU make, bash | the build, and the sizer's parallel ngspice runs |
+| patch | applying the planted test bugs of tests/planted/ to copies |
 
 PDK_ROOT must hold sky130A and ihp-sg13g2. Every package the project needs is served as named, so no nearer substitute is in use.
 
@@ -27,9 +28,47 @@ On a fresh machine:
 | `make` | the main job. Until the sizer lands it rebuilds the sky130 leaf-cell layouts from their scripts and prints signoff/pending |
 | `make test` | what CI runs: our own tests, then `signoff run` whole on both configurations |
 | `make layout` | only the leaf-cell layouts |
+| `make tables` | the sky130 gm/ID tables at every locked corner, into build/tables/sky130 (`JOBS=N` ngspice runs at once) |
 | `make lock` | copies the locked limits into signoff/ after the lock changes (for a developer, never run by CI) |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which is how both configurations end today. `make test` fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR, or when one of our own tests fails that is not a listed miss in tests/misses.txt.
+
+## Sizing tool
+
+The tool is plain Tcl 8.6 with tcllib, run as `tclsh sizer/crubs.tcl COMMAND`.
+
+| Command | What it does |
+|---|---|
+| `characterise --kit K` | writes one ngspice control script per device, finger width and corner, runs them through make (one thread each, `--jobs N` at once) and writes the gm/ID tables to build/tables/K/ |
+| `lookup --kit K --device D --width W --corner C --length L --vds V --vsb V --gmid G` | one interpolated point of a table (`--vgs V` in place of `--gmid`) |
+| `equations --gm G --gm10 G --c2 C --cl C` | the equations of Section 4 of "High Gain Amplifier with Enhanced Cascoded Compensation", printed and corrected forms side by side; `--cc`, `--ro` and `--gmc` add figures, and `--fgbw F` takes Cc from equation 14 and gm10 from equation 16 |
+| `size`, `compare` | not built yet |
+
+Exit status is 0 when done, 2 for bad input, 3 for a target that can't be met and 4 for an internal error, which prints its errorInfo. Every refusal names the file and line, the option or the corner. `--kit` takes a kit name from sizer/kits/ or the path of a kit file ending in `.tcl`.
+
+### Kit files
+
+sizer/kits/sky130.tcl and sizer/kits/sg13g2.tcl name each device's model, its ngspice instance line and operating-point parameters, the model library and its section per process, the valid length and finger-width ranges, the sweep grid and the corners of the locked limits. sky130 uses `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` from libs.tech/combined/sky130.lib.spice, whose models are continuous in W and L. SG13G2 uses `sg13_hv_nmos` and `sg13_hv_pmos` from cornerMOShv.lib (sections mos_tt to mos_fs) with cornerCAP.lib (cap_typ, cap_wcs on the slow corners, cap_bcs on the fast ones), and the generated .spiceinit loads the kit's OSDI files. The SG13G2 models accept any size, so the kit file holds L to 0.45 µm (NMOS) or 0.40 µm (PMOS) up to 10 µm and W to 0.3 µm to 10 µm per finger.
+
+### Tables
+
+Each table is one device at one finger width and corner, swept over lengths, VSB, VDS and VGS (magnitudes for either polarity). The default grid is VGS 0 V to 2.7 V in 25 mV steps, VDS 25 mV to 1 V in 25 mV steps and on to 3.6 V in 100 mV steps, VSB 0 V to 1.5 V in 250 mV steps, and eight lengths per device. The first line says the file is generated, and the second line holds the header: kit, device, model, finger width, corner, temperature, supply, model files, ngspice version, the command that wrote it, the leakage floor and the grid. Every row is one grid point, in grid order, with these columns per finger:
+
+| Column | Unit | Meaning |
+|---|---|---|
+| `length`, `vsb`, `vds`, `vgs` | µm, V | the grid point |
+| `id` | A | drain current |
+| `gm`, `gds`, `gmb` | S | small-signal conductances |
+| `cgg` | F | total gate capacitance, intrinsic and overlaps |
+| `cgd` | F | gate-drain capacitance, intrinsic and overlap |
+| `cdd` | F | total drain capacitance, intrinsic, overlap and junction |
+| `vth`, `vdsat` | V | the model's threshold and saturation voltage |
+
+The look-up was compared with ngspice runs of the same NMOS on each kit at one bias (gm/ID 10, L = 1 µm, VDS = 0.875 V): current and gm within 0.4 %, and the three capacitance columns, against two ac runs, within 0.6 %. `make test` runs that comparison (tests/test_characterise.tcl) and writes its figures to build/tests/lookup_against_ngspice_K.txt. A table is refused when its header names another kit, device, width or corner, when a row is missing, out of grid order or short, or when a value is not a finite number. Points whose current lies at or below the leakage floor (1 pA per µm of width) take no part in gm/ID. A look-up at a gm/ID takes the strong-inversion side of the curve's peak, interpolates the current logarithmically and everything else linearly, and refuses a point outside the grid or a gm/ID that the device does not reach there, naming the corner.
+
+Each characterise run writes its script count, jobs and time to build/characterise/K/summary.txt. `make tables JOBS=6` on an 8-core machine swept the 28 sky130 scripts (two devices, two finger widths, seven corners) in 147 s.
+
+The tests use small tables that the tool wrote (tests/cases/tables/K/), and the command that wrote each stands in its header.
 
 ## Layout
 
@@ -53,6 +92,7 @@ The sizes are the starting budget of the architecture. The cells are redrawn to 
 | design/K/ | schematics per kit |
 | layout/K/ | leaf-cell scripts and layouts per kit |
 | signoff/ | sign-off configurations, locked limits, pending list |
+| sizer/ | the sizing tool, with its kit files in sizer/kits/ |
 | tools/ | our own netlist and layout checks |
-| tests/ | our own tests (`tclsh tests/run.tcl`), test inputs we wrote in tests/cases/ |
+| tests/ | our own tests (`tclsh tests/run.tcl`), test inputs we wrote in tests/cases/, inputs taken from elsewhere in tests/fixtures/, planted bugs in tests/planted/ |
 | doc/ | the design review table |

@@ -2,6 +2,9 @@
 
 namespace eval crubs::lookup {
     variable quantities {vgs id gm gds gmb cgg cgd cdd vth vdsat}
+    # Between VSB nodes the threshold follows sqrt(2 phiF + VSB), so VSB is
+    # weighted on that curve rather than on a line. 0.8 V is a usual 2 phiF.
+    variable body_potential 0.8
 }
 
 # Table of a device, finger width and corner in a folder, loaded and checked
@@ -11,8 +14,10 @@ proc crubs::lookup::table {folder kit device width corner} {
     return $path
 }
 
-# Bracketing grid indices and weight of the upper one, or bad input
-proc crubs::lookup::bracket {path axis values value unit} {
+# Bracketing grid indices with their weights, or bad input. A body axis is
+# weighted in sqrt(2 phiF + VSB).
+proc crubs::lookup::bracket {path axis values value unit {body 0}} {
+    variable body_potential
     set first [lindex $values 0]
     set last [lindex $values end]
     if {![crubs::is_finite $value] || $value < $first - 1e-9 || $value > $last + 1e-9} {
@@ -23,7 +28,12 @@ proc crubs::lookup::bracket {path axis values value unit} {
         set low [lindex $values $i]
         set high [lindex $values $i+1]
         if {$value <= $high + 1e-9} {
-            set weight [expr {($value - $low) / ($high - $low)}]
+            if {$body} {
+                set weight [expr {(sqrt($body_potential + max($value, 0)) - sqrt($body_potential + $low))
+                    / (sqrt($body_potential + $high) - sqrt($body_potential + $low))}]
+            } else {
+                set weight [expr {($value - $low) / ($high - $low)}]
+            }
             if {$weight < 1e-9} { return [list [list $i 1.0]] }
             if {$weight > 1 - 1e-9} { return [list [list [expr {$i + 1}] 1.0]] }
             return [list [list $i [expr {1 - $weight}]] [list [expr {$i + 1}] $weight]]
@@ -40,7 +50,7 @@ proc crubs::lookup::point {path by target length vds vsb} {
     set grid [dict get $header grid]
     set where "corner [dict get $header corner], [dict get $header temperature] C"
     set length_nodes [bracket $path L [dict get $grid length] $length um]
-    set vsb_nodes [bracket $path VSB [dict get $grid vsb] $vsb V]
+    set vsb_nodes [bracket $path VSB [dict get $grid vsb] $vsb V 1]
     set vds_nodes [bracket $path VDS [dict get $grid vds] $vds V]
     set point_name "L = $length um, VDS = $vds V, VSB = $vsb V"
 

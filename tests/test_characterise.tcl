@@ -91,27 +91,29 @@ foreach kit {sky130 sg13g2} {
     } ::characterise_tests} $kit]
 }
 
-# a look-up against ngspice at the VGS it gives: current and gm within 2 %,
-# and the three capacitance columns against two ac runs within 3 %
+# a look-up against ngspice at the VGS it gives, on a VSB node and halfway
+# between two: current and gm within 2 %, and the three capacitance columns
+# against two ac runs within 3 %
 foreach kit {sky130 sg13g2} {
     test characterise_${kit}_lookup_matches_ngspice [list apply {{kit} {
         set path tests/cases/tables/$kit/nmos_w5_tt.tbl
         crubs::table::load $path
-        set point [crubs::lookup::point $path gmid 10 1 0.875 0]
-        set direct [characterise_tests::direct_run $kit [dict create vgs [dict get $point vgs] \
-            vds 0.875 vsb 0 width 5 length 1]]
         set report {}
-        foreach {name tolerance} {id 0.02 gm 0.02 cgg 0.03 cdd 0.03 cgd 0.03} {
-            set error [relative_error [dict get $point $name] [dict get $direct $name]]
-            lappend report [format "%-6s %-4s table %.5g ngspice %.5g error %.2f %%" $kit $name \
-                [dict get $point $name] [dict get $direct $name] [expr {100 * $error}]]
+        set failures {}
+        foreach vsb {0 0.25} {
+            set point [crubs::lookup::point $path gmid 10 1 0.875 $vsb]
+            set direct [characterise_tests::direct_run $kit [dict create vgs [dict get $point vgs] \
+                vds 0.875 vsb $vsb width 5 length 1]]
+            foreach {name tolerance} {id 0.02 gm 0.02 cgg 0.03 cdd 0.03 cgd 0.03} {
+                set error [relative_error [dict get $point $name] [dict get $direct $name]]
+                lappend report [format "%-6s VSB %.2f V %-4s table %.5g ngspice %.5g error %.2f %%" \
+                    $kit $vsb $name [dict get $point $name] [dict get $direct $name] [expr {100 * $error}]]
+                if {$error > $tolerance} { lappend failures [lindex $report end] }
+            }
         }
         write_text build/tests/lookup_against_ngspice_$kit.txt \
-            "# written by tests/test_characterise.tcl: look-up at gm/ID 10, L 1 um, VDS 0.875 V, VSB 0 V against ngspice\n[join $report \n]\n"
-        foreach {name tolerance} {id 0.02 gm 0.02 cgg 0.03 cdd 0.03 cgd 0.03} {
-            set error [relative_error [dict get $point $name] [dict get $direct $name]]
-            assert {$error <= $tolerance} "$kit $name: table [dict get $point $name], ngspice [dict get $direct $name] ([format %.1f [expr {100 * $error}]] %)"
-        }
+            "# written by tests/test_characterise.tcl: look-up at gm/ID 10, L 1 um, VDS 0.875 V against ngspice at the VGS it gives\n[join $report \n]\n"
+        assert {[llength $failures] == 0} [join $failures "; "]
     } ::characterise_tests} $kit]
 }
 

@@ -119,8 +119,11 @@ test lookup_interpolates_length_vsb_and_vds {
     set point [crubs::lookup::point $path gmid 9.5 1.5 0.75 0.25]
     set id [expr {1.5 * 8e-9 * sqrt(2)}]
     assert {[lookup_tests::close_to [dict get $point id] $id]} "ID [dict get $point id], expected $id (halfway between L = 1 and 2 um)"
-    assert {[lookup_tests::close_to [dict get $point vgs] 0.5]} "VGS [dict get $point vgs], expected 0.5 V (halfway in VSB)"
-    set gds [expr {1e-6 * 1.5 * 1.5}]
+    # VSB is weighted in sqrt(0.8 V + VSB): 0.530 of the way from 0 V to 0.5 V
+    set weight [expr {(sqrt(1.05) - sqrt(0.8)) / (sqrt(1.3) - sqrt(0.8))}]
+    set vgs [expr {0.45 + 0.1 * $weight}]
+    assert {[lookup_tests::close_to [dict get $point vgs] $vgs]} "VGS [dict get $point vgs], expected $vgs V"
+    set gds [expr {1e-6 * (1 + $vgs) * 1.5}]
     assert {[lookup_tests::close_to [dict get $point gds] $gds]} "gds [dict get $point gds], expected $gds (halfway in VDS)"
 }
 

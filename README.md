@@ -64,7 +64,7 @@ Each table is one device at one finger width and corner, swept over lengths, VSB
 | `cdd` | F | total drain capacitance, intrinsic, overlap and junction |
 | `vth`, `vdsat` | V | the model's threshold and saturation voltage |
 
-The look-up was compared with ngspice runs of the same NMOS on each kit at one bias (gm/ID 10, L = 1 µm, VDS = 0.875 V): current and gm within 0.4 %, and the three capacitance columns, against two ac runs, within 0.6 %. `make test` runs that comparison (tests/test_characterise.tcl) and writes its figures to build/tests/lookup_against_ngspice_K.txt. A table is refused when its header names another kit, device, width or corner, when a row is missing, out of grid order or short, or when a value is not a finite number. Points whose current lies at or below the leakage floor (1 pA per µm of width) take no part in gm/ID. A look-up at a gm/ID takes the strong-inversion side of the curve's peak, interpolates the current logarithmically and everything else linearly, and refuses a point outside the grid or a gm/ID that the device does not reach there, naming the corner.
+The look-up was compared with ngspice runs of the same NMOS on each kit at gm/ID 10, L = 1 µm and VDS = 0.875 V, on a VSB node and halfway between two: current and gm within 0.7 %, and the three capacitance columns, against two ac runs, within 0.6 %. `make test` runs that comparison (tests/test_characterise.tcl) and writes its figures to build/tests/lookup_against_ngspice_K.txt. A table is refused when its header names another kit, device, width or corner, when a row is missing, out of grid order or short, or when a value is not a finite number. Points whose current lies at or below the leakage floor (1 pA per µm of width) take no part in gm/ID. A look-up at a gm/ID takes the strong-inversion side of the curve's peak, interpolates the current logarithmically and everything else linearly, and refuses a point outside the grid or a gm/ID that the device does not reach there, naming the corner. Between VSB nodes it weighs in sqrt(0.8 V + VSB), the shape of the body effect, rather than in VSB itself, because a straight line there sets VGS a few millivolts low halfway between nodes.
 
 Each characterise run writes its script count, jobs and time to build/characterise/K/summary.txt. `make tables JOBS=6` on an 8-core machine swept the 28 sky130 scripts (two devices, two finger widths, seven corners) in 147 s.
 

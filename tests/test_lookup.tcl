@@ -1,4 +1,4 @@
-# Look-up logic on tables whose every value is set by hand
+# Look-up logic on tables whose every value is written out in this file
 source sizer/errors.tcl
 source sizer/kit.tcl
 source sizer/table.tcl

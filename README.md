@@ -25,7 +25,7 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job. Until the sizer lands it rebuilds the sky130 leaf-cell layouts from their scripts and prints signoff/pending |
+| `make` | the main job. Until the size command lands it rebuilds the sky130 leaf-cell layouts from their scripts and prints signoff/pending |
 | `make test` | what CI runs: our own tests, then `signoff run` whole on both configurations |
 | `make layout` | only the leaf-cell layouts |
 | `make tables` | the sky130 gm/ID tables at every locked corner, into build/tables/sky130 (`JOBS=N` ngspice runs at once) |

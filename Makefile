@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 MAGIC_SKY130 := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # leaf cells in drawing order (subcells first)
-SKY130_CELLS := dummy_n cap_unit input_pair booster_n
+SKY130_CELLS := cap_unit input_pair booster_n
 SIGNOFF_CONFIGS := signoff/boosted_opamp_sky130.toml signoff/boosted_opamp_sg13g2.toml
 
 # the sizer's ngspice runs at once, one thread each
@@ -15,17 +15,19 @@ JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
 all: layout pending
 
-# LAYOUT_DIR lets the rebuild test draw a copy of the scripts elsewhere
-LAYOUT_DIR ?= layout/sky130
-LAYOUT_LOGS := $(CURDIR)/build/layout
+# every cell script runs from layout/sky130 and writes its .mag into
+# build/layout/sky130, where the parents find their subcells
+LAYOUT_SCRIPTS := $(CURDIR)/layout/sky130
+LAYOUT_BUILD := $(CURDIR)/build/layout/sky130
 
 layout:
-	@mkdir -p $(LAYOUT_LOGS)
+	@mkdir -p $(LAYOUT_BUILD)
 	@for cell in $(SKY130_CELLS); do \
-	  echo "layout: sky130 $$cell in $(LAYOUT_DIR)"; \
-	  (cd $(LAYOUT_DIR) && $(MAGIC_SKY130) $$cell.tcl > $(LAYOUT_LOGS)/$$cell.log 2>&1 < /dev/null) \
-	    || { echo "layout: $$cell.tcl failed, see $(LAYOUT_LOGS)/$$cell.log"; exit 1; }; \
-	  test -s $(LAYOUT_DIR)/$$cell.mag || { echo "layout: $$cell.mag was not written"; exit 1; }; \
+	  echo "layout: sky130 $$cell into build/layout/sky130"; \
+	  rm -f $(LAYOUT_BUILD)/$$cell.mag; \
+	  (cd $(LAYOUT_BUILD) && $(MAGIC_SKY130) $(LAYOUT_SCRIPTS)/$$cell.tcl > $$cell.log 2>&1 < /dev/null) \
+	    || { echo "layout: $$cell.tcl failed, see build/layout/sky130/$$cell.log"; exit 1; }; \
+	  test -s $(LAYOUT_BUILD)/$$cell.mag || { echo "layout: $$cell.mag was not written, see build/layout/sky130/$$cell.log"; exit 1; }; \
 	done
 
 build:
@@ -36,7 +38,7 @@ tables:
 	$(TCLSH) sizer/crubs.tcl characterise --kit sky130 --jobs $(JOBS)
 
 # own tests first, then the whole sign-off of both kits; either failing fails the target
-test: | build
+test: layout | build
 	@status=0; $(TCLSH) tests/run.tcl || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  report=build/signoff_$$(basename $$config .toml).txt; \

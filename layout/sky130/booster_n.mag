@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798149839
+timestamp 1798070400
 << checkpaint >>
 rect -1296 1104 4412 4186
 rect -1260 -1260 3350 1104

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798149838
+timestamp 1798070400
 << checkpaint >>
 rect -1260 -1260 5832 5540
 << metal3 >>

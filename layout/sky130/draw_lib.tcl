@@ -66,6 +66,20 @@ proc gate_bar {x y w l nf} {
         [expr {$x + [device_width $l $nf] - 0.31}] [expr {$y + $w + 0.61}]
 }
 
+# Shorted dummy at a row's end: one kit transistor, flattened into the cell,
+# with gate, drain and source on one metal1 net that the caller straps to its
+# substrate tap. Same frame as device.
+proc shorted_dummy {type x y w l nf} {
+    device $type $x $y w $w l $l nf $nf
+    gate_bar $x $y $w $l $nf
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [strip_x $x $l $i]
+        R metal1 [expr {$xs - 0.115}] [expr {$y + $w + 0.1}] [expr {$xs + 0.115}] [expr {$y + $w + 0.45}]
+    }
+    R metal1 [expr {$x + 0.03}] [expr {$y + $w + 0.29}] \
+        [expr {$x + [device_width $l $nf] - 0.03}] [expr {$y + $w + 0.61}]
+}
+
 # Tap ring of width 1 um with its inner edge on the box given; the contact row
 # runs on the inner side and the metal1 strap on the outer side
 proc tap_ring {diff contact x0 y0 x1 y1} {
@@ -119,8 +133,16 @@ proc start_cell {name} {
     snap internal
 }
 
+# Every cell is saved with the same fixed timestamp (2026-12-24 00:00 UTC), so
+# that a rebuild is byte-equal to the committed .mag and a parent's use lines
+# carry the same value
+set cell_timestamp 1798070400
+
 proc finish_cell {name} {
     select top cell
-    if {[info exists ::env(DRAW_DRC)]} { drc_report }
+    cellname timestamp $name $::cell_timestamp
     save $name
+    # Magic's own DRC for the developer, after the save, so that the saved
+    # cell does not depend on whether it ran
+    if {[info exists ::env(DRAW_DRC)]} { drc_report }
 }

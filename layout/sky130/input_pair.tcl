@@ -1,6 +1,7 @@
 # Drawn by script: writes input_pair.mag (run by make layout)
-# M1 (A) and M2 (B) as a common-centroid array, ABBA over BAAB, with dummy_n at
-# both ends of each row, the tail source MB below and a substrate guard ring.
+# M1 (A) and M2 (B) as a common-centroid array, ABBA over BAAB, with a shorted
+# dummy unit at both ends of each row, the tail source MB below and a
+# substrate guard ring that the dummies are strapped to.
 source [file join [file dirname [info script]] draw_lib.tcl]
 start_cell input_pair
 
@@ -44,8 +45,7 @@ foreach row $rows {
     foreach unit [lrange $row 1 end] {
         set x [expr {$k * $unit_pitch}]
         if {$unit eq "D"} {
-            box ${x}um ${y}um ${x}um ${y}um
-            getcell dummy_n
+            shorted_dummy $nfet $x $y $w $l $nf
             # strap to the ring
             if {$k == 0} {
                 R metal1 [expr {$ring_x0 - 0.5}] [expr {$y + 4.5}] [expr {[strip_x $x $l 0] + 0.115}] [expr {$y + 4.9}]

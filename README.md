@@ -25,9 +25,9 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job. Until the size command lands it rebuilds the sky130 leaf-cell layouts from their scripts and prints signoff/pending |
-| `make test` | what CI runs: our own tests, then `signoff run` whole on both configurations |
-| `make layout` | only the leaf-cell layouts |
+| `make` | the main job. Until the size command lands it builds the sky130 leaf-cell layouts from their scripts into build/layout/sky130 and prints signoff/pending |
+| `make test` | what CI runs: the leaf-cell layouts, our own tests, then `signoff run` whole on both configurations |
+| `make layout` | only the leaf-cell layouts, into build/layout/sky130 |
 | `make tables` | the sky130 gm/ID tables at every locked corner, into build/tables/sky130 (`JOBS=N` ngspice runs at once) |
 | `make lock` | copies the locked limits into signoff/ after the lock changes (for a developer, never run by CI) |
 
@@ -72,16 +72,15 @@ The tests use small tables that the tool wrote (tests/cases/tables/K/), and the 
 
 ## Layout
 
-The sky130 leaf cells are drawn by Magic Tcl scripts in layout/sky130/, one per cell, with shared procedures in draw_lib.tcl. Each script writes its .mag beside it, and both are committed. The devices come from the kit's Magic generators, and the arrangement, dummies, guard rings and wiring are placed by the script. None of the cells is hand-drawn. A test rebuilds every cell and compares it with the committed .mag.
+The sky130 leaf cells are drawn by Magic Tcl scripts in layout/sky130/, one per cell, with shared procedures in draw_lib.tcl. `make layout` runs each script and writes its .mag into build/layout/sky130/, and `signoff` judges those just-built files. Every cell is saved with the same fixed timestamp, so a rebuild is byte-equal, and the committed .mag beside each script is a copy of the built one. The sky130 configuration's `[[rebuilt]]` entry has `signoff` hold the committed files equal to the built ones: after a script changes, run `make layout` and copy build/layout/sky130/*.mag into layout/sky130/. The devices come from the kit's Magic generators, and the arrangement, dummies, guard rings and wiring are placed by the script. None of the cells is hand-drawn.
 
 | Cell | Contents | Schematic |
 |---|---|---|
-| `input_pair` | M1 and M2, four units each of 4 fingers 5 µm × 2.5 µm (200 µm² of gate per device), ABBA over BAAB, `dummy_n` at both ends of each row, tail MB (8 fingers 5 µm × 2 µm), substrate guard ring | design/sky130/cells/input_pair.spice |
+| `input_pair` | M1 and M2, four units each of 4 fingers 5 µm × 2.5 µm (200 µm² of gate per device), ABBA over BAAB, a shorted dummy unit at both ends of each row, strapped to the ring, tail MB (8 fingers 5 µm × 2 µm), substrate guard ring | design/sky130/cells/input_pair.spice |
 | `booster_n` | NMOS booster MGB, shifter diode MLS, PMOS load MPL and shifter source MPS (5 to 1), guard rings | design/sky130/cells/booster_n.spice |
 | `cap_unit` | one cap_mim_m3_1 of 21 µm × 21 µm, 0.895 pF at tt (ngspice in tests/test_cap_unit_value.tcl), so three units make 2.68 pF of Cc | design/sky130/cells/cap_unit.spice |
-| `dummy_n` | the shorted end dummy of the input-pair rows | design/sky130/cells/dummy_n.spice |
 
-`dummy_n` has no substrate tap of its own, so alone it breaks the kit's latch-up rule. It is signed off only as part of `input_pair`, whose ring taps it, and is not listed as a cell of its own in the sign-off configuration.
+The dummies are drawn inside the cell whose rows they end (the procedure `shorted_dummy` in draw_lib.tcl), never as a cell of their own, so that each sits inside its cell's guard ring. A lone dummy cell would need its own substrate tap, and with one net it has no wiring for the extraction to find. Every drawn cell is listed in the sign-off configuration and passes drc, lvs, pex and rebuilt there on its own.
 
 The sizes are the starting budget of the architecture. The cells are redrawn to the sizer's sizes once it exists.
 
@@ -93,6 +92,6 @@ The sizes are the starting budget of the architecture. The cells are redrawn to 
 | layout/K/ | leaf-cell scripts and layouts per kit |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | sizer/ | the sizing tool, with its kit files in sizer/kits/ |
-| tools/ | our own netlist and layout checks |
+| tools/ | our own netlist checks |
 | tests/ | our own tests (`tclsh tests/run.tcl`), test inputs we wrote in tests/cases/, inputs taken from elsewhere in tests/fixtures/, planted bugs in tests/planted/ |
 | doc/ | the design review table |

@@ -11,9 +11,9 @@ SIGNOFF_CONFIGS := signoff/boosted_opamp_sky130.toml signoff/boosted_opamp_sg13g
 # the sizer's ngspice runs at once, one thread each
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all layout test unit signoff pending lock tables
+.PHONY: all layout test unit signoff pending lock tables sizing tables-present
 
-all: layout pending
+all: layout sizing pending
 
 # every cell script runs from layout/sky130 and writes its .mag into
 # build/layout/sky130, where the parents find their subcells
@@ -37,8 +37,16 @@ build:
 tables:
 	$(TCLSH) sizer/crubs.tcl characterise --kit sky130 --jobs $(JOBS)
 
+# characterise first when the run that writes the tables has not finished
+tables-present:
+	@test -s build/characterise/sky130/summary.txt || $(MAKE) --no-print-directory tables
+
+# the default sky130 op-amp, into build/sizing/sky130, with the report's summary
+sizing: tables-present
+	$(TCLSH) sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec
+
 # own tests first, then the whole sign-off of both kits; either failing fails the target
-test: layout | build
+test: layout sizing | build
 	@status=0; $(TCLSH) tests/run.tcl || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  report=build/signoff_$$(basename $$config .toml).txt; \

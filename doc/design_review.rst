@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings of the design reviews of the CRUBS plan, one row each. A finding is covered by the test or run in the last column. Where that test or run does not exist yet, the column says "not yet built" and the part that will carry it stands in signoff/pending.
 
-DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). The figures in the failing cases are the reviews' own hand calculations. Those of DR1, DR2 and DR10 are evaluated again by the `equations` tests in tests/test_equations.tcl, and DR15 was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). The others have not been rerun. DR14 has not been simulated, because the op-amp and its ac bench do not exist yet.
+DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). DR16 to DR19 come from a simulated probe of the plan, and DR20 to DR23 from a reading of the changed plan. The figures in the failing cases are the reviews' own. Those of DR1, DR2 and DR10 are evaluated again by the `equations` tests in tests/test_equations.tcl, and DR15 was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). Figures quoted below from the sizing come from `make sizing` (`tclsh sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec`), whose report is doc/sizing_sky130.md. No bench and no op-amp schematic exist yet, so nothing here is a transistor-level simulation of the op-amp.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - Equation 16 assumes CL much larger than 2Cc. At CL = 10 pF (gm1 = 0.6 mS, C2 = 0.2 pF, 18 MHz) it leads to about 48° of phase margin at tt.
      - high
      - Size Cc and gm10 from the poles with CL + 2Cc kept, for 65° at the worst corner. Equation 16 is only reported.
-     - `equations_dr1_fgbw_mode` in tests/test_equations.tcl (the `--fgbw` mode gives 47.9° and gm10 = 0.144 mS at that point). The `size` refusal is not yet built (row crubs:sizer:size).
+     - `equations_dr1_fgbw_mode` in tests/test_equations.tcl (the `--fgbw` mode gives 47.9° and gm10 = 0.144 mS at that point), and `size_refuses_the_equation_16_point` in tests/test_size.tcl, where a specification that pins M9 at 14 µA with a long M10 exits 3 because no second stage gives 55°. The sizing takes its margin from the model of the whole signal path with CL + 2Cc kept, and reports equation 16's Cc only.
    * - DR2
      - Printed equation 12 counts one Cc current, while both reach node 2, so it gives half the second pole.
      - high
@@ -28,12 +28,12 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - Cc on nodes 1 and 3 pulls the cascode-source pole down to about 40 MHz, and the booster loops cross over near 190 MHz with negative margin.
      - high
      - A compensation capacitor Cgb (about 0.6 pF) on every booster output, sized by the tool, with each loop's margin reported at every corner.
-     - Unit test that no pole of the sized design is in the right half-plane, a loop-gain probe at tt and ff_cold_high, and `step.overshoot_pct`. Not yet built.
+     - `size_no_right_half_plane_pole` (the poles of sizer/model/small_signal.sp at tt and ff_cold_high, open loop and follower, all in the left half-plane) and the report's booster loops at every corner (74.9° or more with Cgb of 0.60 pF and 0.70 pF). The loop-gain probe on the schematic and `step.overshoot_pct` are issue 11's, not yet built.
    * - DR4
      - With the first-cut sizes (83° at tt) halving Cc leaves 67°, so the planted fault does not fail the 55° row.
      - high
      - Target 65° at the worst corner, which needs gm10 of 0.3 to 0.5 mS. The tool prints the margin with Cc halved. A fault that is not caught becomes a listed miss, and the design is not weakened.
-     - The `cc_halved` fault in `signoff run` and the sizing report's prediction. Not yet built (row crubs:fault:cc_halved).
+     - The sizing report's prediction: with Cc halved the small-signal netlist keeps 56.5° to 60.3°, above 55° at every corner, because M9 is sized for the linear step and puts the second pole far out. So the fault is not expected to fail its row, and it stays listed (row crubs:fault:cc_halved) with the design unchanged. The `[[fault]]` entry is not yet built.
    * - DR5
      - Tying MGB2's gate to a fixed bias line cuts M4 off, the output sits at VSS and the ac bench has no crossing, which is a crash and not a catch.
      - high
@@ -43,7 +43,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - With body effect on the shifter diode the protected VDS is only about 0.21 V, leaving 20 mV above VDSAT for M1 and M6.
      - high
      - PMOS diodes in their own n-well with body tied to source. The tool chooses the booster gm/ID and the diode size with body effect for 100 mV of margin at tt and 50 mV at every corner.
-     - The tool's headroom table against the op bench at tt, within 20 mV. Not yet built.
+     - The sizing's headroom table (every device, every corner, both ends of the input common mode), and `size_headroom_of_m1_by_hand`, which rebuilds VDS1 at tt from the tables with the diode's VSB one VDS1 above the tail. The least margin is 54 mV (MB at fs_cold_low) and 128 mV at tt. The op bench comparison is issue 11's, not yet built.
    * - DR7
      - A follower hides a booster stuck at a rail, because the output error stays near 0.3 mV with 35 dB of gain lost.
      - medium
@@ -58,7 +58,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - tclsh exits 1 on any uncaught error, so a crash of the sizer reads as "cannot be met".
      - medium
      - Every command runs under `try`, with exit status 2 for bad input, 3 for an unmeetable target and 4 for an internal error.
-     - tests/test_tables.tcl (tables with `nan`, `-inf`, a garbled number, a short line, missing rows, rows out of order, another kit or corner in the header, a missing file), tests/test_equations.tcl (a negative CL, an unknown option, `nan`) and tests/planted/divide_by_zero.patch, under which the worked example exits 4 with its errorInfo. Each asserts the exact exit status and message. The unmeetable specification waits for `size` (row crubs:sizer:size).
+     - tests/test_tables.tcl (tables with `nan`, `-inf`, a garbled number, a short line, missing rows, rows out of order, another kit or corner in the header, a missing file), tests/test_equations.tcl (a negative CL, an unknown option, `nan`), tests/test_spec.tcl (garbled lines and every key just past its range) and tests/planted/divide_by_zero.patch, under which the worked example exits 4 with its errorInfo. `size_unmeetable_specification` (10 nF at 10 MHz within 500 µA) exits 3. Each asserts the exact exit status and message.
    * - DR10
      - The worked example gives 2.873 pF and 27.70 MHz. Only the paper's rounded 2.8 pF gives 28.42 MHz, so a 1 % test against 28.4 MHz fails correct code.
      - medium
@@ -68,7 +68,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The offset budget leaves out the PMOS mirror (total 1.00 mV) and the pole near 48 MHz that a large mirror adds.
      - low
      - Budget the root sum of pair and mirror at 0.8 mV or less, with M5 and M6 near gm/ID 5, and put the mirror pole in the device-level model.
-     - The mc bench with 30 samples against the tool's prediction, in the accuracy study. Not yet built (row crubs:stretch:offset_sigma).
+     - The sizing budgets the pair and the mirror (0.50 mV and 0.41 mV, 0.65 mV together) and lengthens both until the budget holds. The mirror's nodes are in the tool's model and in the small-signal netlist. The mc bench with 30 samples against that prediction is not yet built (row crubs:stretch:offset_sigma).
    * - DR12
      - The 100 µs start-up ramp with a 1 ns step takes about 25 minutes per kit.
      - medium
@@ -78,14 +78,54 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The per-size sky130 models are micro-binned and refuse off-bin sizes.
      - low
      - Not a fault as stated, because the tool and `signoff` load the continuous combined library. The tables are still swept at every finger width the sizing uses.
-     - `kits_sky130_uses_the_combined_library` holds the kit file to the combined library. The test that every device in the sizes file has a characterised finger width waits for the sizes file (row crubs:sizer:size).
+     - `kits_sky130_uses_the_combined_library` holds the kit file to the combined library, and `size_sizes_use_characterised_finger_widths` holds every device of design/sky130/boosted_opamp.sizes to a characterised finger width and a kit model.
    * - DR14
      - The NMOS boosters sit on the tail node, so an input drives the tail and, through MGB2, node 1 and Cc. An ac bench that drives inp sees a left-half-plane zero, while the follower closes its loop through inn, where the same term is a right-half-plane zero. By the case's estimate a bench reading 60° and 11 MHz can hide a loop near 46° and 9 MHz.
      - high
-     - The ac bench drives inn through its 1 F capacitor with inp at AC ground, and takes `ugf_mhz` and `pm_deg` from that inverted response. The sizer sizes the phase margin on the same path. Not simulated yet.
-     - The ac bench and a comparison with the follower's loop gain at tt. Not yet built (row crubs:bench:ac_inverting_drive).
+     - The ac bench drives inn through its 1 F capacitor with inp at AC ground, and takes `ugf_mhz` and `pm_deg` from that inverted response. The sizer sizes the phase margin on the same path.
+     - The sizing takes its margin from v(out)/(v(inp) - v(inn)) with the drive on inn, in its model and in the small-signal netlist. The ac bench and the comparison with the follower's loop gain at tt are not yet built (row crubs:bench:ac_inverting_drive).
    * - DR15
      - With the cascode gm finite (0.67 mS, from the 40 MHz cascode-source pole) the second pole is a complex pair, 1 + s·C2(CL + 2Cc)/(2·gm10·Cc) + s²·C2·CL/(2·gm10·gmc). At gm10 = 1 mS, Cc = 2.65 pF, C2 = 0.25 pF and CL = 10 pF that is 116 MHz with Q near 1.9, not a real pole at 220 MHz.
      - high
-     - The sizer uses the quadratic with the cascode gm from the tables in its solver and report, and its test checks the pair's frequency and Q against the device-level netlist.
-     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89), and `equations_dr15_cascode_pair`, where `equations --gmc` gives the same pair. Sizing with the cascode gm from the tables is not yet built (row crubs:sizer:second_pole_cascode).
+     - The sizer's model carries the cascodes' finite gm and source capacitance, and the report gives its pair beside the closed quadratic with the cascode gm from the tables. A test checks the pair's frequency and Q against the device-level netlist.
+     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89), `equations_dr15_cascode_pair`, and `size_pair_against_netlist_poles`: at tt the model's pair (162.1 MHz, Q 2.63) lies within 10 % of the netlist's (161.8 MHz, Q 2.64). The closed quadratic alone gives 173.2 MHz with Q 3.94, and its test stays in as a listed miss.
+   * - DR16
+     - The dominant pole lies below 1 Hz, so a gain read at 1 Hz is not the DC gain, and with MGB2 tied the gain stays above 100 dB where the operating point holds.
+     - high
+     - Read `gain_db` on the plateau at 1 µHz. Keep the `booster_tied` fault as the specification names it, record per corner whether the operating point holds, and list it where the gain row does not fail. The design is not made weaker.
+     - The sizing reads its gain at 1 µHz, and predicts 114 to 123 dB with MGB2 tied on the small-signal netlist, so the gain row is not expected to catch that fault where the operating point holds, while the margin falls to 50.6° to 57.7° (row crubs:fault:booster_tied). The ac bench's macromodel case and the fault's schematic runs are issue 11's, not yet built.
+   * - DR17
+     - The starting second stage is too weak for 55° over corners, M10's gate is most of C2, and the booster loops cross over below the node-1 pole.
+     - high
+     - Size gm10 and M10's length together with C2 from M10's own capacitance, for 65° at the worst corner, and model each booster loop where it crosses over.
+     - The sizing searches M10's length and M9's current with C2 from the tables, then raises Cgb until its model gives 65° at every corner (65.6° to 69.1°). The small-signal netlist gives 63.3° to 67.3°, under 65° at four corners (row crubs:sizer:margin_target). Each booster loop's crossover and margin is in the report. The schematic's ac runs are issue 11's.
+   * - DR18
+     - Boosters at gm/ID 6 with diodes at gm/ID 20 leave too little headroom, VDSAT flatters the margin, and a diode at gm/ID 20 does not exist at 125 °C.
+     - high
+     - Take the margin over the knee (10 % loss of gm from its value at 1 V) from the tables, boosters near gm/ID 4 to 5, and refuse a look-up that a device can't reach at a corner.
+     - `knee_sky130_against_ngspice` in tests/test_knee.tcl (the table's knee within 1.7 mV of a direct ngspice sweep for the NMOS and 1.2 mV for the PMOS), `lookup_refuses_gmid_20_at_ss_hot_low`, and the sizing's headroom table, which prints the knee margin with VDS − VDSAT beside it. The boosters run at gm/ID 4.31 (NMOS) and 4.38 (PMOS) at tt.
+   * - DR19
+     - The ac bench reads a passing margin while a booster loop oscillates, so only the settling row catches a missing Cgb.
+     - high
+     - A settling measure that gives no number when the output never stays in the band, and a `cgb_removed` fault that must fail spec:settling_1pct.
+     - The sizing's prediction: without Cgb the follower's small-signal netlist has two right-half-plane poles and never settles, at every corner (row crubs:fault:cgb_removed). The step bench, its oscillating macromodel case and the fault are issue 11's, not yet built.
+   * - DR20
+     - A measure with no number voids the run, so the new faults read as crashes, and a rising edge's record never ends before the falling edge.
+     - high
+     - Measure each edge in its own window, print `settle_ns` once per edge, and list every measure that a faulty design can leave without a number in `may_fail`.
+     - Not yet built; the benches are issue 11's. The sizing's own runs print "none" for a figure they can't measure and never a zero.
+   * - DR21
+     - On the falling edge M9 sinks CL and both Cc, and a linear 100 mV step at 18 to 25 MHz needs more current than the second stage carries.
+     - medium
+     - Report the current that a linear step needs beside I9 at each corner, and size I9 to it within 20 % of margin to 500 µA, or make M9 a class-AB sink.
+     - `size_slew_current_hand_calculation` (174.2 µA at 15.4 pF, 100 mV and 18 MHz), and the report's slew table: M9 carries 180 µA at tt, which covers the 193 µA that ff_cold_high needs at its +10 % reference, within the budget of 242 µA. No class-AB sink is needed. The schematic's step runs are issue 11's.
+   * - DR22
+     - At 1 µHz the servo loop is closed, so a gain referred to the source reads 76 dB whatever the amplifier's gain.
+     - medium
+     - Take `gain_db` as v(out)/(v(inp) − v(inn)) at the op-amp's own pins.
+     - The sizing's model and netlist runs take that ratio. The ac bench and its macromodel case are issue 11's, not yet built.
+   * - DR23
+     - Node 2 sits at VDD − VSG10 at M9's current, and the shifter's two gate-source voltages drift apart with temperature.
+     - medium
+     - Model node 2 from VSG10 at I9 and the protected VDS with each device's own temperature slope, with every device of the stack in the headroom table.
+     - The sizing looks up every corner's own table, sets node 2 from VSG10 at M9's current, and checks M8's margin at ff_hot_high (83 mV, the least at that corner). doc/design.md gives the slopes. The op bench comparison at tt is issue 11's.

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 set sizer_folder [file dirname [file normalize [info script]]]
-foreach part {errors kit table lookup characterise equations} {
+foreach part {errors kit table lookup characterise equations spec opamp small_signal poles size} {
     source [file join $sizer_folder $part.tcl]
 }
 
@@ -18,6 +18,9 @@ set usage {usage: tclsh sizer/crubs.tcl COMMAND [options]
   equations --gm G --gm10 G --c2 C --cl C [--cc C] [--ro R] [--gmc G]
   equations --gm G --c2 C --cl C --fgbw F
                  the design equations of the reference design, Section 4
+  size --kit K --spec FILE [--tables DIR] [--out DIR]
+                 sizes the op-amp at every corner of the kit and writes the
+                 sizes, the report and the small-signal model
 
 Exit status: 0 done, 2 bad input, 3 a target that cannot be met,
 4 an internal error (its errorInfo is printed).}
@@ -29,8 +32,9 @@ proc crubs::main {arguments} {
         characterise { characterise::command $arguments }
         lookup       { lookup::command $arguments }
         equations    { equations::command $arguments }
-        size - compare {
-            bad_input "$command: not built yet (signoff/pending row crubs:sizer)"
+        size         { size::command $arguments }
+        compare {
+            bad_input "$command: not built yet (signoff/pending row crubs:sizer:compare)"
         }
         help - -h - --help { puts $usage }
         "" { bad_input "no command given\n$usage" }

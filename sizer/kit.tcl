@@ -1,9 +1,17 @@
-# Kit files: devices, model library, corner sections, sweep grid and corners
+# Kit files: devices, model library, corner sections, sweep grid, corners,
+# role defaults and the compensation capacitor's unit
 
 namespace eval crubs::kit {
     variable folder [file join [file dirname [file normalize [info script]]] kits]
     variable device_keys {model polarity instance probe parameters columns
         length_min length_max width_min width_max finger_widths lengths}
+    # avt (mV um) is the threshold mismatch of one device, sigma(VT) = avt / sqrt(W L),
+    # as both kits' mismatch models write it; a pair's offset is sqrt(2) times that
+    variable optional_device_keys {avt}
+    variable role_names {input_pair cascode_n mirror cascode_p booster_n booster_p
+        shifter_n shifter_p bias_n bias_p second_stage}
+    variable role_keys {device gmid length}
+    variable capacitor_keys {model density side_extension unit_side}
     variable column_names {id gm gds gmb cgg cgd cdd vth vdsat}
     variable reading
 }
@@ -34,9 +42,11 @@ proc crubs::kit::load {name} {
     set text [read_file $path]
 
     set reading [dict create file $path name "" library "" sections {} \
-        spiceinit {} defaults {} devices {} sweep {} floor "" corners {} supply_max ""]
+        spiceinit {} defaults {} devices {} sweep {} floor "" corners {} supply_max "" \
+        roles {} capacitor {}]
     set child [interp create -safe]
-    foreach command {kit library section spiceinit defaults device sweep floor corner supply_max} {
+    foreach command {kit library section spiceinit defaults device sweep floor corner
+            supply_max role capacitor} {
         interp alias $child $command {} crubs::kit::on_$command
     }
 
@@ -133,10 +143,12 @@ proc crubs::kit::on_device {name body} {
 # once the defaults are known
 proc crubs::kit::device_keys {what body} {
     variable device_keys
+    variable optional_device_keys
+    set known [concat $device_keys $optional_device_keys]
     if {[catch {dict size $body}]} { error "$what: keys and values do not pair up" }
     dict for {key value} $body {
-        if {$key ni $device_keys} {
-            error "$what: unknown key '$key' (keys: [join $device_keys {, }])"
+        if {$key ni $known} {
+            error "$what: unknown key '$key' (keys: [join $known {, }])"
         }
         switch -- $key {
             polarity {
@@ -146,8 +158,64 @@ proc crubs::kit::device_keys {what body} {
             finger_widths - lengths {
                 foreach number $value { number $number "$what $key" }
             }
+            avt { positive $value "$what avt" }
         }
     }
+}
+
+# role NAME {device D gmid G length L}: the default gm/ID and length of a role
+proc crubs::kit::on_role {name body} {
+    variable reading
+    role_fields $name $body
+    dict set reading roles $name $body
+}
+
+# Name, keys and gm/ID of a role; its device and length are checked against
+# the devices once the file is read
+proc crubs::kit::role_fields {name body} {
+    variable role_names
+    variable role_keys
+    if {$name ni $role_names} {
+        error "role '$name' is not one of [join $role_names {, }]"
+    }
+    if {[catch {dict size $body}]} { error "role $name: keys and values do not pair up" }
+    dict for {key value} $body {
+        if {$key ni $role_keys} {
+            error "role $name: unknown key '$key' (keys: [join $role_keys {, }])"
+        }
+    }
+    foreach key $role_keys {
+        if {![dict exists $body $key]} { error "role $name: missing key '$key'" }
+    }
+    set gmid [dict get $body gmid]
+    if {![crubs::is_finite $gmid] || $gmid <= 1 || $gmid > 30} {
+        error "role $name: gmid must lie in (1, 30] S/A, got '$gmid'"
+    }
+    positive [dict get $body length] "role $name length"
+}
+
+# capacitor {model M density F side_extension S unit_side U}: the MIM unit of
+# the compensation capacitors, density in F/um2 and sides in um
+proc crubs::kit::on_capacitor {body} {
+    variable reading
+    capacitor_fields $body
+    dict set reading capacitor $body
+}
+
+proc crubs::kit::capacitor_fields {body} {
+    variable capacitor_keys
+    if {[catch {dict size $body}]} { error "capacitor: keys and values do not pair up" }
+    dict for {key value} $body {
+        if {$key ni $capacitor_keys} {
+            error "capacitor: unknown key '$key' (keys: [join $capacitor_keys {, }])"
+        }
+    }
+    foreach key $capacitor_keys {
+        if {![dict exists $body $key]} { error "capacitor: missing key '$key'" }
+    }
+    positive [dict get $body density] "capacitor density"
+    number [dict get $body side_extension] "capacitor side_extension"
+    positive [dict get $body unit_side] "capacitor unit_side"
 }
 
 proc crubs::kit::on_corner {name args} {
@@ -172,6 +240,12 @@ proc crubs::kit::on_corner {name args} {
 proc crubs::kit::number {value what} {
     if {![crubs::is_finite $value] || $value < 0} {
         error "$what: '$value' is not a finite non-negative number"
+    }
+}
+
+proc crubs::kit::positive {value what} {
+    if {![crubs::is_finite $value] || $value <= 0} {
+        error "$what: '$value' is not a finite positive number"
     }
 }
 
@@ -205,6 +279,7 @@ proc crubs::kit::expand_ranges {ranges} {
 proc crubs::kit::check {kit} {
     variable column_names
     variable device_keys
+    variable role_names
     set path [dict get $kit file]
     foreach key {name library floor supply_max} {
         if {[dict get $kit $key] eq ""} { crubs::bad_input "$path: '$key' is not set" }
@@ -243,6 +318,32 @@ proc crubs::kit::check {kit} {
                 crubs::bad_input "$path: device $name finger width $width um is outside [dict get $device width_min] to [dict get $device width_max] um"
             }
         }
+    }
+
+    # roles: every one, each on a device of the kit and inside its lengths
+    foreach name $role_names {
+        if {![dict exists $kit roles $name]} {
+            crubs::bad_input "$path: no role $name (roles: [join $role_names {, }])"
+        }
+    }
+    dict for {name role} [dict get $kit roles] {
+        if {[catch {role_fields $name $role} message]} { crubs::bad_input "$path: $message" }
+        set device_name [dict get $role device]
+        if {![dict exists $kit devices $device_name]} {
+            crubs::bad_input "$path: role $name names device '$device_name', which the kit does not have (devices: [join [dict keys [dict get $kit devices]] {, }])"
+        }
+        set device [dict get $kit devices $device_name]
+        set length [dict get $role length]
+        if {$length < [dict get $device length_min] || $length > [dict get $device length_max]} {
+            crubs::bad_input "$path: role $name length $length um is outside [dict get $device length_min] to [dict get $device length_max] um of device $device_name"
+        }
+    }
+
+    if {![dict exists $kit capacitor] || [dict size [dict get $kit capacitor]] == 0} {
+        crubs::bad_input "$path: no capacitor"
+    }
+    if {[catch {capacitor_fields [dict get $kit capacitor]} message]} {
+        crubs::bad_input "$path: $message"
     }
     return $kit
 }

@@ -42,8 +42,9 @@ proc crubs::lookup::bracket {path axis values value unit {body 0}} {
     return [list [list [expr {$count - 1}] 1.0]]
 }
 
-# One point of a table at gm/ID (--gmid) or at VGS (--vgs), with L, VDS and VSB.
-# Returns a dict of the quantities per finger, plus gm_id, gm_gds and ft.
+# One point of a table at gm/ID (gmid), at VGS (vgs) or at the drain current
+# of one finger (id), with L, VDS and VSB. Returns a dict of the quantities per
+# finger, plus gm_id, gm_gds and ft.
 proc crubs::lookup::point {path by target length vds vsb} {
     variable quantities
     set header [crubs::table::load $path]
@@ -81,8 +82,9 @@ proc crubs::lookup::point {path by target length vds vsb} {
     return $result
 }
 
-# The quantities on one VGS curve, at a gm/ID on its strong-inversion side or
-# at a VGS. Points at or below the leakage floor take no part in gm/ID.
+# The quantities on one VGS curve, at a gm/ID on its strong-inversion side, at
+# a VGS or at a current. Points at or below the leakage floor take no part in
+# gm/ID.
 proc crubs::lookup::on_curve {path li vi di by target point_name where} {
     variable quantities
     set header [crubs::table::load $path]
@@ -95,6 +97,35 @@ proc crubs::lookup::on_curve {path li vi di by target point_name where} {
         lassign [bracket $path VGS $vgs_values $target V] low high
         set index [lindex $low 0]
         set fraction [expr {$high eq "" ? 0.0 : [lindex $high 1]}]
+    } elseif {$by eq "id"} {
+        if {$target <= $floor} {
+            crubs::bad_input "$path: ID = $target A is at or below the leakage floor, [format %.4g $floor] A, at $point_name ($where)"
+        }
+        set largest [tcl::mathfunc::max {*}$ids]
+        if {$target > $largest} {
+            crubs::bad_input "$path: ID = $target A is above the largest current of the curve, [format %.4g $largest] A, at $point_name ($where)"
+        }
+
+        # the highest pair of neighbours around the target, log-linear in current
+        set index ""
+        for {set k [expr {[llength $ids] - 2}]} {$k >= 0} {incr k -1} {
+            set low [lindex $ids $k]
+            set high [lindex $ids $k+1]
+            if {$low <= $target && $target <= $high} {
+                set index $k
+                if {$high == $low} {
+                    set fraction 0.0
+                } elseif {$low > 0} {
+                    set fraction [expr {log($target / $low) / log($high / $low)}]
+                } else {
+                    set fraction [expr {($target - $low) / ($high - $low)}]
+                }
+                break
+            }
+        }
+        if {$index eq ""} {
+            crubs::bad_input "$path: ID = $target A is below the lowest current of the curve, [format %.4g [lindex $ids 0]] A at VGS = [lindex $vgs_values 0] V, at $point_name ($where)"
+        }
     } else {
         # gm/ID over the points above the floor
         set valid {}
@@ -163,8 +194,66 @@ proc crubs::lookup::on_curve {path li vi di by target point_name where} {
     }
     if {$by eq "gmid"} {
         dict set result gm [expr {$target * [dict get $result id]}]
+    } elseif {$by eq "id"} {
+        dict set result id [expr {double($target)}]
     }
     return $result
+}
+
+# The VDS (V) at which gm, at a fixed VGS, has fallen 10 % below its value at
+# VDS = 1 V. gm is taken on each VDS node of the grid, walking down from 1 V,
+# and a line is drawn between the two nodes around 0.9 gm(1 V).
+proc crubs::lookup::knee {path vgs length vsb} {
+    set header [crubs::table::load $path]
+    set grid [dict get $header grid]
+    set where "corner [dict get $header corner], [dict get $header temperature] C"
+    set point_name "VGS = $vgs V, L = $length um, VSB = $vsb V"
+    set vds_values [dict get $grid vds]
+    set top -1
+    set di 0
+    foreach vds $vds_values {
+        if {abs($vds - 1.0) < 1e-9} { set top $di }
+        incr di
+    }
+    if {$top < 0} {
+        crubs::bad_input "$path: the knee needs a VDS node at 1 V, and the table's VDS grid has none, at $point_name ($where)"
+    }
+    set length_nodes [bracket $path L [dict get $grid length] $length um]
+    set vsb_nodes [bracket $path VSB [dict get $grid vsb] $vsb V 1]
+
+    set above_vds 1.0
+    set above_gm [gm_on_vds_node $path $vgs $length_nodes $vsb_nodes $top $point_name $where]
+    set target [expr {0.9 * $above_gm}]
+    for {set di [expr {$top - 1}]} {$di >= 0} {incr di -1} {
+        set vds [lindex $vds_values $di]
+        set gm [gm_on_vds_node $path $vgs $length_nodes $vsb_nodes $di $point_name $where]
+        if {$gm <= $target} {
+            return [expr {$vds + ($target - $gm) * ($above_vds - $vds) / ($above_gm - $gm)}]
+        }
+        set above_vds $vds
+        set above_gm $gm
+    }
+    crubs::bad_input "$path: gm does not fall 10 % below its value at VDS = 1 V above the table's lowest VDS, [lindex $vds_values 0] V, at $point_name ($where)"
+}
+
+# gm at a VGS on one VDS node, weighted over the L and VSB nodes given
+proc crubs::lookup::gm_on_vds_node {path vgs length_nodes vsb_nodes di point_name where} {
+    set gm 0.0
+    foreach length_node $length_nodes {
+        lassign $length_node li length_weight
+        foreach vsb_node $vsb_nodes {
+            lassign $vsb_node vi vsb_weight
+            set at_node [on_curve $path $li $vi $di vgs $vgs $point_name $where]
+            set gm [expr {$gm + $length_weight * $vsb_weight * [dict get $at_node gm]}]
+        }
+    }
+    return $gm
+}
+
+# The knee at the VGS that gives a finger current at VDS = 1 V: dict of vgs and knee (V)
+proc crubs::lookup::knee_at_current {path id length vsb} {
+    set vgs [dict get [point $path id $id $length 1.0 $vsb] vgs]
+    return [dict create vgs $vgs knee [knee $path $vgs $length $vsb]]
 }
 
 proc crubs::lookup::command {arguments} {
@@ -178,19 +267,20 @@ proc crubs::lookup::command {arguments} {
         {vsb.arg "0" "source-bulk voltage magnitude, V"}
         {gmid.arg "" "gm/ID in S/A"}
         {vgs.arg "" "gate-source voltage magnitude, V"}
+        {id.arg "" "drain current magnitude of one finger, A"}
         {tables.arg "" "table folder, default build/tables/KIT"}
     }]
     foreach key {kit device width corner length vds} {
         if {[dict get $options $key] eq ""} { crubs::bad_input "lookup: --$key is required" }
     }
     set by ""
-    foreach key {gmid vgs} {
+    foreach key {gmid vgs id} {
         if {[dict get $options $key] ne ""} {
-            if {$by ne ""} { crubs::bad_input "lookup: give --gmid or --vgs, not both" }
+            if {$by ne ""} { crubs::bad_input "lookup: give exactly one of --gmid, --vgs and --id" }
             set by $key
         }
     }
-    if {$by eq ""} { crubs::bad_input "lookup: --gmid or --vgs is required" }
+    if {$by eq ""} { crubs::bad_input "lookup: one of --gmid, --vgs and --id is required" }
     foreach key [list width length vds vsb $by] {
         if {![crubs::is_finite [dict get $options $key]]} {
             crubs::bad_input "lookup: --$key must be a number, got '[dict get $options $key]'"

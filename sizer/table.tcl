@@ -6,10 +6,11 @@ namespace eval crubs::table {
         temperature vdd model_files simulator command floor grid columns units}
     variable units [list length um vsb V vds V vgs V id A gm S gds S gmb S \
         cgg F cgd F cdd F vth V vdsat V finger_width um floor A/um temperature C vdd V]
-    # loaded tables: header($path), curve($path,li,vi,di,column) -> list over vgs
+    # loaded tables: header($path), lines($path) as read, and
+    # curve($path,li,vi,di,column) -> list over vgs once that curve is parsed
     variable header
+    variable lines
     variable curve
-    variable checked
 }
 
 # The name of a table inside its folder
@@ -41,7 +42,7 @@ proc crubs::table::write {path header rows} {
 # match (kit, device, finger_width, corner). Returns the header.
 proc crubs::table::load {path {expected {}}} {
     variable header
-    variable curve
+    variable lines
     variable columns
     variable header_keys
     if {[info exists header($path)]} {
@@ -55,12 +56,12 @@ proc crubs::table::load {path {expected {}}} {
     close $channel
 
     # header on line 2
-    set lines [split [string trimright $text \n] \n]
-    if {[llength $lines] < 3} { crubs::bad_input "$path: too short to be a table ([llength $lines] lines)" }
-    if {[lindex $lines 0] ne [first_line]} {
+    set all_lines [split [string trimright $text \n] \n]
+    if {[llength $all_lines] < 3} { crubs::bad_input "$path: too short to be a table ([llength $all_lines] lines)" }
+    if {[lindex $all_lines 0] ne [first_line]} {
         crubs::bad_input "$path:1: not a table written by characterise"
     }
-    set line [lindex $lines 1]
+    set line [lindex $all_lines 1]
     if {[catch {llength $line} count] || $count != 2 || [lindex $line 0] ne "table"
         || [catch {dict size [lindex $line 1]}]} {
         crubs::bad_input "$path:2: header line is not 'table {key value ...}'"
@@ -89,17 +90,17 @@ proc crubs::table::load {path {expected {}}} {
         crubs::bad_input "$path:2: floor '[dict get $found floor]' is not a positive number"
     }
 
-    # rows: characters and count first, then the grid columns in order
+    # row count and characters; each curve is parsed when it is first used
     set lengths [dict get $grid length]
     set vsbs [dict get $grid vsb]
     set vdss [dict get $grid vds]
     set vgss [dict get $grid vgs]
     set expected_rows [expr {[llength $lengths] * [llength $vsbs] * [llength $vdss] * [llength $vgss]}]
-    set rows [expr {[llength $lines] - 2}]
+    set rows [expr {[llength $all_lines] - 2}]
     if {$rows != $expected_rows} {
         crubs::bad_input "$path: $rows rows, but the grid in the header has $expected_rows"
     }
-    set data_start [expr {[string length [lindex $lines 0]] + [string length [lindex $lines 1]] + 2}]
+    set data_start [expr {[string length [lindex $all_lines 0]] + [string length [lindex $all_lines 1]] + 2}]
     if {[regexp -indices -start $data_start {[^-+.0-9eE \n]} $text found_at]} {
         set at [lindex $found_at 0]
         set number [expr {[regexp -all {\n} [string range $text 0 $at]] + 1}]
@@ -107,35 +108,7 @@ proc crubs::table::load {path {expected {}}} {
         regexp {^[^ \n]*} [string range $text $at+1 end] after
         crubs::bad_input "$path:$number: '$before$after' is not a number"
     }
-    set width [llength $columns]
-    set vgs_count [llength $vgss]
-    set number 2
-    set li 0; set vi 0; set di 0; set gi 0
-    foreach line [lrange $lines 2 end] {
-        incr number
-        if {[llength $line] != $width} {
-            crubs::bad_input "$path:$number: expected $width values, found [llength $line]"
-        }
-        lassign $line length vsb vds vgs id gm gds gmb cgg cgd cdd vth vdsat
-        if {[catch {
-            if {abs($vgs - [lindex $vgss $gi]) > 1e-6 || ($gi == 0 && (abs($length - [lindex $lengths $li]) > 1e-6
-                || abs($vsb - [lindex $vsbs $vi]) > 1e-6 || abs($vds - [lindex $vdss $di]) > 1e-6))} {
-                error "out of order"
-            }
-        }]} {
-            crubs::bad_input "$path:$number: point ($length um, $vsb V, $vds V, $vgs V) is out of grid order, expected ([lindex $lengths $li] um, [lindex $vsbs $vi] V, [lindex $vdss $di] V, [lindex $vgss $gi] V)"
-        }
-        foreach column {id gm gds gmb cgg cgd cdd vth vdsat} {
-            lappend curve($path,$li,$vi,$di,$column) [set $column]
-        }
-        if {[incr gi] == $vgs_count} {
-            set gi 0
-            if {[incr di] == [llength $vdss]} {
-                set di 0
-                if {[incr vi] == [llength $vsbs]} { set vi 0; incr li }
-            }
-        }
-    }
+    set lines($path) $all_lines
     set header($path) $found
     return $found
 }
@@ -154,36 +127,74 @@ proc crubs::table::check_expected {path found expected} {
     }
 }
 
-# One curve over vgs at grid indices, as a list. A curve's numbers are checked
-# the first time it is used, which keeps loading a large table quick.
+# One curve over vgs at grid indices, as a list. The rows of a curve are
+# parsed and checked the first time it is asked for, which keeps loading a
+# large table quick.
 proc crubs::table::curve {path li vi di column} {
     variable curve
-    variable header
-    variable checked
-    if {![info exists checked($path,$li,$vi,$di)]} {
-        set grid [dict get $header($path) grid]
-        set vgs_count [llength [dict get $grid vgs]]
-        foreach name {id gm gds gmb cgg cgd cdd vth vdsat} {
-            set gi 0
-            foreach value $curve($path,$li,$vi,$di,$name) {
-                if {![string is double -strict $value]} {
-                    set row [expr {((($li * [llength [dict get $grid vsb]]) + $vi)
-                        * [llength [dict get $grid vds]] + $di) * $vgs_count + $gi}]
-                    crubs::bad_input "$path:[expr {$row + 3}]: $name '$value' is not a number"
-                }
-                incr gi
-            }
-        }
-        set checked($path,$li,$vi,$di) 1
+    if {![info exists curve($path,$li,$vi,$di,id)]} {
+        parse_curve $path $li $vi $di
     }
     return $curve($path,$li,$vi,$di,$column)
 }
 
+proc crubs::table::parse_curve {path li vi di} {
+    variable header
+    variable lines
+    variable curve
+    variable columns
+    set grid [dict get $header($path) grid]
+    set lengths [dict get $grid length]
+    set vsbs [dict get $grid vsb]
+    set vdss [dict get $grid vds]
+    set vgss [dict get $grid vgs]
+    if {$li < 0 || $li >= [llength $lengths] || $vi < 0 || $vi >= [llength $vsbs]
+        || $di < 0 || $di >= [llength $vdss]} {
+        error "$path: no curve at grid indices $li $vi $di"
+    }
+    set width [llength $columns]
+    set quantities [lrange $columns 4 end]
+    foreach name $quantities { set values($name) {} }
+
+    # line numbers count from 1, with the title and header on lines 1 and 2
+    set vgs_count [llength $vgss]
+    set first [expr {((($li * [llength $vsbs]) + $vi) * [llength $vdss] + $di) * $vgs_count + 2}]
+    set number $first
+    set gi 0
+    foreach line [lrange $lines($path) $first [expr {$first + $vgs_count - 1}]] {
+        incr number
+        if {[llength $line] != $width} {
+            crubs::bad_input "$path:$number: expected $width values, found [llength $line]"
+        }
+        lassign $line length vsb vds vgs id gm gds gmb cgg cgd cdd vth vdsat
+        if {[catch {
+            if {abs($vgs - [lindex $vgss $gi]) > 1e-6 || ($gi == 0 && (abs($length - [lindex $lengths $li]) > 1e-6
+                || abs($vsb - [lindex $vsbs $vi]) > 1e-6 || abs($vds - [lindex $vdss $di]) > 1e-6))} {
+                error "out of order"
+            }
+        }]} {
+            crubs::bad_input "$path:$number: point ($length um, $vsb V, $vds V, $vgs V) is out of grid order, expected ([lindex $lengths $li] um, [lindex $vsbs $vi] V, [lindex $vdss $di] V, [lindex $vgss $gi] V)"
+        }
+
+        # only digits, signs, points and exponents get this far, so an overflow is the one infinity left
+        foreach name $quantities {
+            set value [set $name]
+            if {![string is double -strict $value] || !(abs($value) < Inf)} {
+                crubs::bad_input "$path:$number: $name '$value' is not a number"
+            }
+            lappend values($name) $value
+        }
+        incr gi
+    }
+    foreach name $quantities {
+        set curve($path,$li,$vi,$di,$name) $values($name)
+    }
+}
+
 proc crubs::table::forget {path} {
     variable header
+    variable lines
     variable curve
-    variable checked
-    unset -nocomplain header($path)
+    unset -nocomplain header($path) lines($path)
     array unset curve "$path,*"
-    array unset checked "$path,*"
 }

@@ -1,4 +1,4 @@
-# Kit files: both load, their corners are the locked ones, bad files are refused by line
+# Kit files: both load, their corners are the locked ones, their capacitor units match the models, bad files are refused by line
 source sizer/errors.tcl
 source sizer/kit.tcl
 source tests/helpers.tcl
@@ -36,6 +36,13 @@ proc kit_tests::locked_corners {path} {
     return $corners
 }
 
+# The unit capacitance of a kit's capacitor entry, in pF
+proc kit_tests::unit_picofarads {kit} {
+    set capacitor [dict get [crubs::kit::load $kit] capacitor]
+    set side [expr {[dict get $capacitor unit_side] + [dict get $capacitor side_extension]}]
+    return [expr {[dict get $capacitor density] * $side ** 2 * 1e12}]
+}
+
 namespace eval kit_tests {
 
 test kits_corners_are_the_locked_ones {
@@ -70,6 +77,32 @@ test kits_sky130_uses_the_combined_library {
     assert {[string match "*/libs.tech/combined/sky130.lib.spice" $library]} "sky130 library is $library"
 }
 
+# tests/test_cap_unit_value.tcl holds the same 0.8946 pF against ngspice
+test kits_sky130_capacitor_unit {
+    set value [kit_tests::unit_picofarads sky130]
+    assert {abs($value / 0.8946 - 1) < 1e-3} "sky130 unit is [format %.4f $value] pF, not 0.8946 pF"
+}
+
+test kits_sg13g2_capacitor_unit_matches_ngspice {
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not on the path" }
+    set library $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib
+    set deck build/tests/cap_cmim_ac.spice
+    write_text $deck [join [list "cap_cmim unit at cap_typ" ".lib $library cap_typ" \
+        "vtest top 0 dc 0 ac 1" "xunit top 0 cap_cmim w=26u l=26u" \
+        ".control" "ac lin 1 1e6 1e6" "let capacitance = -imag(i(vtest)) / (2 * pi * 1e6)" \
+        "print capacitance" ".endc" ".end"] \n]\n
+    set log build/tests/cap_cmim_ac.log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $deck ($message), see $log"
+    }
+    if {![regexp -line {^capacitance\s*=\s*(\S+)$} [read_text $log] -> farads] || ![string is double -strict $farads]} {
+        error "$log: no capacitance printed"
+    }
+    set value [kit_tests::unit_picofarads sg13g2]
+    assert {abs($value / ($farads * 1e12) - 1) < 1e-3} \
+        "sg13g2 unit is [format %.4f $value] pF from the kit, [format %.4f [expr {$farads * 1e12}]] pF in ngspice"
+}
+
 # refusals, each naming the file and, where one command is at fault, its line
 foreach {name arguments message} [list \
     nokit {--kit nokit} \
@@ -77,7 +110,7 @@ foreach {name arguments message} [list \
     missing_file {--kit tests/cases/kits/absent.tcl} \
         "tests/cases/kits/absent.tcl: kit file not found" \
     unknown_device_key {--kit tests/cases/kits/unknown_key.tcl} \
-        "tests/cases/kits/unknown_key.tcl:6: device nmos: unknown key 'threshold' (keys: model, polarity, instance, probe, parameters, columns, length_min, length_max, width_min, width_max, finger_widths, lengths)" \
+        "tests/cases/kits/unknown_key.tcl:6: device nmos: unknown key 'threshold' (keys: model, polarity, instance, probe, parameters, columns, length_min, length_max, width_min, width_max, finger_widths, lengths, avt)" \
     corner_without_section {--kit tests/cases/kits/corner_without_section.tcl} \
         "tests/cases/kits/corner_without_section.tcl: corner ss_hot_low names process 'ss', which has no section" \
     length_below_range {--kit tests/cases/kits/length_below_range.tcl} \
@@ -86,6 +119,14 @@ foreach {name arguments message} [list \
         "tests/cases/kits/sweep_backwards.tcl:3: range '1.5 0.5 0.25' must run upward with a positive step" \
     unclosed_command {--kit tests/cases/kits/unclosed.tcl} \
         "tests/cases/kits/unclosed.tcl:3: command not closed at the end of the file" \
+    role_missing {--kit tests/cases/kits/role_missing.tcl} \
+        "tests/cases/kits/role_missing.tcl: no role bias_p (roles: input_pair, cascode_n, mirror, cascode_p, booster_n, booster_p, shifter_n, shifter_p, bias_n, bias_p, second_stage)" \
+    role_unknown_key {--kit tests/cases/kits/role_unknown_key.tcl} \
+        "tests/cases/kits/role_unknown_key.tcl:3: role input_pair: unknown key 'width' (keys: device, gmid, length)" \
+    role_length_outside {--kit tests/cases/kits/role_length_outside.tcl} \
+        "tests/cases/kits/role_length_outside.tcl: role mirror length 12 um is outside 0.45 to 10 um of device nmos" \
+    capacitor_missing_key {--kit tests/cases/kits/capacitor_missing_key.tcl} \
+        "tests/cases/kits/capacitor_missing_key.tcl:3: capacitor: missing key 'side_extension'" \
 ] {
     test kits_$name [list apply {{arguments message} {
         expect_refusal [run_crubs sizer characterise $arguments] 2 $message

@@ -44,14 +44,29 @@ test table_missing_file {
         "build/tests/tables/empty/nmos_w5_tt.tbl: table not found (run characterise first)"
 }
 
+# A curve's rows are parsed the first time a look-up uses that curve. The
+# look-up of these tests (L = 1 um, VSB = 0 V, VDS = 1 V) uses lines 133 to 197
+# alone, so the faulty lines are placed there.
 test table_with_nan {
-    set tables [table_tests::faulty nan { table_tests::replace_value $lines 200 4 nan }]
-    expect_refusal [table_tests::lookup $tables --gmid 10] 2 "$tables/nmos_w5_tt.tbl:200: 'nan' is not a number"
+    set tables [table_tests::faulty nan { table_tests::replace_value $lines 180 4 nan }]
+    expect_refusal [table_tests::lookup $tables --gmid 10] 2 "$tables/nmos_w5_tt.tbl:180: 'nan' is not a number"
 }
 
 test table_with_inf {
-    set tables [table_tests::faulty inf { table_tests::replace_value $lines 300 5 -inf }]
+    set tables [table_tests::faulty inf { table_tests::replace_value $lines 190 5 -inf }]
+    expect_refusal [table_tests::lookup $tables --gmid 10] 2 "$tables/nmos_w5_tt.tbl:190: '-inf' is not a number"
+}
+
+# letters are found at load, even in a curve that no look-up uses
+test table_with_inf_in_an_unused_curve {
+    set tables [table_tests::faulty inf_unused { table_tests::replace_value $lines 300 5 -inf }]
     expect_refusal [table_tests::lookup $tables --gmid 10] 2 "$tables/nmos_w5_tt.tbl:300: '-inf' is not a number"
+}
+
+# digits alone can still overflow to an infinity
+test table_value_overflows {
+    set tables [table_tests::faulty overflow { table_tests::replace_value $lines 170 6 1e999 }]
+    expect_refusal [table_tests::lookup $tables --gmid 10] 2 "$tables/nmos_w5_tt.tbl:170: gds '1e999' is not a number"
 }
 
 test table_truncated {
@@ -61,12 +76,11 @@ test table_truncated {
 
 test table_line_cut_short {
     set tables [table_tests::faulty cut_short {
-        lreplace $lines 99 99 [lrange [lindex $lines 99] 0 7]
+        lreplace $lines 159 159 [lrange [lindex $lines 159] 0 7]
     }]
-    expect_refusal [table_tests::lookup $tables --gmid 10] 2 "$tables/nmos_w5_tt.tbl:100: expected 13 values, found 8"
+    expect_refusal [table_tests::lookup $tables --gmid 10] 2 "$tables/nmos_w5_tt.tbl:160: expected 13 values, found 8"
 }
 
-# a garbled number is found when its curve is first used (L = 1 um, VSB = 0 V, VDS = 1 V)
 test table_garbled_number {
     set tables [table_tests::faulty garbled { table_tests::replace_value $lines 140 5 1.2.3e-5 }]
     expect_refusal [table_tests::lookup $tables --gmid 10] 2 "$tables/nmos_w5_tt.tbl:140: gm '1.2.3e-5' is not a number"
@@ -74,12 +88,12 @@ test table_garbled_number {
 
 test table_rows_out_of_order {
     set tables [table_tests::faulty swapped {
-        set row [lindex $lines 10]
-        lreplace [lreplace $lines 10 10 [lindex $lines 11]] 11 11 $row
+        set row [lindex $lines 149]
+        lreplace [lreplace $lines 149 149 [lindex $lines 150]] 150 150 $row
     }]
     set result [table_tests::lookup $tables --gmid 10]
     assert {[dict get $result status] == 2} "exit [dict get $result status]"
-    assert {[string match "$tables/nmos_w5_tt.tbl:11: point * is out of grid order*" \
+    assert {[string match "$tables/nmos_w5_tt.tbl:150: point * is out of grid order*" \
         [dict get $result stderr]]} [dict get $result stderr]
 }
 
@@ -112,12 +126,12 @@ test table_not_written_by_characterise {
 # look-up options
 test table_lookup_unknown_option {
     expect_refusal [table_tests::lookup tests/cases/tables/sky130 --gmid 10 --gain 3] 2 \
-        "lookup: unknown option --gain (known: --kit, --device, --width, --corner, --length, --vds, --vsb, --gmid, --vgs, --tables)"
+        "lookup: unknown option --gain (known: --kit, --device, --width, --corner, --length, --vds, --vsb, --gmid, --vgs, --id, --tables)"
 }
 
 test table_lookup_gmid_and_vgs {
     expect_refusal [table_tests::lookup tests/cases/tables/sky130 --gmid 10 --vgs 1] 2 \
-        "lookup: give --gmid or --vgs, not both"
+        "lookup: give exactly one of --gmid, --vgs and --id"
 }
 
 test table_lookup_value_not_a_number {

@@ -41,7 +41,10 @@ defaults {
 }
 
 # Every instance gets an explicit l, because the subcircuit's default length
-# lies below the valid range
+# lies below the valid range. avt is sg13g2_hv_nmos_delvto_mm and
+# sg13g2_hv_pmos_delvto_mm of models/sg13g2_moshv_mismatch.lib (there in V um),
+# which sg13g2_moshv_mod_mismatch.lib divides by sqrt(m l w) in um2 for each
+# device, the same form as sky130's figures.
 device nmos {
     model sg13_hv_nmos
     polarity n
@@ -49,6 +52,7 @@ device nmos {
     probe {@n.{name}.nsg13_hv_nmos[{parameter}]}
     length_min 0.45
     lengths {0.45 0.6 0.8 1 1.5 2 3 4}
+    avt 7
 }
 
 device pmos {
@@ -58,11 +62,32 @@ device pmos {
     probe {@n.{name}.nsg13_hv_pmos[{parameter}]}
     length_min 0.4
     lengths {0.4 0.6 0.8 1 1.5 2 3 4}
+    avt 4.5
 }
+
+# default gm/ID (S/A) and length (um) of each role; a specification can override them
+role input_pair   {device nmos gmid 15  length 2}
+role cascode_n    {device nmos gmid 12  length 1}
+role mirror       {device pmos gmid 5   length 4}
+role cascode_p    {device pmos gmid 10  length 1}
+role booster_n    {device nmos gmid 4.5 length 1}
+role booster_p    {device pmos gmid 4.5 length 1}
+role shifter_n    {device nmos gmid 16  length 1}
+role shifter_p    {device pmos gmid 16  length 1}
+role bias_n       {device nmos gmid 10  length 2}
+role bias_p       {device pmos gmid 10  length 2}
+role second_stage {device pmos gmid 10  length 0.5}
+
+# MIM unit of the compensation capacitors. The density is cap_carea of
+# models/cornerCAP.lib at cap_typ (10 % less at cap_wcs, 10 % more at
+# cap_bcs). The side extension stands for the sidewall term CJSW = 40e-18 F/um
+# of model cmim_core in models/capacitors_mod.lib, as 2 CJSW / cap_carea, so a
+# 26 um unit is 1.018 pF, the figure ngspice gives for cap_cmim at cap_typ.
+capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26}
 
 sweep vgs {0 2.7 0.025}
 sweep vds {0.025 1.0 0.025} {1.1 3.6 0.1}
-sweep vsb {0 1.5 0.25}
+sweep vsb {0 2.0 0.25}
 supply_max 3.6
 
 floor 1e-12

@@ -31,12 +31,15 @@ defaults {
     lengths {0.5 0.6 0.8 1 1.5 2 3 4}
 }
 
-# The library sets .option scale=1.0u, so w and l are written in um
+# The library sets .option scale=1.0u, so w and l are written in um. avt is
+# sw_mm_vth0 of each device in continuous/models_global.spice (there in V um),
+# where the PMOS figure is marked as an estimate.
 device nmos {
     model sky130_fd_pr__nfet_g5v0d10v5
     polarity n
     instance {{name} {drain} {gate} {source} {bulk} sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length} nf=1}
     probe {@m.{name}.msky130_fd_pr__nfet_g5v0d10v5[{parameter}]}
+    avt 8.2
 }
 
 device pmos {
@@ -44,12 +47,36 @@ device pmos {
     polarity p
     instance {{name} {drain} {gate} {source} {bulk} sky130_fd_pr__pfet_g5v0d10v5 w={width} l={length} nf=1}
     probe {@m.{name}.msky130_fd_pr__pfet_g5v0d10v5[{parameter}]}
+    avt 12
 }
+
+# Default gm/ID (S/A) and length (um) of each role; a specification can
+# override them. The size command takes the lengths of the pair and the
+# mirror up for offset, and the shifter diodes' fingers and M10's length for
+# headroom and phase margin. The boosters are long so that one 2 um finger
+# still runs near gm/ID 4.5, and M10 and the NMOS mirrors run low in gm/ID for
+# VSG10 (node 2, DR23) and the tail's knee.
+role input_pair   {device nmos gmid 15  length 2}
+role cascode_n    {device nmos gmid 12  length 1}
+role mirror       {device pmos gmid 6   length 4}
+role cascode_p    {device pmos gmid 10  length 1}
+role booster_n    {device nmos gmid 4.5 length 2}
+role booster_p    {device pmos gmid 4.5 length 2}
+role shifter_n    {device nmos gmid 16  length 1}
+role shifter_p    {device pmos gmid 16  length 1}
+role bias_n       {device nmos gmid 12  length 2}
+role bias_p       {device pmos gmid 10  length 2}
+role second_stage {device pmos gmid 6   length 0.5}
+
+# MIM unit of the compensation capacitors: density is sw_cap_mim_ca and the
+# side extension sw_cap_mim_dw of continuous/parameters_cap_nom.spice. The
+# models grow each drawn side by it, so a 21 um unit is 0.895 pF.
+capacitor {model sky130_fd_pr__cap_mim_m3_1 density 2e-15 side_extension 0.15 unit_side 21}
 
 # magnitudes in volts; VDS is fine below 1 V, where the knee lies
 sweep vgs {0 2.7 0.025}
 sweep vds {0.025 1.0 0.025} {1.1 3.6 0.1}
-sweep vsb {0 1.5 0.25}
+sweep vsb {0 2.0 0.25}
 supply_max 3.6
 
 # leakage floor in A per um of finger width; points at or below it form no gm/ID

@@ -1,0 +1,37 @@
+# kit file case: role mirror is longer than the device's 10 um (whole-file check)
+kit role_length_outside
+library {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib}
+section tt {.lib {library} mos_tt}
+spiceinit {}
+device nmos {
+    model sg13_hv_nmos
+    polarity n
+    instance {{name} {drain} {gate} {source} {bulk} sg13_hv_nmos w={width}u l={length}u ng=1}
+    probe {@n.{name}.nsg13_hv_nmos[{parameter}]}
+    parameters {ids gm}
+    columns {id {$ids} gm {$gm} gds 0 gmb 0 cgg 0 cgd 0 cdd 0 vth 0 vdsat 0}
+    length_min 0.45
+    length_max 10
+    width_min 0.3
+    width_max 10
+    finger_widths {5}
+    lengths {1}
+}
+sweep vgs {0 1.6 0.025}
+sweep vds {0.5 1.5 0.25}
+sweep vsb {0 0.5 0.5}
+supply_max 3.6
+floor 1e-12
+corner tt process tt temperature 27 vdd 3.3
+role input_pair   {device nmos gmid 15  length 2}
+role cascode_n    {device nmos gmid 12  length 1}
+role mirror       {device nmos gmid 5   length 12}
+role cascode_p    {device nmos gmid 10  length 1}
+role booster_n    {device nmos gmid 4.5 length 1}
+role booster_p    {device nmos gmid 4.5 length 1}
+role shifter_n    {device nmos gmid 16  length 1}
+role shifter_p    {device nmos gmid 16  length 1}
+role bias_n       {device nmos gmid 10  length 2}
+role bias_p       {device nmos gmid 10  length 2}
+role second_stage {device nmos gmid 10  length 0.5}
+capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26}

@@ -2,7 +2,7 @@
 
 CRUBS is a gm/ID sizing tool in plain Tcl for gain-boosted two-stage op-amps with indirect compensation, after "High Gain Amplifier with Enhanced Cascoded Compensation". The first stage is a telescopic amplifier whose cascodes are regulated by single-transistor boosters, and the compensation capacitors return through the low-impedance cascode nodes. We prove the tool on one op-amp (`boosted_opamp`, 3.3 V, CL = 10 pF), sized, laid out and signed off on sky130 and on SG13G2.
 
-What exists today is the first half of the sizing tool (kit files, the gm/ID tables it sweeps in ngspice, their look-up and the design equations of the reference), the first sky130 leaf cells and the sign-off configurations of both kits. The `size` and `compare` commands are not built yet. signoff/pending lists every part and every row of the specification that is not built or not met.
+What exists today is the sizing tool without its `compare` command (kit files, the gm/ID tables it sweeps in ngspice, their look-up, the design equations of the reference and the sizing of the op-amp on sky130 at every locked corner), the first sky130 leaf cells and the sign-off configurations of both kits. signoff/pending lists every part and every row of the specification that is not built or not met.
 
 ## Required tools
 
@@ -25,10 +25,11 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job. Until the size command lands it builds the sky130 leaf-cell layouts from their scripts into build/layout/sky130 and prints signoff/pending |
-| `make test` | what CI runs: the leaf-cell layouts, our own tests, then `signoff run` whole on both configurations |
+| `make` | the main job: builds the sky130 leaf-cell layouts from their scripts into build/layout/sky130, characterises sky130 if its tables are missing, sizes the default op-amp into build/sizing/sky130 and prints the summary of its report, then signoff/pending |
+| `make test` | what CI runs: the leaf-cell layouts, the sizing (with the tables first), our own tests, then `signoff run` whole on both configurations |
 | `make layout` | only the leaf-cell layouts, into build/layout/sky130 |
 | `make tables` | the sky130 gm/ID tables at every locked corner, into build/tables/sky130 (`JOBS=N` ngspice runs at once) |
+| `make sizing` | only the sizing of the default sky130 op-amp (spec/boosted_opamp.spec), characterising first if no finished characterise run is in build/ |
 | `make lock` | copies the locked limits into signoff/ after the lock changes (for a developer, never run by CI) |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which is how both configurations end today. `make test` fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR, or when one of our own tests fails that is not a listed miss in tests/misses.txt.
@@ -40,9 +41,10 @@ The tool is plain Tcl 8.6 with tcllib, run as `tclsh sizer/crubs.tcl COMMAND`.
 | Command | What it does |
 |---|---|
 | `characterise --kit K` | writes one ngspice control script per device, finger width and corner, runs them through make (one thread each, `--jobs N` at once) and writes the gm/ID tables to build/tables/K/ |
-| `lookup --kit K --device D --width W --corner C --length L --vds V --vsb V --gmid G` | one interpolated point of a table (`--vgs V` in place of `--gmid`) |
+| `lookup --kit K --device D --width W --corner C --length L --vds V --vsb V --gmid G` | one interpolated point of a table (`--vgs V` or the current of one finger, `--id A`, in place of `--gmid`) |
 | `equations --gm G --gm10 G --c2 C --cl C` | the equations of Section 4 of "High Gain Amplifier with Enhanced Cascoded Compensation", printed and corrected forms side by side; `--cc`, `--ro` and `--gmc` add figures, and `--fgbw F` takes Cc from equation 14 and gm10 from equation 16 |
-| `size`, `compare` | not built yet |
+| `size --kit K --spec FILE` | sizes the op-amp for a specification at every corner of the kit and writes the sizes, the report, the small-signal netlist and a figures file into build/sizing/K/ (`--out DIR` elsewhere, `--tables DIR` for other tables) |
+| `compare` | not built yet |
 
 Exit status is 0 when done, 2 for bad input, 3 for a target that can't be met and 4 for an internal error, which prints its errorInfo. Every refusal names the file and line, the option or the corner. `--kit` takes a kit name from sizer/kits/ or the path of a kit file ending in `.tcl`.
 
@@ -52,7 +54,7 @@ sizer/kits/sky130.tcl and sizer/kits/sg13g2.tcl name each device's model, its ng
 
 ### Tables
 
-Each table is one device at one finger width and corner, swept over lengths, VSB, VDS and VGS (magnitudes for either polarity). The default grid is VGS 0 V to 2.7 V in 25 mV steps, VDS 25 mV to 1 V in 25 mV steps and on to 3.6 V in 100 mV steps, VSB 0 V to 1.5 V in 250 mV steps, and eight lengths per device. The first line says the file is generated, and the second line holds the header: kit, device, model, finger width, corner, temperature, supply, model files, ngspice version, the command that wrote it, the leakage floor and the grid. Every row is one grid point, in grid order, with these columns per finger:
+Each table is one device at one finger width and corner, swept over lengths, VSB, VDS and VGS (magnitudes for either polarity). The default grid is VGS 0 V to 2.7 V in 25 mV steps, VDS 25 mV to 1 V in 25 mV steps and on to 3.6 V in 100 mV steps, VSB 0 V to 2 V in 250 mV steps (the cascode sources reach 1.6 V at 3.6 V), and eight lengths per device. The first line says the file is generated, and the second line holds the header: kit, device, model, finger width, corner, temperature, supply, model files, ngspice version, the command that wrote it, the leakage floor and the grid. Every row is one grid point, in grid order, with these columns per finger:
 
 | Column | Unit | Meaning |
 |---|---|---|
@@ -66,9 +68,32 @@ Each table is one device at one finger width and corner, swept over lengths, VSB
 
 The look-up was compared with ngspice runs of the same NMOS on each kit at gm/ID 10, L = 1 µm and VDS = 0.875 V, on a VSB node and halfway between two: current and gm within 0.7 %, and the three capacitance columns, against two ac runs, within 0.6 %. `make test` runs that comparison (tests/test_characterise.tcl) and writes its figures to build/tests/lookup_against_ngspice_K.txt. A table is refused when its header names another kit, device, width or corner, when a row is missing, out of grid order or short, or when a value is not a finite number. Points whose current lies at or below the leakage floor (1 pA per µm of width) take no part in gm/ID. A look-up at a gm/ID takes the strong-inversion side of the curve's peak, interpolates the current logarithmically and everything else linearly, and refuses a point outside the grid or a gm/ID that the device does not reach there, naming the corner. Between VSB nodes it weighs in sqrt(0.8 V + VSB), the shape of the body effect, rather than in VSB itself, because a straight line there sets VGS a few millivolts low halfway between nodes.
 
-Each characterise run writes its script count, jobs and time to build/characterise/K/summary.txt. `make tables JOBS=6` on an 8-core machine swept the 28 sky130 scripts (two devices, two finger widths, seven corners) in 147 s.
+Each characterise run writes its script count, jobs and time to build/characterise/K/summary.txt. With VSB up to 2 V, `characterise --kit sky130 --jobs 6` on an 8-core machine swept the 28 sky130 scripts (two devices, two finger widths, seven corners) in 261 s while other runs shared the machine. A table is read whole but each curve is parsed and checked the first time it is used, so loading a full table takes about 0.75 s.
 
 The tests use small tables that the tool wrote (tests/cases/tables/K/), and the command that wrote each stands in its header.
+
+### Sizing
+
+`size` reads a specification (spec/boosted_opamp.spec is the project's): one `key value unit` a line, with the supply and temperature ranges, the load, the rows of the specification, the design targets (65° of phase margin, 18 MHz, 60° on every booster loop, 100 mV of headroom at tt and 50 mV at every corner), the reference, booster and shifter currents and the number of capacitor units per Cc. `role NAME gmid G S/A` and `role NAME length L um` lines override the kit file's defaults for a role (input_pair, cascode_n, mirror, cascode_p, booster_n, booster_p, shifter_n, shifter_p, bias_n, bias_p, second_stage). A key it does not know, a wrong unit or a value out of range exits 2 with the file and line.
+
+It then sizes in this order, every step on every corner's own tables:
+
+1. The pair's current from the unity-gain target and Cc, and every mirrored branch in whole units of the shifter current.
+2. The lengths of the pair and the PMOS mirror for the offset budget, √(pair² + mirror²), with the mirror referred through gm5/gm1.
+3. M10's length and M9's current for the phase-margin target at the worst corner, then M9 up to the current that a linear follower step needs at every corner, (CL + 2 Cc) × step × 2π × fu, within a current budget that keeps the margin of the specification to the supply-current row.
+4. The fingers of the shifter diodes that leave the most margin over the knee to the worst device of their stack, at both ends of the benches' input common mode. The margin is VDS minus the knee, the VDS at which gm is 10 % below its value at 1 V.
+5. Cgb, the least that gives every booster loop its margin, raised until the op-amp's own margin reaches its target.
+6. Every figure again with the final sizes, and the small-signal netlist with its runs.
+
+The tool predicts with the node equations of the whole signal path, every device as its gm, gmb, gds and capacitances at its operating point, with only the tail idealised. The second simulation is ngspice on the written small-signal netlist (sizer/model/small_signal.sp, tail included): its AC response with the drive on inn, its follower step, and its poles, which are the eigenvalues of the netlist's own matrices because ngspice's `pz` stalls on it. The report gives both side by side with the closed forms of the reference. A device margin under the headroom targets, a row of the specification that the prediction misses, or a right-half-plane pole of the follower exits 3 after the outputs are written, and lists each.
+
+| Output | Contents |
+|---|---|
+| design/sky130/boosted_opamp.sizes | every device's role, model, finger width, fingers, length and current, and the capacitors |
+| doc/sizing_sky130.md | the report: open loop per corner, compensation, booster loops, slew, headroom per device and corner, fault predictions, linear settling, offset, current, area and the devices |
+| sizer/model/small_signal.sp | the small-signal netlist, one `.lib` section per corner |
+
+All three are written into build/sizing/sky130/ by `make sizing`, and the committed copies are those files. The sky130 configuration's `[[rebuilt]]` entries have `signoff` hold them equal, so after a change to the tool or the specification, run `make sizing` and copy the three files back.
 
 ## Layout
 
@@ -91,7 +116,8 @@ The sizes are the starting budget of the architecture. The cells are redrawn to 
 | design/K/ | schematics per kit |
 | layout/K/ | leaf-cell scripts and layouts per kit |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| sizer/ | the sizing tool, with its kit files in sizer/kits/ |
+| spec/ | the specification that the size command reads |
+| sizer/ | the sizing tool, with its kit files in sizer/kits/ and the generated small-signal netlist in sizer/model/ |
 | tools/ | our own netlist checks |
 | tests/ | our own tests (`tclsh tests/run.tcl`), test inputs we wrote in tests/cases/, inputs taken from elsewhere in tests/fixtures/, planted bugs in tests/planted/ |
-| doc/ | the design review table |
+| doc/ | the design review table, the sizing report and the design notes |

@@ -28,12 +28,12 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - Cc on nodes 1 and 3 pulls the cascode-source pole down to about 40 MHz, and the booster loops cross over near 190 MHz with negative margin.
      - high
      - A compensation capacitor Cgb (about 0.6 pF) on every booster output, sized by the tool, with each loop's margin reported at every corner.
-     - `size_no_right_half_plane_pole` (the poles of sizer/model/small_signal.sp at tt and ff_cold_high, open loop and follower, all in the left half-plane) and the report's booster loops at every corner (74.9° or more with Cgb of 0.60 pF and 0.70 pF). The loop-gain probe on the schematic and `step.overshoot_pct` are issue 11's, not yet built.
+     - `size_no_right_half_plane_pole` (the poles of sizer/model/small_signal.sp at tt and ff_cold_high, open loop and follower, all in the left half-plane) and the report's booster loops at every corner (75.3° or more with Cgb of 0.55 pF and 0.85 pF). The loop-gain probe on the schematic and `step.overshoot_pct` are issue 11's, not yet built.
    * - DR4
      - With the first-cut sizes (83° at tt) halving Cc leaves 67°, so the planted fault does not fail the 55° row.
      - high
      - Target 65° at the worst corner, which needs gm10 of 0.3 to 0.5 mS. The tool prints the margin with Cc halved. A fault that is not caught becomes a listed miss, and the design is not weakened.
-     - The sizing report's prediction: with Cc halved the small-signal netlist keeps 56.5° to 60.3°, above 55° at every corner, because M9 is sized for the linear step and puts the second pole far out. So the fault is not expected to fail its row, and it stays listed (row crubs:fault:cc_halved) with the design unchanged. The `[[fault]]` entry is not yet built.
+     - The sizing report's prediction: with Cc halved the small-signal netlist gives 54.9° to 59.3°, under 55° only at ss_cold_low and fs_cold_low and by 0.15° or less, because M9 is sized for the linear step and puts the second pole far out. The catch is that narrow, and it stays listed (row crubs:fault:cc_halved) with the design unchanged until the schematic runs show it. The `[[fault]]` entry is not yet built.
    * - DR5
      - Tying MGB2's gate to a fixed bias line cuts M4 off, the output sits at VSS and the ac bench has no crossing, which is a crash and not a catch.
      - high
@@ -43,7 +43,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - With body effect on the shifter diode the protected VDS is only about 0.21 V, leaving 20 mV above VDSAT for M1 and M6.
      - high
      - PMOS diodes in their own n-well with body tied to source. The tool chooses the booster gm/ID and the diode size with body effect for 100 mV of margin at tt and 50 mV at every corner.
-     - The sizing's headroom table (every device, every corner, both ends of the input common mode), and `size_headroom_of_m1_by_hand`, which rebuilds VDS1 at tt from the tables with the diode's VSB one VDS1 above the tail. The least margin is 54 mV (MB at fs_cold_low) and 128 mV at tt. The op bench comparison is issue 11's, not yet built.
+     - The sizing's headroom table (every device, every corner, both ends of the input common mode), and `size_headroom_of_m1_by_hand`, which rebuilds VDS1 at tt from the tables with the diode's VSB one VDS1 above the tail. The least margin is 51 mV (MB at fs_cold_low) and 128 mV at tt. The op bench comparison is issue 11's, not yet built.
    * - DR7
      - A follower hides a booster stuck at a rail, because the output error stays near 0.3 mV with 35 dB of gain lost.
      - medium
@@ -88,17 +88,17 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - With the cascode gm finite (0.67 mS, from the 40 MHz cascode-source pole) the second pole is a complex pair, 1 + s·C2(CL + 2Cc)/(2·gm10·Cc) + s²·C2·CL/(2·gm10·gmc). At gm10 = 1 mS, Cc = 2.65 pF, C2 = 0.25 pF and CL = 10 pF that is 116 MHz with Q near 1.9, not a real pole at 220 MHz.
      - high
      - The sizer's model carries the cascodes' finite gm and source capacitance, and the report gives its pair beside the closed quadratic with the cascode gm from the tables. A test checks the pair's frequency and Q against the device-level netlist.
-     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89), `equations_dr15_cascode_pair`, and `size_pair_against_netlist_poles`: at tt the model's pair (162.1 MHz, Q 2.63) lies within 10 % of the netlist's (161.8 MHz, Q 2.64). The closed quadratic alone gives 173.2 MHz with Q 3.94, and its test stays in as a listed miss.
+     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89), `equations_dr15_cascode_pair`, and `size_pair_against_netlist_poles`: at tt the model's pair (155.1 MHz, Q 2.63) lies within 10 % of the netlist's (154.9 MHz, Q 2.64). The closed quadratic alone gives 167.1 MHz with Q 3.80, and its test stays in as a listed miss.
    * - DR16
      - The dominant pole lies below 1 Hz, so a gain read at 1 Hz is not the DC gain, and with MGB2 tied the gain stays above 100 dB where the operating point holds.
      - high
      - Read `gain_db` on the plateau at 1 µHz. Keep the `booster_tied` fault as the specification names it, record per corner whether the operating point holds, and list it where the gain row does not fail. The design is not made weaker.
-     - The sizing reads its gain at 1 µHz, and predicts 114 to 123 dB with MGB2 tied on the small-signal netlist, so the gain row is not expected to catch that fault where the operating point holds, while the margin falls to 50.6° to 57.7° (row crubs:fault:booster_tied). The ac bench's macromodel case and the fault's schematic runs are issue 11's, not yet built.
+     - The sizing reads its gain at 1 µHz, and predicts 114 to 122 dB with MGB2 tied on the small-signal netlist, so the gain row is not expected to catch that fault where the operating point holds, while the margin falls to 48.6° to 55.8° (row crubs:fault:booster_tied). The ac bench's macromodel case and the fault's schematic runs are issue 11's, not yet built.
    * - DR17
      - The starting second stage is too weak for 55° over corners, M10's gate is most of C2, and the booster loops cross over below the node-1 pole.
      - high
      - Size gm10 and M10's length together with C2 from M10's own capacitance, for 65° at the worst corner, and model each booster loop where it crosses over.
-     - The sizing searches M10's length and M9's current with C2 from the tables, then raises Cgb until its model gives 65° at every corner (65.6° to 69.1°). The small-signal netlist gives 63.3° to 67.3°, under 65° at four corners (row crubs:sizer:margin_target). Each booster loop's crossover and margin is in the report. The schematic's ac runs are issue 11's.
+     - The sizing searches M10's length and M9's current with C2 from the tables, then raises Cgb until its model gives 65° at every corner (65.1° to 68.6°). The small-signal netlist gives 62.7° to 66.8°, under 65° at five corners (row crubs:sizer:margin_target). Each booster loop's crossover and margin is in the report. The schematic's ac runs are issue 11's.
    * - DR18
      - Boosters at gm/ID 6 with diodes at gm/ID 20 leave too little headroom, VDSAT flatters the margin, and a diode at gm/ID 20 does not exist at 125 °C.
      - high
@@ -118,7 +118,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - On the falling edge M9 sinks CL and both Cc, and a linear 100 mV step at 18 to 25 MHz needs more current than the second stage carries.
      - medium
      - Report the current that a linear step needs beside I9 at each corner, and size I9 to it within 20 % of margin to 500 µA, or make M9 a class-AB sink.
-     - `size_slew_current_hand_calculation` (174.2 µA at 15.4 pF, 100 mV and 18 MHz), and the report's slew table: M9 carries 180 µA at tt, which covers the 193 µA that ff_cold_high needs at its +10 % reference, within the budget of 242 µA. No class-AB sink is needed. The schematic's step runs are issue 11's.
+     - `size_slew_current_hand_calculation` (174.2 µA at 15.4 pF, 100 mV and 18 MHz), and the report's slew table: M9 carries 182 µA at tt, which covers the 195 µA that ff_cold_high needs at its +10 % reference, within the budget of 242 µA. No class-AB sink is needed. The schematic's step runs are issue 11's.
    * - DR22
      - At 1 µHz the servo loop is closed, so a gain referred to the source reads 76 dB whatever the amplifier's gain.
      - medium
@@ -128,4 +128,4 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - Node 2 sits at VDD − VSG10 at M9's current, and the shifter's two gate-source voltages drift apart with temperature.
      - medium
      - Model node 2 from VSG10 at I9 and the protected VDS with each device's own temperature slope, with every device of the stack in the headroom table.
-     - The sizing looks up every corner's own table, sets node 2 from VSG10 at M9's current, and checks M8's margin at ff_hot_high (83 mV, the least at that corner). doc/design.md gives the slopes. The op bench comparison at tt is issue 11's.
+     - The sizing looks up every corner's own table, sets node 2 from VSG10 at M9's current, and checks M8's margin at ff_hot_high (85 mV, the least at that corner). doc/design.md gives the slopes. The op bench comparison at tt is issue 11's.

@@ -175,7 +175,9 @@ proc crubs::opamp::operating_point {context common_mode} {
     set protected_n 0.3
     set protected_p 0.3
 
-    for {set pass 0} {$pass < 4} {incr pass} {
+    set converged 0
+    for {set pass 0} {$pass < 30 && !$converged} {incr pass} {
+        set before $vds
         # second stage and node 2
         dict set vds M10 [expr {$vdd - $vout}]
         dict set vds M9 $vout
@@ -237,6 +239,15 @@ proc crubs::opamp::operating_point {context common_mode} {
         set vsg_pr [vgs $context MPR [dict get $vds MPR] 0]
         dict set vds MPR $vsg_pr
         dict set vds MRP [expr {$vdd - $vsg_pr}]
+
+        # until no VDS moves by 10 uV
+        set converged 1
+        dict for {name value} $vds {
+            if {abs($value - [dict get $before $name]) > 1e-5} { set converged 0; break }
+        }
+    }
+    if {!$converged} {
+        error "operating point at [dict get $context corner], input common mode $common_mode V, does not settle in 30 passes"
     }
 
     # source-bulk voltages
@@ -385,32 +396,7 @@ proc crubs::opamp::signal_model {figures cc cl cgb_n cgb_p {overrides {}}} {
         }
     }
     set nodes [concat $unknowns [lrange $known 1 end]]
-    set index [dict create]
-    set i 0
-    foreach node $nodes { dict set index $node $i; incr i }
-    set size [llength $nodes]
-    set g [lrepeat $size [lrepeat $size 0.0]]
-    set c $g
-    foreach stamp $stamps {
-        lassign $stamp kind terminals value
-        set at [lmap node $terminals { expr {$node eq "0" ? -1 : [dict get $index $node]} }]
-        if {$kind eq "G"} {
-            lassign $at plus minus control_plus control_minus
-            foreach {row sign_row} [list $plus 1 $minus -1] {
-                if {$row < 0} continue
-                foreach {column sign_column} [list $control_plus 1 $control_minus -1] {
-                    if {$column < 0} continue
-                    lset g $row $column [expr {[lindex $g $row $column] + $sign_row * $sign_column * $value}]
-                }
-            }
-        } else {
-            lassign $at plus minus
-            foreach {row column sign} [list $plus $plus 1 $minus $minus 1 $plus $minus -1 $minus $plus -1] {
-                if {$row < 0 || $column < 0} continue
-                lset c $row $column [expr {[lindex $c $row $column] + $sign * $value}]
-            }
-        }
-    }
+    lassign [crubs::poles::assemble $stamps $nodes] g c
     return [dict create unknowns [llength $unknowns] nodes $nodes g $g c $c \
         gm1 [dict get $figures M1 gm] gmb1 [dict get $figures M1 gmb]]
 }
@@ -560,22 +546,30 @@ proc crubs::opamp::booster_loop {figures cascode cgb cc} {
     set source [dict get $loop source]
     set below [dict get $loop below]
 
-    # shifter node, booster output and cascode source
-    set g_shift [expr {[{*}$get $diode gm] + [{*}$get $diode gds] + [{*}$get $source gds]}]
-    set c_shift [expr {[{*}$get $booster cgg] + [{*}$get $source cdd] + [{*}$get $diode cdd]}]
+    # shifter node, booster output and cascode source. The diode's own
+    # gate-source capacitance bridges it, so the shifter has a zero at gm
+    # over that capacitance and a pole at its conductance over it and the
+    # node's capacitance.
+    set g_diode [{*}$get $diode gm]
+    set c_diode [expr {[{*}$get $diode cgg] - [{*}$get $diode cgd]}]
+    set g_shift [expr {$g_diode + [{*}$get $diode gds] + [{*}$get $source gds]}]
+    set c_shift [expr {$c_diode + [{*}$get $booster cgg] + [{*}$get $source cdd] + [{*}$get $diode cdd]}]
     set g_out [expr {[{*}$get $booster gds] + [{*}$get $load gds]}]
     set c_out [expr {$cgb + [{*}$get $cascode cgg] + [{*}$get $booster cdd] + [{*}$get $load cdd]}]
     set g_node [expr {[{*}$get $cascode gm] + [{*}$get $cascode gmb] + [{*}$get $cascode gds] + [{*}$get $below gds]}]
     set c_node [expr {[{*}$get $below cdd] + [{*}$get $cascode cgg] + [{*}$get $cascode cdd]
         - 2.0 * [{*}$get $cascode cgd] + [dict get $loop cc] * $cc}]
-    set dc [expr {[{*}$get $diode gm] / $g_shift * [{*}$get $booster gm] / $g_out \
+    set dc [expr {$g_diode / $g_shift * [{*}$get $booster gm] / $g_out \
         * [{*}$get $cascode gm] / $g_node}]
-    set gain [list apply {{dc g_shift c_shift g_out c_out g_node c_node omega} {
-        expr {$dc / sqrt((1 + ($omega * $c_shift / $g_shift) ** 2) * (1 + ($omega * $c_out / $g_out) ** 2)
+    set gain [list apply {{dc g_diode c_diode g_shift c_shift g_out c_out g_node c_node omega} {
+        expr {$dc * sqrt(1 + ($omega * $c_diode / $g_diode) ** 2)
+            / sqrt((1 + ($omega * $c_shift / $g_shift) ** 2) * (1 + ($omega * $c_out / $g_out) ** 2)
             * (1 + ($omega * $c_node / $g_node) ** 2))}
-    }} $dc $g_shift $c_shift $g_out $c_out $g_node $c_node]
+    }} $dc $g_diode $c_diode $g_shift $c_shift $g_out $c_out $g_node $c_node]
     if {$dc <= 1.0} {
-        return [dict create gain_db [expr {20 * log10($dc)}] crossover_hz "" pm_deg ""]
+        return [dict create gain_db [expr {20 * log10($dc)}] crossover_hz "" pm_deg "" \
+            node_pole_hz [expr {$g_node / $c_node / (2 * $pi)}] \
+            shifter_pole_hz [expr {$g_shift / $c_shift / (2 * $pi)}] shifter_zero_hz [expr {$g_diode / $c_diode / (2 * $pi)}]]
     }
     set low 1e-3
     set high 1e13
@@ -585,8 +579,9 @@ proc crubs::opamp::booster_loop {figures cascode cgb cc} {
         if {$high / $low < 1.0 + 1e-9} break
     }
     set omega [expr {sqrt($low * $high)}]
-    set lag [expr {atan($omega * $c_shift / $g_shift) + atan($omega * $c_out / $g_out)
-        + atan($omega * $c_node / $g_node)}]
+    set lag [expr {atan($omega * $c_shift / $g_shift) - atan($omega * $c_diode / $g_diode)
+        + atan($omega * $c_out / $g_out) + atan($omega * $c_node / $g_node)}]
     return [dict create gain_db [expr {20 * log10($dc)}] crossover_hz [expr {$omega / (2 * $pi)}] \
-        pm_deg [expr {180.0 - $lag * 180.0 / $pi}] node_pole_hz [expr {$g_node / $c_node / (2 * $pi)}]]
+        pm_deg [expr {180.0 - $lag * 180.0 / $pi}] node_pole_hz [expr {$g_node / $c_node / (2 * $pi)}] \
+        shifter_pole_hz [expr {$g_shift / $c_shift / (2 * $pi)}] shifter_zero_hz [expr {$g_diode / $c_diode / (2 * $pi)}]]
 }

@@ -72,18 +72,23 @@ proc crubs::poles::matrices {stamps follower} {
         lappend mapped_stamps [list $kind $mapped $value]
     }
 
+    lassign [assemble $mapped_stamps $nodes] g c
+    return [dict create nodes $nodes g $g c $c]
+}
+
+# G and C of stamps over nodes in the order given; node "" or 0 is ground
+proc crubs::poles::assemble {stamps nodes} {
     set size [llength $nodes]
-    set zero [lrepeat $size [lrepeat $size 0.0]]
-    set g $zero
-    set c $zero
-    set index [dict create]
+    set g [lrepeat $size [lrepeat $size 0.0]]
+    set c $g
+    set index [dict create "" -1 0 -1]
     set i 0
     foreach node $nodes { dict set index $node $i; incr i }
-    set at [list apply {{index node} { expr {$node eq "" ? -1 : [dict get $index $node]} }} $index]
-    foreach stamp $mapped_stamps {
+    foreach stamp $stamps {
         lassign $stamp kind terminals value
+        set at [lmap node $terminals { dict get $index $node }]
         if {$kind eq "G"} {
-            lassign [lmap node $terminals { {*}$at $node }] plus minus control_plus control_minus
+            lassign $at plus minus control_plus control_minus
             foreach {row sign_row} [list $plus 1 $minus -1] {
                 if {$row < 0} continue
                 foreach {column sign_column} [list $control_plus 1 $control_minus -1] {
@@ -92,14 +97,14 @@ proc crubs::poles::matrices {stamps follower} {
                 }
             }
         } else {
-            lassign [lmap node $terminals { {*}$at $node }] plus minus
+            lassign $at plus minus
             foreach {row column sign} [list $plus $plus 1 $minus $minus 1 $plus $minus -1 $minus $plus -1] {
                 if {$row < 0 || $column < 0} continue
                 lset c $row $column [expr {[lindex $c $row $column] + $sign * $value}]
             }
         }
     }
-    return [dict create nodes $nodes g $g c $c]
+    return [list $g $c]
 }
 
 # Poles in rad/s as {real imaginary}, sorted by magnitude, of a written

@@ -3,7 +3,9 @@
 
 namespace eval crubs::size {
     variable pi [expr {acos(-1.0)}]
-    variable stack_n {MB M1 M2 M3 M4}
+    # the devices whose VDS a shifter diode moves: the protected pair and
+    # the cascodes above it (MB, below, is checked with every other device)
+    variable stack_n {M1 M2 M3 M4}
     variable stack_p {M5 M6 M7 M8}
     variable shifter_fingers 16
     variable cgb_step 0.05e-12
@@ -72,6 +74,22 @@ proc crubs::size::start {kit spec tables} {
             crubs::bad_input "[dict get $spec file]: role $role length $length um is outside the kit's [dict get $range length_min] to [dict get $range length_max] um for $device"
         }
     }
+    # the kit's corners must reach both ends of the specification's ranges
+    set supplies {}
+    set temperatures {}
+    dict for {corner values} [dict get $kit corners] {
+        lappend supplies [dict get $values vdd]
+        lappend temperatures [dict get $values temperature]
+    }
+    foreach {what values low high unit} [list supply $supplies [dict get $spec supply_min] [dict get $spec supply_max] V \
+        temperature $temperatures [dict get $spec temperature_min] [dict get $spec temperature_max] C] {
+        set least [tcl::mathfunc::min {*}$values]
+        set most [tcl::mathfunc::max {*}$values]
+        if {$least > $low + 1e-9 || $most < $high - 1e-9} {
+            crubs::bad_input "[dict get $spec file]: the $what range $low to $high $unit is not covered by the corners of kit [dict get $kit name], which run from $least to $most $unit"
+        }
+    }
+
     set capacitor [dict get $kit capacitor]
     set unit_capacitance [expr {[dict get $capacitor density]
         * ([dict get $capacitor unit_side] + [dict get $capacitor side_extension]) ** 2}]
@@ -278,6 +296,19 @@ proc crubs::size::size_offset {state} {
     return $state
 }
 
+# Context, operating point and device figures of every corner at the
+# common mode of VDD/2
+proc crubs::size::corner_figures {state} {
+    set entries [dict create]
+    foreach corner [corners $state] {
+        set context [context $state $corner]
+        set point [crubs::opamp::operating_point $context [lindex [common_modes $state $context] 0]]
+        dict set entries $corner [dict create context $context point $point \
+            figures [crubs::opamp::device_figures $context $point]]
+    }
+    return $entries
+}
+
 # First-stage figures at every corner, then the second stage: M10's length
 # and M9's current for the phase-margin target at the worst corner (DR17),
 # and M9's current for the linear slew of the step (DR21)
@@ -286,13 +317,7 @@ proc crubs::size::size_second_stage {state {final 1}} {
     set spec [dict get $state spec]
     set branches [dict get $state branches]
     set unit [dict get $branches is]
-    set base [dict create]
-    foreach corner [corners $state] {
-        set context [context $state $corner]
-        set point [crubs::opamp::operating_point $context [lindex [common_modes $state $context] 0]]
-        dict set base $corner [dict create context $context point $point \
-            figures [crubs::opamp::device_figures $context $point]]
-    }
+    set base [corner_figures $state]
 
     # current budget left for M9 at the highest reference
     set scale_high [expr {1.0 + [dict get $spec reference_tolerance]}]
@@ -448,22 +473,28 @@ proc crubs::size::size_shifters {state} {
     variable stack_p
     variable shifter_fingers
     foreach {diodes stack} [list {MLS1 MLS2} $stack_n {MLS3 MLS4} $stack_p] {
-        set best ""
+        set slacks [dict create]
         for {set count 1} {$count <= $shifter_fingers} {incr count} {
             set trial $state
             foreach diode $diodes { dict set trial finger_overrides $diode $count }
             try {
                 dict set trial geometry [geometry $trial]
-                set slack [stack_slack $trial $stack]
+                dict set slacks $count [stack_slack $trial $stack]
             } trap {CRUBS UNMET} {message} {
                 continue
             }
-            if {$best eq "" || $slack > [lindex $best 1] + 1e-9} { set best [list $count $slack] }
         }
-        if {$best eq ""} {
+        if {[dict size $slacks] == 0} {
             crubs::unmeetable "size: no [join $diodes { and }] of 1 to $shifter_fingers fingers keeps every device of its stack out of triode at every corner"
         }
-        foreach diode $diodes { dict set state finger_overrides $diode [lindex $best 0] }
+
+        # the least diode within 2 mV of the best
+        set best [tcl::mathfunc::max {*}[dict values $slacks]]
+        set chosen ""
+        dict for {count slack} $slacks {
+            if {$slack >= $best - 0.002} { set chosen $count; break }
+        }
+        foreach diode $diodes { dict set state finger_overrides $diode $chosen }
         dict set state geometry [geometry $state]
     }
     return $state
@@ -496,12 +527,7 @@ proc crubs::size::stack_slack {state devices} {
 proc crubs::size::size_booster_capacitors {state} {
     variable cgb_step
     set spec [dict get $state spec]
-    set figures_of [dict create]
-    foreach corner [corners $state] {
-        set context [context $state $corner]
-        set point [crubs::opamp::operating_point $context [lindex [common_modes $state $context] 0]]
-        dict set figures_of $corner [crubs::opamp::device_figures $context $point]
-    }
+    set figures_of [dict map {corner entry} [corner_figures $state] { dict get $entry figures }]
     foreach {key cascodes} {cgb_n {M3 M4} cgb_p {M7 M8}} {
         set chosen ""
         for {set step 1} {$step <= 60} {incr step} {
@@ -912,6 +938,10 @@ proc crubs::size::figures_text {state} {
             simulated_ugf_hz [dict get $simulated ac ugf_hz] simulated_pm_deg [dict get $simulated ac pm_deg] \
             simulated_gain_db [dict get $simulated ac gain_db] \
             simulated_settle_s [dict get $simulated step settle_s] \
+            simulated_pm_cc_halved_deg [dict get $simulated ac_cc_halved pm_deg] \
+            simulated_gain_tied_db [dict get $simulated ac_tied gain_db] \
+            simulated_pm_tied_deg [dict get $simulated ac_tied pm_deg] \
+            simulated_settle_no_cgb_s [dict get $simulated step_no_cgb settle_s] \
             slew_need_a [dict get $result slew_need] i9_a [dict get $result i9] \
             supply_current_a [dict get $result supply_current]] {
             lappend lines "$corner.$key = [expr {$value eq "" ? "none" : [format %.6g $value]}]"
@@ -1051,6 +1081,27 @@ proc crubs::size::report_text {state} {
         append text "$row| [figure [dict get $result loop ugf_hz] 1e-6 %.2f] |\n"
     }
     append text "\n"
+    append text "The shifter diode's 1/gm with the booster's gate and its own gate capacitance sets a pole in each loop, and the diode's gate-source capacitance a zero above it:\n\n"
+    append text "| Corner | NMOS shifter pole, zero (MHz) | PMOS shifter pole, zero (MHz) |\n|---|---|---|\n"
+    set short {}
+    foreach corner $corners {
+        set result [dict get $results $corner]
+        set row "| $corner "
+        foreach cascode {M4 M8} {
+            set loop [dict get $result boosters $cascode]
+            append row "| [figure [dict get $loop shifter_pole_hz] 1e-6 %.1f], [figure [dict get $loop shifter_zero_hz] 1e-6 %.1f] "
+        }
+        append text "$row|\n"
+        foreach cascode {M3 M4 M7 M8} {
+            set margin [dict get $result boosters $cascode pm_deg]
+            if {$margin ne "" && $margin < [dict get $spec booster_loop_margin]} { lappend short "$cascode at $corner" }
+        }
+    }
+    if {[llength $short] == 0} {
+        append text "\nEvery loop keeps its margin with that pole in it, so no bypass capacitor across the diodes is needed.\n\n"
+    } else {
+        append text "\nThe loops of [join $short {, }] fall short of their margin with that pole in it, so a bypass capacitor across their diodes would be needed; none is built.\n\n"
+    }
 
     # slew
     append text "## Slew of the falling edge\n\n"

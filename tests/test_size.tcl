@@ -148,30 +148,30 @@ test size_no_right_half_plane_pole {
     }
 }
 
-# DR15: the tool's second-pole pair against the netlist's poles at tt
-test size_pair_against_netlist_poles {
+# The netlist's pole pair at tt nearest a pair of the figures, against it
+# within 10 % in frequency and in Q
+proc ::size_tests::pair_against_netlist {frequency_key quality_key what} {
     set sizing $::size_tests::sizing
     set figures [size_tests::figures $sizing/figures.txt]
+    set want_frequency [dict get $figures $frequency_key]
+    set want_quality [dict get $figures $quality_key]
     set poles [crubs::poles::poles $sizing/small_signal.sp tt {} 0]
-    lassign [crubs::size::nearest_pair $poles [dict get $figures tt.pair_hz]] frequency quality
+    lassign [crubs::size::nearest_pair $poles $want_frequency] frequency quality
     assert {$frequency ne ""} "no complex pair in $poles"
-    assert {abs($frequency / [dict get $figures tt.pair_hz] - 1) < 0.1} \
-        "pair at [format %.1f [expr {$frequency / 1e6}]] MHz, the tool gives [format %.1f [expr {[dict get $figures tt.pair_hz] / 1e6}]] MHz"
-    assert {abs($quality / [dict get $figures tt.pair_q] - 1) < 0.1} \
-        "pair Q [format %.2f $quality], the tool gives [format %.2f [dict get $figures tt.pair_q]]"
+    assert {abs($frequency / $want_frequency - 1) < 0.1} \
+        "pair at [format %.1f [expr {$frequency / 1e6}]] MHz, $what gives [format %.1f [expr {$want_frequency / 1e6}]] MHz"
+    assert {abs($quality / $want_quality - 1) < 0.1} "pair Q [format %.2f $quality], $what gives [format %.2f $want_quality]"
+}
+
+# DR15: the tool's second-pole pair against the netlist's poles at tt
+test size_pair_against_netlist_poles {
+    size_tests::pair_against_netlist tt.pair_hz tt.pair_q "the tool"
 }
 
 # DR15: the closed quadratic, which leaves out the cascodes' source
 # capacitance and the boosters, against the same netlist pair
 test size_closed_pair_against_netlist_poles {
-    set sizing $::size_tests::sizing
-    set figures [size_tests::figures $sizing/figures.txt]
-    set poles [crubs::poles::poles $sizing/small_signal.sp tt {} 0]
-    lassign [crubs::size::nearest_pair $poles [dict get $figures tt.closed_pair_hz]] frequency quality
-    assert {abs($frequency / [dict get $figures tt.closed_pair_hz] - 1) < 0.1} \
-        "pair at [format %.1f [expr {$frequency / 1e6}]] MHz, the quadratic gives [format %.1f [expr {[dict get $figures tt.closed_pair_hz] / 1e6}]] MHz"
-    assert {abs($quality / [dict get $figures tt.closed_pair_q] - 1) < 0.1} \
-        "pair Q [format %.2f $quality], the quadratic gives [format %.2f [dict get $figures tt.closed_pair_q]]"
+    size_tests::pair_against_netlist tt.closed_pair_hz tt.closed_pair_q "the quadratic"
 }
 
 # the predicted phase margin within 5 degrees of the small-signal netlist's
@@ -181,7 +181,7 @@ test size_margin_against_netlist {
     assert {[llength $found] == 0} [join $found "; "]
 }
 
-# M1's VDS at tt by hand from the tables: VGS of MGB1 minus VGS of MLS1, whose
+# M1's VDS at tt as a hand calculation from the tables: VGS of MGB1 minus VGS of MLS1, whose
 # source sits VDS1 above the tail (so its VSB is the tail plus VDS1)
 test size_headroom_of_m1_by_hand {
     set sizing $::size_tests::sizing
@@ -200,13 +200,13 @@ test size_headroom_of_m1_by_hand {
     }
     set hand [expr {[dict get $gate MGB1] - [dict get $gate MLS1]}]
     assert {abs($hand - $vds1) < 0.003} \
-        "VDS1 [format %.4f $vds1] V from the tool, [format %.4f $hand] V by hand from the tables"
+        "VDS1 [format %.4f $vds1] V from the tool, [format %.4f $hand] V from the tables in this test"
     set knee [dict get [crubs::lookup::knee_at_current \
         [crubs::lookup::table build/tables/sky130 sky130 nmos [dict get $devices M1 finger_width] tt] \
         [expr {[dict get $devices M1 current_ua] * 1e-6 / [dict get $devices M1 fingers]}] \
         [dict get $devices M1 length] $tail] knee]
     assert {abs(($vds1 - $knee) - [{*}$value M1.margin]) < 0.003} \
-        "M1 margin [{*}$value M1.margin] V from the tool, [format %.4f [expr {$vds1 - $knee}]] V by hand"
+        "M1 margin [{*}$value M1.margin] V from the tool, [format %.4f [expr {$vds1 - $knee}]] V from the knee in this test"
 }
 
 # a specification that no sizing meets exits 3
@@ -222,6 +222,19 @@ test size_missing_tables {
     set result [run_crubs sizer size {--kit sky130 --spec spec/boosted_opamp.spec --tables build/tests/size/no_tables --out build/tests/size/no_tables_out}]
     assert {[dict get $result status] == 2} "exit [dict get $result status]: [dict get $result stderr]"
     assert {[string match "build/tests/size/no_tables/*.tbl: table not found*" [dict get $result stderr]]} [dict get $result stderr]
+}
+
+# a garbled specification line through the command: exit 2 naming the line
+test size_garbled_specification {
+    set result [run_crubs sizer size {--kit sky130 --spec tests/cases/spec/garbled.spec --out build/tests/size/garbled}]
+    assert {[dict get $result status] == 2} "exit [dict get $result status]: [dict get $result stderr]"
+    assert {[string match "tests/cases/spec/garbled.spec:3: *" [dict get $result stderr]]} [dict get $result stderr]
+}
+
+# a specification whose supply range the kit's corners do not reach
+test size_supply_beyond_the_corners {
+    expect_refusal [run_crubs sizer size {--kit sky130 --spec tests/cases/spec/supply_beyond_corners.spec --out build/tests/size/supply_beyond}] 2 \
+        "tests/cases/spec/supply_beyond_corners.spec: the supply range 2.7 to 3.8 V is not covered by the corners of kit sky130, which run from 2.7 to 3.6 V"
 }
 
 test size_unknown_option {

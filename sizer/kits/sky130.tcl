@@ -34,10 +34,14 @@ defaults {
 # The library sets .option scale=1.0u, so w and l are written in um. avt is
 # sw_mm_vth0 of each device in continuous/models_global.spice (there in V um),
 # where the PMOS figure is marked as an estimate.
+# The kit's transistors default to no drain or source diffusion, so each
+# finger gets its share of the 0.29 um strips that the layout generator draws
+# between gates: half a strip on each side, as in a row of fingers that share
+# them. Without it the tables' Cdd would hold no junction.
 device nmos {
     model sky130_fd_pr__nfet_g5v0d10v5
     polarity n
-    instance {{name} {drain} {gate} {source} {bulk} sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length} nf=1}
+    instance {{name} {drain} {gate} {source} {bulk} sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length} nf=1 ad={0.145*{width}} as={0.145*{width}} pd={{width}+0.29} ps={{width}+0.29}}
     probe {@m.{name}.msky130_fd_pr__nfet_g5v0d10v5[{parameter}]}
     avt 8.2
 }
@@ -45,7 +49,7 @@ device nmos {
 device pmos {
     model sky130_fd_pr__pfet_g5v0d10v5
     polarity p
-    instance {{name} {drain} {gate} {source} {bulk} sky130_fd_pr__pfet_g5v0d10v5 w={width} l={length} nf=1}
+    instance {{name} {drain} {gate} {source} {bulk} sky130_fd_pr__pfet_g5v0d10v5 w={width} l={length} nf=1 ad={0.145*{width}} as={0.145*{width}} pd={{width}+0.29} ps={{width}+0.29}}
     probe {@m.{name}.msky130_fd_pr__pfet_g5v0d10v5[{parameter}]}
     avt 12
 }

@@ -6,7 +6,7 @@
 VG g 0 {vg}
 VD d 0 0
 VB b 0 {vb}
-XM1 d g 0 b {model} w=5 l=1 nf=1
+XM1 d g 0 b {model} w=5 l=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,7 @@
 VG g 0 {vgs} ac 1
 VD d 0 {vds} ac 0
 VB b 0 {-vsb}
-XM1 d g 0 b sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length} nf=1
+XM1 d g 0 b sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length} nf=1 ad={0.145*{width}} as={0.145*{width}} pd={{width}+0.29} ps={{width}+0.29}
 .control
 op
 let id = @m.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]

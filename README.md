@@ -50,7 +50,7 @@ Exit status is 0 when done, 2 for bad input, 3 for a target that can't be met an
 
 ### Kit files
 
-sizer/kits/sky130.tcl and sizer/kits/sg13g2.tcl name each device's model, its ngspice instance line and operating-point parameters, the model library and its section per process, the valid length and finger-width ranges, the sweep grid and the corners of the locked limits. sky130 uses `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` from libs.tech/combined/sky130.lib.spice, whose models are continuous in W and L. SG13G2 uses `sg13_hv_nmos` and `sg13_hv_pmos` from cornerMOShv.lib (sections mos_tt to mos_fs) with cornerCAP.lib (cap_typ, cap_wcs on the slow corners, cap_bcs on the fast ones), and the generated .spiceinit loads the kit's OSDI files. The SG13G2 models accept any size, so the kit file holds L to 0.45 µm (NMOS) or 0.40 µm (PMOS) up to 10 µm and W to 0.3 µm to 10 µm per finger.
+sizer/kits/sky130.tcl and sizer/kits/sg13g2.tcl name each device's model, its ngspice instance line and operating-point parameters, the model library and its section per process, the valid length and finger-width ranges, the sweep grid and the corners of the locked limits. sky130 uses `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` from libs.tech/combined/sky130.lib.spice, whose models are continuous in W and L. Their subcircuits default to no drain or source diffusion, so the kit file gives each characterised finger half of a 0.29 µm strip on each side (ad = as = 0.145 µm × W), and the tables' Cdd holds the junction. SG13G2 uses `sg13_hv_nmos` and `sg13_hv_pmos` from cornerMOShv.lib (sections mos_tt to mos_fs) with cornerCAP.lib (cap_typ, cap_wcs on the slow corners, cap_bcs on the fast ones), and the generated .spiceinit loads the kit's OSDI files. The SG13G2 models accept any size, so the kit file holds L to 0.45 µm (NMOS) or 0.40 µm (PMOS) up to 10 µm and W to 0.3 µm to 10 µm per finger.
 
 ### Tables
 
@@ -68,7 +68,7 @@ Each table is one device at one finger width and corner, swept over lengths, VSB
 
 The look-up was compared with ngspice runs of the same NMOS on each kit at gm/ID 10, L = 1 µm and VDS = 0.875 V, on a VSB node and halfway between two: current and gm within 0.7 %, and the three capacitance columns, against two ac runs, within 0.6 %. `make test` runs that comparison (tests/test_characterise.tcl) and writes its figures to build/tests/lookup_against_ngspice_K.txt. A table is refused when its header names another kit, device, width or corner, when a row is missing, out of grid order or short, or when a value is not a finite number. Points whose current lies at or below the leakage floor (1 pA per µm of width) take no part in gm/ID. A look-up at a gm/ID takes the strong-inversion side of the curve's peak, interpolates the current logarithmically and everything else linearly, and refuses a point outside the grid or a gm/ID that the device does not reach there, naming the corner. Between VSB nodes it weighs in sqrt(0.8 V + VSB), the shape of the body effect, rather than in VSB itself, because a straight line there sets VGS a few millivolts low halfway between nodes.
 
-Each characterise run writes its script count, jobs and time to build/characterise/K/summary.txt. With VSB up to 2 V, `characterise --kit sky130 --jobs 6` on an 8-core machine swept the 28 sky130 scripts (two devices, two finger widths, seven corners) in 261 s while other runs shared the machine. A table is read whole but each curve is parsed and checked the first time it is used, so loading a full table takes about 0.75 s.
+Each characterise run writes its script count, jobs and time to build/characterise/K/summary.txt. With VSB up to 2 V, `characterise --kit sky130 --jobs 8` on an 8-core machine swept the 28 sky130 scripts (two devices, two finger widths, seven corners) in 175 s. A table is read whole but each curve is parsed and checked the first time it is used, so loading a full table takes about 0.75 s.
 
 The tests use small tables that the tool wrote (tests/cases/tables/K/), and the command that wrote each stands in its header.
 
@@ -103,11 +103,11 @@ The sky130 leaf cells are drawn by Magic Tcl scripts in layout/sky130/, one per 
 |---|---|---|
 | `input_pair` | M1 and M2, four units each of 4 fingers 5 µm × 2.5 µm (200 µm² of gate per device), ABBA over BAAB, a shorted dummy unit at both ends of each row, strapped to the ring, tail MB (8 fingers 5 µm × 2 µm), substrate guard ring | design/sky130/cells/input_pair.spice |
 | `booster_n` | NMOS booster MGB, shifter diode MLS, PMOS load MPL and shifter source MPS (5 to 1), guard rings | design/sky130/cells/booster_n.spice |
-| `cap_unit` | one cap_mim_m3_1 of 21 µm × 21 µm, 0.895 pF at tt (ngspice in tests/test_cap_unit_value.tcl), so three units make 2.68 pF of Cc | design/sky130/cells/cap_unit.spice |
+| `cap_unit` | one cap_mim_m3_1 of 21 µm × 21 µm, 0.895 pF at tt (ngspice in tests/test_cap_unit_value.tcl), so the two units of each Cc of the sizing make 1.79 pF | design/sky130/cells/cap_unit.spice |
 
 The dummies are drawn inside the cell whose rows they end (the procedure `shorted_dummy` in draw_lib.tcl), never as a cell of their own, so that each sits inside its cell's guard ring. A lone dummy cell would need its own substrate tap, and with one net it has no wiring for the extraction to find. Every drawn cell is listed in the sign-off configuration and passes drc, lvs, pex and rebuilt there on its own.
 
-The sizes are the starting budget of the architecture. The cells are redrawn to the sizer's sizes once it exists.
+The cells follow the starting budget of the architecture, not yet the sizer's sizes in design/sky130/boosted_opamp.sizes. They are redrawn to those sizes with the schematic (row crubs:layout:sky130_sizes in signoff/pending).
 
 ## Repository
 

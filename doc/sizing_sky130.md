@@ -13,55 +13,69 @@ The open-loop figures are those of v(out)/(v(inp) - v(inn)) with the drive on in
 
 | Corner | VDD (V) | T (C) | Gain (dB) | Gain sim. (dB) | UGF (MHz) | UGF sim. (MHz) | PM (deg) | PM sim. (deg) | Pair, DR15 form (MHz, Q) | Pair (MHz, Q) | Pair sim. (MHz, Q) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 27 | 145.7 | 145.7 | 16.35 | 16.21 | 67.4 | 65.3 | 173.2, 3.94 | 162.1, 2.63 | 161.8, 2.64 |
-| ss_hot_low | 2.7 | 125 | 136.8 | 136.8 | 11.77 | 11.72 | 69.1 | 67.3 | 134.5, 4.12 | 126.1, 2.41 | 126.7, 2.43 |
-| ss_cold_low | 2.7 | -40 | 146.5 | 146.5 | 18.25 | 18.08 | 65.9 | 63.5 | 184.1, 3.80 | 170.8, 2.65 | 172.6, 2.68 |
-| ff_cold_high | 3.6 | -40 | 149.3 | 149.3 | 21.76 | 21.52 | 65.6 | 63.3 | 211.8, 3.78 | 197.5, 2.64 | 200.7, 2.69 |
-| ff_hot_high | 3.6 | 125 | 137.7 | 137.7 | 14.07 | 13.98 | 68.1 | 66.3 | 152.6, 4.08 | 143.4, 2.30 | 146.7, 2.35 |
-| sf_cold_low | 2.7 | -40 | 144.6 | 144.6 | 19.83 | 19.60 | 65.8 | 63.5 | 191.0, 3.71 | 177.9, 2.50 | 183.0, 2.56 |
-| fs_cold_low | 2.7 | -40 | 145.8 | 145.8 | 19.62 | 19.44 | 65.9 | 63.4 | 195.1, 3.76 | 181.2, 2.58 | 187.4, 2.65 |
+| tt | 3.3 | 27 | 145.5 | 145.5 | 16.36 | 16.21 | 66.8 | 64.8 | 167.1, 3.80 | 155.1, 2.63 | 154.9, 2.64 |
+| ss_hot_low | 2.7 | 125 | 136.7 | 136.7 | 11.77 | 11.70 | 68.6 | 66.8 | 128.7, 3.94 | 119.8, 2.42 | 120.5, 2.44 |
+| ss_cold_low | 2.7 | -40 | 146.2 | 146.2 | 18.28 | 18.10 | 65.1 | 62.7 | 176.3, 3.65 | 161.8, 2.64 | 164.1, 2.68 |
+| ff_cold_high | 3.6 | -40 | 149.2 | 149.2 | 21.80 | 21.54 | 65.1 | 62.8 | 204.3, 3.66 | 189.0, 2.63 | 193.2, 2.68 |
+| ff_hot_high | 3.6 | 125 | 137.7 | 137.7 | 14.06 | 13.96 | 67.8 | 66.0 | 146.7, 3.94 | 137.1, 2.30 | 141.2, 2.36 |
+| sf_cold_low | 2.7 | -40 | 144.3 | 144.3 | 19.85 | 19.61 | 65.3 | 63.0 | 183.2, 3.58 | 169.2, 2.49 | 175.6, 2.56 |
+| fs_cold_low | 2.7 | -40 | 145.5 | 145.5 | 19.65 | 19.46 | 65.1 | 62.7 | 186.0, 3.61 | 170.9, 2.56 | 178.5, 2.64 |
 
 ## Compensation at tt
 
-Each Cc is 2 units of sky130_fd_pr__cap_mim_m3_1, 1.789 pF. The pair's gm1 is 436.8 uS, so equation 14 with its 2 pi gives fGBW = 19.43 MHz. M10's gm is 1049.3 uS, C2 is 0.064 pF and the cascodes' gm (harmonic mean of M4 and M8 with their body effect) is 365.0 uS.
+Each Cc is 2 units of sky130_fd_pr__cap_mim_m3_1, 1.789 pF. The pair's gm1 is 436.7 uS, so equation 14 with its 2 pi gives fGBW = 19.42 MHz. M10's gm is 1054.5 uS, C2 is 0.069 pF and the cascodes' gm (harmonic mean of M4 and M8 with their body effect) is 365.2 uS.
 
 | Figure | Value | Use |
 |---|---|---|
-| Second pole, equation 12 as printed | 341.2 MHz | reported only |
-| Second pole, two-pole model with both Cc currents (DR2) | 682.4 MHz | limit of ideal cascodes |
-| Cascode pair, DR15 form | 173.2 MHz, Q 3.94 | reported beside the model's pair, 162.1 MHz with Q 2.63, which also holds the cascodes' source capacitance and the boosters |
-| Mirror pole, gm5 over the capacitance at M5's and M6's gates (DR11) | 27.8 MHz | reported; the model holds the mirror's nodes |
-| Cc of equation 16 | 0.477 pF | reported only (it assumes CL much larger than 2 Cc, DR1) |
-| Miller Cc of equation 17 | 7.17 pF | comparison |
+| Second pole, equation 12 as printed | 317.8 MHz | reported only |
+| Second pole, two-pole model with both Cc currents (DR2) | 635.5 MHz | limit of ideal cascodes |
+| Cascode pair, DR15 form | 167.1 MHz, Q 3.80 | reported beside the model's pair, 155.1 MHz with Q 2.63, which also holds the cascodes' source capacitance and the boosters |
+| Mirror pole, gm5 over the capacitance at M5's and M6's gates (DR11) | 27.7 MHz | reported; the model holds the mirror's nodes |
+| Cc of equation 16 | 0.495 pF | reported only (it assumes CL much larger than 2 Cc, DR1) |
+| Miller Cc of equation 17 | 7.16 pF | comparison |
 | Zx of equation 2 at node 1 | 53.8 ohm | reported only |
 
 ## Booster loops
 
-Cgb is 0.60 pF on each NMOS booster output and 0.70 pF on each PMOS booster output. The tool takes the least that gives every booster loop 60.0 deg at every corner, and raises both together, in quarter steps of that value, until the op-amp's own predicted margin reaches 65 deg at every corner, because more Cgb moves the boosters' pole-zero doublets under the unity-gain frequency. Each loop is modelled through its shifter diode, the booster's output with Cgb and the cascode's source node with its Cc, and crosses over where the product of the three falls to unity.
+Cgb is 0.55 pF on each NMOS booster output and 0.85 pF on each PMOS booster output. The tool takes the least that gives every booster loop 60.0 deg at every corner, and raises both together, in quarter steps of that value, until the op-amp's own predicted margin reaches 65 deg at every corner, because more Cgb moves the boosters' pole-zero doublets under the unity-gain frequency. Each loop is modelled through its shifter diode, the booster's output with Cgb and the cascode's source node with its Cc, and crosses over where the product of the three falls to unity.
 
 | Corner | M3 loop (MHz, deg) | M4 loop (MHz, deg) | M7 loop (MHz, deg) | M8 loop (MHz, deg) | Op-amp UGF (MHz) |
 |---|---|---|---|---|---|
-| tt | 8.1, 87.7 | 7.9, 76.2 | 7.0, 87.9 | 6.7, 75.0 | 16.35 |
-| ss_hot_low | 5.8, 88.6 | 5.6, 76.9 | 5.5, 88.0 | 5.3, 75.0 | 11.77 |
-| ss_cold_low | 8.9, 87.4 | 8.7, 76.3 | 7.6, 88.1 | 7.3, 75.0 | 18.25 |
-| ff_cold_high | 10.7, 87.4 | 10.4, 76.0 | 8.7, 87.9 | 8.4, 74.9 | 21.76 |
-| ff_hot_high | 6.8, 88.1 | 6.7, 76.3 | 6.2, 87.9 | 6.0, 75.1 | 14.07 |
-| sf_cold_low | 9.6, 87.6 | 9.4, 76.5 | 8.0, 88.2 | 7.8, 75.3 | 19.83 |
-| fs_cold_low | 9.4, 87.5 | 9.2, 76.6 | 8.2, 88.1 | 8.0, 75.0 | 19.62 |
+| tt | 8.6, 87.8 | 8.4, 75.5 | 5.8, 88.2 | 5.7, 77.3 | 16.36 |
+| ss_hot_low | 6.1, 88.6 | 6.0, 76.2 | 4.6, 88.3 | 4.5, 77.3 | 11.77 |
+| ss_cold_low | 9.5, 87.2 | 9.2, 75.5 | 6.3, 88.4 | 6.2, 77.3 | 18.28 |
+| ff_cold_high | 11.4, 87.4 | 11.1, 75.3 | 7.2, 88.2 | 7.1, 77.2 | 21.80 |
+| ff_hot_high | 7.3, 88.3 | 7.1, 75.8 | 5.2, 88.2 | 5.1, 77.4 | 14.06 |
+| sf_cold_low | 10.2, 87.7 | 10.0, 75.9 | 6.7, 88.5 | 6.5, 77.6 | 19.85 |
+| fs_cold_low | 10.1, 87.3 | 9.8, 75.8 | 6.9, 88.4 | 6.7, 77.3 | 19.65 |
+
+The shifter diode's 1/gm with the booster's gate and its own gate capacitance sets a pole in each loop, and the diode's gate-source capacitance a zero above it:
+
+| Corner | NMOS shifter pole, zero (MHz) | PMOS shifter pole, zero (MHz) |
+|---|---|---|
+| tt | 48.0, 62.5 | 73.1, 140.0 |
+| ss_hot_low | 33.2, 43.8 | 51.7, 98.4 |
+| ss_cold_low | 51.8, 67.3 | 82.8, 160.8 |
+| ff_cold_high | 65.9, 85.1 | 97.2, 187.3 |
+| ff_hot_high | 41.5, 54.4 | 61.9, 116.9 |
+| sf_cold_low | 60.4, 77.7 | 90.0, 174.9 |
+| fs_cold_low | 57.5, 75.1 | 90.5, 174.3 |
+
+Every loop keeps its margin with that pole in it, so no bypass capacitor across the diodes is needed.
 
 ## Slew of the falling edge
 
-On the falling edge M9 alone sinks CL and both Cc. A linear 100 mV follower step needs (CL + 2 Cc) x step x 2 pi x fu (DR21). M9 is sized to that current at the worst corner, 180 uA at the nominal reference, which the current budget allows up to 242 uA (20 % margin to the supply-current row at the highest reference).
+On the falling edge M9 alone sinks CL and both Cc. A linear 100 mV follower step needs (CL + 2 Cc) x step x 2 pi x fu (DR21). M9's current is set by the phase margin and is above what the linear step needs at every corner (182 uA at the nominal reference).
 
 | Corner | fu (MHz) | Needed (uA) | M9 (uA) | Supply current (uA) |
 |---|---|---|---|---|
-| tt | 16.35 | 141 | 180 | 300 |
-| ss_hot_low | 11.77 | 102 | 162 | 270 |
-| ss_cold_low | 18.25 | 160 | 162 | 270 |
-| ff_cold_high | 21.76 | 193 | 198 | 330 |
-| ff_hot_high | 14.07 | 126 | 198 | 330 |
-| sf_cold_low | 19.83 | 179 | 180 | 300 |
-| fs_cold_low | 19.62 | 178 | 180 | 300 |
+| tt | 16.36 | 141 | 182 | 302 |
+| ss_hot_low | 11.77 | 103 | 164 | 272 |
+| ss_cold_low | 18.28 | 162 | 164 | 272 |
+| ff_cold_high | 21.80 | 195 | 200 | 332 |
+| ff_hot_high | 14.06 | 127 | 200 | 332 |
+| sf_cold_low | 19.85 | 182 | 182 | 302 |
+| fs_cold_low | 19.65 | 182 | 182 | 302 |
 
 ## Headroom
 
@@ -69,28 +83,28 @@ A device's margin is its VDS minus its knee, the VDS at which gm has fallen 10 %
 
 | Device | tt | ss_hot_low | ss_cold_low | ff_cold_high | ff_hot_high | sf_cold_low | fs_cold_low | Worst |
 |---|---|---|---|---|---|---|---|---|
-| M1 | 241 (328) | 320 (399) | 154 (248) | 182 (276) | 361 (437) | 173 (270) | 158 (249) | ss_cold_low |
-| M2 | 241 (328) | 320 (399) | 154 (248) | 182 (276) | 361 (437) | 173 (270) | 158 (249) | ss_cold_low |
-| MB | 357 (450) | 185 (264) | 83 (182) | 444 (546) | 542 (624) | 138 (238) | 54 (153) | fs_cold_low |
-| M3 | 579 (768) | 125 (277) | 290 (496) | 831 (1042) | 641 (804) | 152 (352) | 422 (631) | ss_hot_low |
-| M4 | 720 (910) | 254 (408) | 384 (590) | 985 (1196) | 836 (1000) | 242 (443) | 563 (772) | sf_cold_low |
+| M1 | 224 (311) | 298 (377) | 140 (234) | 169 (263) | 339 (415) | 159 (256) | 144 (235) | ss_cold_low |
+| M2 | 224 (311) | 298 (377) | 140 (234) | 169 (263) | 339 (415) | 159 (256) | 144 (235) | ss_cold_low |
+| MB | 358 (451) | 185 (264) | 81 (180) | 446 (548) | 546 (627) | 137 (237) | 51 (151) | fs_cold_low |
+| M3 | 596 (783) | 146 (298) | 304 (511) | 843 (1053) | 658 (822) | 166 (366) | 437 (646) | ss_hot_low |
+| M4 | 735 (923) | 273 (427) | 397 (604) | 995 (1206) | 852 (1016) | 254 (455) | 577 (786) | sf_cold_low |
 | M5 | 128 (134) | 142 (148) | 106 (118) | 115 (126) | 151 (156) | 105 (115) | 117 (128) | sf_cold_low |
 | M6 | 128 (134) | 142 (148) | 106 (118) | 115 (126) | 151 (156) | 105 (115) | 117 (128) | sf_cold_low |
 | M7 | 533 (713) | 380 (529) | 720 (925) | 623 (833) | 282 (433) | 760 (965) | 583 (792) | ff_hot_high |
-| M8 | 388 (567) | 247 (394) | 623 (827) | 466 (675) | 83 (230) | 667 (871) | 439 (647) | ff_hot_high |
-| MGB1 | 1220 (1312) | 1189 (1258) | 1177 (1283) | 1224 (1332) | 1232 (1298) | 1097 (1205) | 1215 (1319) | sf_cold_low |
-| MGB2 | 1219 (1311) | 1187 (1257) | 1176 (1282) | 1223 (1331) | 1231 (1297) | 1097 (1204) | 1214 (1319) | sf_cold_low |
-| MLN1 | 759 (797) | 257 (291) | 593 (637) | 1043 (1089) | 698 (734) | 597 (640) | 571 (615) | ss_hot_low |
-| MLN2 | 760 (798) | 259 (293) | 593 (638) | 1044 (1089) | 700 (735) | 598 (641) | 571 (616) | ss_hot_low |
-| MSN1 | 987 (1026) | 556 (592) | 780 (825) | 1224 (1270) | 988 (1024) | 777 (821) | 762 (807) | ss_hot_low |
-| MSN2 | 987 (1026) | 556 (592) | 780 (825) | 1224 (1270) | 988 (1024) | 777 (821) | 762 (807) | ss_hot_low |
+| M8 | 390 (569) | 249 (396) | 625 (828) | 468 (676) | 85 (233) | 668 (873) | 440 (648) | ff_hot_high |
+| MGB1 | 1198 (1291) | 1160 (1230) | 1158 (1264) | 1208 (1315) | 1205 (1271) | 1079 (1186) | 1196 (1300) | sf_cold_low |
+| MGB2 | 1198 (1290) | 1159 (1228) | 1158 (1263) | 1207 (1314) | 1204 (1270) | 1079 (1186) | 1195 (1299) | sf_cold_low |
+| MLN1 | 778 (816) | 284 (318) | 612 (656) | 1057 (1103) | 722 (757) | 615 (658) | 590 (635) | ss_hot_low |
+| MLN2 | 779 (817) | 286 (320) | 612 (657) | 1058 (1103) | 723 (758) | 616 (659) | 591 (636) | ss_hot_low |
+| MSN1 | 984 (1023) | 554 (591) | 781 (826) | 1221 (1267) | 983 (1019) | 777 (821) | 763 (809) | ss_hot_low |
+| MSN2 | 984 (1023) | 554 (591) | 781 (826) | 1221 (1267) | 983 (1019) | 777 (821) | 763 (809) | ss_hot_low |
 | MGB3 | 1300 (1326) | 1208 (1233) | 1406 (1442) | 1343 (1377) | 1151 (1174) | 1460 (1494) | 1291 (1326) | ff_hot_high |
 | MGB4 | 1301 (1328) | 1210 (1235) | 1407 (1442) | 1345 (1379) | 1155 (1178) | 1460 (1495) | 1292 (1327) | ff_hot_high |
 | MLP3 | 1397 (1492) | 815 (897) | 767 (869) | 1708 (1811) | 1740 (1824) | 699 (801) | 874 (976) | sf_cold_low |
 | MLP4 | 1395 (1490) | 813 (895) | 766 (868) | 1706 (1810) | 1736 (1820) | 698 (800) | 873 (975) | sf_cold_low |
 | MSP3 | 1693 (1789) | 1161 (1243) | 1017 (1119) | 1969 (2073) | 2100 (2184) | 954 (1057) | 1130 (1233) | sf_cold_low |
 | MSP4 | 1693 (1789) | 1161 (1243) | 1017 (1119) | 1969 (2073) | 2100 (2184) | 954 (1057) | 1130 (1233) | sf_cold_low |
-| M10 | 1018 (1279) | 727 (925) | 714 (1023) | 1156 (1468) | 1168 (1374) | 712 (1014) | 709 (1022) | fs_cold_low |
+| M10 | 1017 (1278) | 727 (923) | 714 (1022) | 1157 (1467) | 1168 (1372) | 712 (1013) | 709 (1021) | fs_cold_low |
 | M9 | 1436 (1531) | 1120 (1202) | 1154 (1257) | 1598 (1702) | 1561 (1644) | 1151 (1254) | 1151 (1254) | ss_hot_low |
 | MRP | 1940 (2036) | 1438 (1520) | 1223 (1325) | 2187 (2291) | 2396 (2480) | 1169 (1272) | 1340 (1442) | sf_cold_low |
 
@@ -98,13 +112,13 @@ The protected drain-source voltages that the level shifters set, in mV at VDD/2:
 
 | Corner | VDS of M1 and M2 | VSD of M5 and M6 | Tail (V) | Node 2 (V) |
 |---|---|---|---|---|
-| tt | 426 | 422 | 0.571 | 2.117 |
-| ss_hot_low | 521 | 481 | 0.415 | 1.590 |
-| ss_cold_low | 323 | 350 | 0.278 | 1.369 |
-| ff_cold_high | 359 | 376 | 0.646 | 2.387 |
-| ff_hot_high | 568 | 513 | 0.782 | 2.607 |
-| sf_cold_low | 347 | 360 | 0.336 | 1.309 |
-| fs_cold_low | 325 | 367 | 0.252 | 1.529 |
+| tt | 409 | 422 | 0.572 | 2.115 |
+| ss_hot_low | 499 | 481 | 0.415 | 1.588 |
+| ss_cold_low | 308 | 350 | 0.276 | 1.367 |
+| ff_cold_high | 345 | 376 | 0.648 | 2.386 |
+| ff_hot_high | 546 | 513 | 0.785 | 2.605 |
+| sf_cold_low | 334 | 360 | 0.335 | 1.307 |
+| fs_cold_low | 311 | 367 | 0.250 | 1.528 |
 
 ## Fault predictions
 
@@ -112,15 +126,15 @@ The three planted faults, predicted at every corner before any schematic exists.
 
 | Corner | PM, Cc halved (deg) | PM sim., Cc halved (deg) | Gain, MGB2 tied (dB) | Gain sim., tied (dB) | PM sim., tied (deg) | Booster loops without Cgb, least PM (deg) | RHP poles without Cgb | Settling without Cgb (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 60.3 | 59.2 | 120.4 | 120.6 | 54.1 | 21.8 | 2 | none |
-| ss_hot_low | 61.4 | 60.3 | 114.3 | 114.4 | 57.7 | 20.8 | 2 | none |
-| ss_cold_low | 58.2 | 56.6 | 117.4 | 117.7 | 51.4 | 22.2 | 2 | none |
-| ff_cold_high | 58.8 | 57.5 | 122.3 | 122.6 | 50.6 | 22.5 | 2 | none |
-| ff_hot_high | 60.7 | 59.6 | 119.4 | 119.5 | 56.1 | 21.7 | 2 | none |
-| sf_cold_low | 58.6 | 57.3 | 115.6 | 115.8 | 51.0 | 23.1 | 2 | none |
-| fs_cold_low | 58.2 | 56.5 | 118.5 | 118.7 | 51.5 | 22.6 | 2 | none |
+| tt | 59.2 | 58.1 | 119.8 | 120.1 | 52.2 | 24.8 | 2 | none |
+| ss_hot_low | 60.4 | 59.3 | 114.0 | 114.2 | 55.8 | 24.6 | 2 | none |
+| ss_cold_low | 56.5 | 55.0 | 116.8 | 117.1 | 49.0 | 25.0 | 2 | none |
+| ff_cold_high | 57.6 | 56.3 | 121.8 | 122.0 | 48.6 | 25.0 | 2 | none |
+| ff_hot_high | 60.0 | 59.0 | 119.0 | 119.1 | 54.4 | 25.0 | 2 | none |
+| sf_cold_low | 57.4 | 56.1 | 115.0 | 115.3 | 49.0 | 25.5 | 2 | none |
+| fs_cold_low | 56.6 | 54.9 | 117.8 | 118.1 | 49.1 | 25.4 | 2 | none |
 
-With Cc halved the simulated phase margin stays above 55.0 deg at every corner, so the phase-margin row does not catch that fault (DR4). With MGB2 tied the simulated gain stays at or above 100.0 dB at every corner, so where the operating point holds the gain row does not catch that fault there (DR16). Its simulated phase margin falls under 55.0 deg at tt, ss_cold_low, ff_cold_high, sf_cold_low, fs_cold_low. Without Cgb the linear model does not settle within 200 ns at every corner.
+With Cc halved the simulated phase margin falls under 55.0 deg at ss_cold_low, fs_cold_low and stays above it at tt, ss_hot_low, ff_cold_high, ff_hot_high, sf_cold_low. With MGB2 tied the simulated gain stays at or above 100.0 dB at every corner, so where the operating point holds the gain row does not catch that fault there (DR16). Its simulated phase margin falls under 55.0 deg at tt, ss_cold_low, ff_cold_high, ff_hot_high, sf_cold_low, fs_cold_low. Without Cgb the linear model does not settle within 200 ns at every corner.
 
 ## Linear settling
 
@@ -128,17 +142,17 @@ The follower's small-signal model, stepped by 100 mV, settles into the 1 % band 
 
 | Corner | Settling (ns) | Overshoot (%) | RHP poles of the follower |
 |---|---|---|---|
-| tt | 43.3 | 11.7 | 0 |
-| ss_hot_low | 61.0 | 10.1 | 0 |
-| ss_cold_low | 53.0 | 13.0 | 0 |
-| ff_cold_high | 45.5 | 13.8 | 0 |
-| ff_hot_high | 51.6 | 11.1 | 0 |
-| sf_cold_low | 49.7 | 13.4 | 0 |
-| fs_cold_low | 49.3 | 12.9 | 0 |
+| tt | 42.2 | 11.8 | 0 |
+| ss_hot_low | 58.9 | 10.0 | 0 |
+| ss_cold_low | 54.6 | 14.1 | 0 |
+| ff_cold_high | 46.5 | 14.5 | 0 |
+| ff_hot_high | 50.1 | 11.0 | 0 |
+| sf_cold_low | 50.7 | 14.1 | 0 |
+| fs_cold_low | 50.8 | 14.0 | 0 |
 
 ## Offset, current and area
 
-The offset budget takes the pair and the PMOS mirror referred to the input through gm5/gm1 (DR11): 0.505 mV from the pair and 0.414 mV from the mirror give 0.653 mV, against 0.80 mV. The area estimate is 15231 um2 (11184 um2 of transistors with half again for rings and wiring, 4047 um2 of capacitors), against 50000 um2. The supply current is 330 uA at ff_cold_high, the highest of the corners.
+The offset budget takes the pair and the PMOS mirror referred to the input through gm5/gm1 (DR11): 0.505 mV from the pair and 0.414 mV from the mirror give 0.653 mV, against 0.80 mV. The area estimate is 15150 um2 (10990 um2 of transistors with half again for rings and wiring, 4161 um2 of capacitors), against 50000 um2. The supply current is 332 uA at ff_cold_high, the highest of the corners.
 
 ## Devices
 
@@ -148,17 +162,17 @@ The offset budget takes the pair and the PMOS mirror referred to the input throu
 | M2 | input pair, output side | input_pair | 2 | 88 | 3 | 28.0 | 15.60 |
 | MB | tail source | bias_n | 2 | 76 | 2 | 76.0 | 11.96 |
 | M3 | NMOS cascode | cascode_n | 2 | 11 | 1 | 26.0 | 12.90 |
-| M4 | NMOS cascode, output side | cascode_n | 2 | 11 | 1 | 26.0 | 12.95 |
+| M4 | NMOS cascode, output side | cascode_n | 2 | 11 | 1 | 26.0 | 12.94 |
 | M5 | PMOS mirror | mirror | 5 | 12 | 4 | 28.0 | 5.90 |
 | M6 | PMOS mirror, output side | mirror | 5 | 12 | 4 | 28.0 | 5.90 |
 | M7 | PMOS cascode | cascode_p | 2 | 16 | 1 | 26.0 | 9.81 |
 | M8 | PMOS cascode, output side | cascode_p | 2 | 16 | 1 | 26.0 | 9.73 |
 | MGB1 | booster of M3 | booster_n | 2 | 1 | 2 | 10.0 | 4.31 |
 | MGB2 | booster of M4 | booster_n | 2 | 1 | 2 | 10.0 | 4.31 |
-| MLS1 | shifter diode of MGB1 | shifter_n | 5 | 16 | 1 | 2.0 | 20.85 |
-| MLS2 | shifter diode of MGB2 | shifter_n | 5 | 16 | 1 | 2.0 | 20.85 |
-| MLN1 | load of MGB1 | bias_p | 2 | 15 | 2 | 10.0 | 9.63 |
-| MLN2 | load of MGB2 | bias_p | 2 | 15 | 2 | 10.0 | 9.63 |
+| MLS1 | shifter diode of MGB1 | shifter_n | 5 | 10 | 1 | 2.0 | 20.93 |
+| MLS2 | shifter diode of MGB2 | shifter_n | 5 | 10 | 1 | 2.0 | 20.93 |
+| MLN1 | load of MGB1 | bias_p | 2 | 15 | 2 | 10.0 | 9.64 |
+| MLN2 | load of MGB2 | bias_p | 2 | 15 | 2 | 10.0 | 9.64 |
 | MSN1 | shifter source of MLS1 | bias_p | 2 | 3 | 2 | 2.0 | 9.66 |
 | MSN2 | shifter source of MLS2 | bias_p | 2 | 3 | 2 | 2.0 | 9.66 |
 | MGB3 | booster of M7 | booster_p | 2 | 3 | 2 | 10.0 | 4.38 |
@@ -169,8 +183,8 @@ The offset budget takes the pair and the PMOS mirror referred to the input throu
 | MLP4 | load of MGB4 | bias_n | 2 | 10 | 2 | 10.0 | 12.14 |
 | MSP3 | shifter sink of MLS3 | bias_n | 2 | 2 | 2 | 2.0 | 12.17 |
 | MSP4 | shifter sink of MLS4 | bias_n | 2 | 2 | 2 | 2.0 | 12.17 |
-| M10 | second stage | second_stage | 2 | 19 | 0.5 | 180.0 | 5.83 |
-| M9 | second-stage sink | bias_n | 2 | 180 | 2 | 180.0 | 12.15 |
+| M10 | second stage | second_stage | 2 | 19 | 0.5 | 182.0 | 5.79 |
+| M9 | second-stage sink | bias_n | 2 | 182 | 2 | 182.0 | 12.15 |
 | MR | reference diode | bias_n | 2 | 10 | 2 | 10.0 | 12.05 |
 | MRP | PMOS bias branch | bias_n | 2 | 10 | 2 | 10.0 | 12.18 |
 | MPR | PMOS bias diode | bias_p | 2 | 15 | 2 | 10.0 | 9.64 |

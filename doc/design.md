@@ -1,0 +1,79 @@
+# Design of boosted_opamp
+
+## Level shifters in place of the floating batteries
+
+Each booster of the first stage senses its cascode's source through a voltage step between that node and the booster's gate. The reference design makes that step with a floating battery. We make it with a diode-connected transistor that carries a small bias current, so that every node of the booster loop has a DC path that we design. The figures below are for sky130. Unless a table says otherwise they come from the sizing run `tclsh sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec` (`make sizing`), which writes the sizes, the report, the per-corner operating points and the small-signal netlist into build/sizing/sky130. A later sizing run can move them.
+
+### The battery of the reference design
+
+In "High Gain Amplifier with Enhanced Cascoded Compensation" (Section 2) the battery is a quasi-floating gate. A capacitor Cb couples the cascode's source node to the booster gate, and a transistor Mr1, connected as a reverse-biased P-N junction of gigaohms, weakly ties that gate to a bias voltage Vb (Vbn and Vbp in Section 3). The paper uses Cb = 1 pF (Section 5). At signal frequencies Cb carries the step. At DC the gate is a floating node. Mr1 and every other junction on it carry only their leakage, so the gate sits where those leakage currents balance, and no design quantity sets that level.
+
+At room temperature these currents are femtoamperes and the gate moves slowly. At 125 °C they are not. The junction cards of the kit raise the saturation current by a factor of about 5 × 10⁴ for the NMOS and 3.5 × 10⁴ for the PMOS between 27 °C and 125 °C (from jss, njs and xtis with the BSIM4 temperature law). The junctions on the gate node differ in type, area and bias, so the level where they balance moves with temperature, and with nanoamperes on a picofarad it gets there within milliseconds. The booster then leaves its operating point and the DC gain collapses, as the plan ("CRUBS architecture", section "Level shifters in place of the floating batteries") states.
+
+### The shifter as built
+
+The shifter is a diode of the booster's own type, fed with Is = 2 µA from the bias network. On the NMOS side MSN1 (PMOS) pushes Is into the booster gate s1, and the diode MLS1 runs from s1 down to the protected node n1a. On the PMOS side the diode MLS3 runs from n3a down to the booster gate s3, and MSP3 sinks Is. MLS2, MSN2, MLS4 and MSP4 repeat this for MGB2 and MGB4. The booster gate sits one booster VGS from the booster's source and one diode VGS from the protected node, so
+
+VDS(protected) = VGS(booster) − VGS(diode)
+
+Both terms are gate-source voltages of the same device type at currents that we choose, so the difference follows the process to first order. The booster runs in strong inversion and the diode near weak inversion, which makes the difference large.
+
+| Device | Role | Fingers × W / L (µm) | gm/ID at tt (S/A) |
+|---|---|---|---|
+| MGB1 | NMOS booster, source on the tail | 1 × 2 / 2 | 4.31 |
+| MLS1 | NMOS shifter diode, s1 to n1a, body on the substrate | 10 × 5 / 1 | 20.93 |
+| MSN1 | PMOS source of Is into s1 | 3 × 2 / 2 | 9.66 |
+| MGB3 | PMOS booster, source on VDD | 3 × 2 / 2 | 4.38 |
+| MLS3 | PMOS shifter diode, n3a to s3, body on its source | 14 × 2 / 1 | 18.38 |
+| MSP3 | NMOS sink of Is from s3 | 2 × 2 / 2 | 12.17 |
+
+At tt this gives 409 mV across M1 and M2 and 422 mV across M5 and M6.
+
+The NMOS diode pays body effect. Its body is the substrate, and its source sits one protected VDS above the tail, where MGB1's source is. At tt its VSB is 0.98 V against the booster's 0.57 V. The tool's look-up puts the diode at 1.027 V of VGS there and at 0.914 V if it had the booster's VSB (`tclsh sizer/crubs.tcl lookup --kit sky130 --device nmos --width 5 --corner tt --length 1 --vds 1.027 --vsb V --id 2e-7` with V = 0.981 and 0.572), so body effect takes 113 mV off the protected VDS. This is the loss that DR6 found in the plan, and it is why the boosters start near gm/ID 4 to 5 with wide diodes (DR18). The PMOS diodes sit in their own n-well with the body tied to the source, so they have no body effect. Their wells hang on n3a and n3, which the cascodes hold at low impedance.
+
+The diode's 1/gm and the capacitance on the booster gate make the shifter's pole. MLS1 is wide, though, and its own gate-source capacitance bridges the 1/gm, which does the job of the optional bypass capacitor Cb of the plan. The shifter then passes the signal of the booster loop with a pole closely followed by a zero. The sizing report gives both at every corner in its section on the booster loops, and the tool's booster-loop model holds them. No separate Cb is placed, because every booster loop keeps its margin with the shifter in it.
+
+### Leakage at 125 °C
+
+The gm/ID tables hold drain current only, so the junction leakage comes from a deck of its own, sizer/model/shifter_leakage.sp. It places every device of the shifter nodes finger by finger with the sizes above, biases each drain junction in reverse at the voltage that the device sees at the hot corners (VDD/2, from the sizing run's operating points), keeps the channel off by tying gate and source to the body, and prints the current in each device's body through a 0 V source. It runs on the combined sky130 models, section ss for ss_hot_low and section ff for ff_hot_high.
+
+Two things in the kit's models had to be handled before the figures meant anything. The subcircuits default ad and pd to zero, so a device written without them simulates with no junction at all. A finger written that way printed about 0.01 pA. The deck therefore gives every finger the drain and source strip of a single-finger generator device, ad = 0.29 µm × W and pd = 2 (W + 0.29 µm). Magic's extraction of the booster_n leaf cell gives the same 0.29 µm strip. A multi-finger layout shares its strips, so the figures below are an upper bound. The same default had left the junction out of the gm/ID tables' Cdd. The sky130 kit file now gives each characterised finger half a strip on each side (ad = as = 0.145 µm × W), as a row of fingers that share their strips has. ngspice also puts gmin across every junction, and the default 1 pS would add 1 to 2 pA per finger, more than a PMOS junction leaks. The deck sets it to 1 fS.
+
+The runs are `ngspice -b sizer/model/shifter_leakage.sp` for ss_hot_low and the test `shifter_leakage_matches_junction_cards` in `tclsh tests/run.tcl` for both corners, whose logs are build/tests/shifter_leakage_ss_hot_low.log and build/tests/shifter_leakage_ff_hot_high.log. The junction cards do not change with the process corner, and the reverse current is saturated at these voltages, so both corners print the same currents within 0.1 %.
+
+| Device | Junction | Reverse bias, ss_hot_low / ff_hot_high (V) | Current at 125 °C (pA) | Direction |
+|---|---|---|---|---|
+| MLS1 | n+ drain to substrate | 1.81 / 2.27 | 286 | out of s1 |
+| MSN1 | p+ drain to n-well on VDD | 0.89 / 1.33 | 1.6 | into s1 |
+| MLS3 | p+ drain to its n-well on n3a | 0.83 / 0.75 | 7.5 | into s3 |
+| MSP3 | n+ drain to substrate | 1.39 / 2.34 | 24 | out of s3 |
+
+The MLS1 and MSN1 figures agree with a hand calculation from the junction cards (saturation current densities of area and sidewall, emission coefficient and temperature exponent) within 0.3 %, and the test holds them to 3 %.
+
+The leakage onto s1 is at most 0.29 nA, which is 1.4 × 10⁻⁴ of Is. Onto s3 it is at most 32 pA, 1.6 × 10⁻⁵ of Is. The two currents on each node flow in opposite directions, so the net is a little smaller. The source junction of MLS1 and the well of MLS3 leak onto n1a and n3a, which the cascodes hold, so they do not reach the gates.
+
+With the shifter, that current only changes the diode's current, so VGS(diode) moves by about n UT ln(1 + I_leak/Is). With n UT near 45 mV at 125 °C (n near 1.3), that is 6 µV on s1 and below 1 µV on s3. With the battery, the same 0.29 nA would discharge a 1 pF Cb at I_leak/Cb = 0.29 V/ms, which is 290 V over one second. In practice the gate leaves a 100 mV window in about 0.35 ms and runs to wherever the junctions balance, because nothing else sets that node.
+
+### Temperature
+
+The difference of the two gate-source voltages follows the process, not the temperature. Strong and weak inversion have different slopes, so the protected VDS grows with temperature (DR23). The pairs below share process, supply and reference current and differ only in temperature, from −40 °C to 125 °C. Voltages are magnitudes in V, protected voltages in mV, at VDD/2.
+
+| Corner | T (°C) | VGS MGB1 | VGS MLS1 | VDS of M1 | VSG MGB3 | VSG MLS3 | VSD of M5 |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low | −40 | 1.359 | 1.051 | 308 | 1.487 | 1.137 | 350 |
+| ss_hot_low | 125 | 1.393 | 0.894 | 499 | 1.309 | 0.828 | 481 |
+| ff_cold_high | −40 | 1.441 | 1.095 | 345 | 1.429 | 1.053 | 376 |
+| ff_hot_high | 125 | 1.485 | 0.939 | 546 | 1.260 | 0.747 | 513 |
+
+| Slope (mV/K) | MGB1 | MLS1 | VDS of M1 | MGB3 | MLS3 | VSD of M5 |
+|---|---|---|---|---|---|---|
+| ss | +0.20 | −0.95 | +1.15 | −1.08 | −1.88 | +0.79 |
+| ff | +0.27 | −0.95 | +1.21 | −1.02 | −1.86 | +0.83 |
+
+Each figure is the device at its own operating point, body bias included. The NMOS booster's slope is positive because the tail, and with it the booster's VSB, rises by 0.14 V from cold to hot. The PMOS pair has no body effect, and its diode falls about 0.8 mV/K faster than its booster. The VGS columns come from the operating points and the protected voltages from the report. The tool iterates each operating point until no VDS moves by more than 10 µV.
+
+The tool models each device's own slope because it looks up every corner in the table characterised at that corner's own temperature, with the device's VDS and VSB there. The protected VDS at ff_hot_high is therefore taken from the cascodes above it, and the headroom table shows the cost. M8 has its least margin at ff_hot_high, 85 mV against the 50 mV target.
+
+### Why the shifter holds
+
+The battery's DC level is whatever its leakage paths agree on, and at 125 °C those paths are four to five decades stronger than at room temperature while the path meant to set the gate is itself a junction. The shifter's level is set by Is = 2 µA through a diode, and the junctions on its gate node leak at most 0.29 nA, under two parts in ten thousand of that current, which moves the step by about 6 µV. What does move with temperature is the step itself, by about 1 mV/K, and that is a designed figure that the tool tracks corner by corner.

@@ -957,6 +957,17 @@ proc crubs::size::figures_text {state} {
     return "[join $lines \n]\n"
 }
 
+# The least margin of the four booster loops of a corner's result, with
+# Cgb (boosters) or without it (boosters_bare); "" where no loop crosses over
+proc crubs::size::least_booster_margin {result key} {
+    set least ""
+    foreach cascode {M3 M4 M7 M8} {
+        set margin [dict get $result $key $cascode pm_deg]
+        if {$margin ne "" && ($least eq "" || $margin < $least)} { set least $margin }
+    }
+    return $least
+}
+
 proc crubs::size::summary {state} {
     set results [dict get $state results]
     set simulated [dict get $state simulated]
@@ -968,11 +979,7 @@ proc crubs::size::summary {state} {
     lappend lines "" [format "%-13s %8s %7s %7s %7s %11s %12s %9s %9s" corner ugf_MHz pm_deg pm_sim gain_dB booster_deg knee_mV slew_uA M9_uA]
     foreach corner [dict keys $results] {
         set result [dict get $results $corner]
-        set least ""
-        foreach cascode {M3 M4 M7 M8} {
-            set margin [dict get $result boosters $cascode pm_deg]
-            if {$margin ne "" && ($least eq "" || $margin < $least)} { set least $margin }
-        }
+        set least [least_booster_margin $result boosters]
         set knee ""
         dict for {index entry} [dict get $result points] {
             dict for {name figure} [dict get $entry figures] {
@@ -1156,11 +1163,7 @@ proc crubs::size::report_text {state} {
     foreach corner $corners {
         set result [dict get $results $corner]
         set entry [dict get $simulated $corner]
-        set least ""
-        foreach cascode {M3 M4 M7 M8} {
-            set margin [dict get $result boosters_bare $cascode pm_deg]
-            if {$margin ne "" && ($least eq "" || $margin < $least)} { set least $margin }
-        }
+        set least [least_booster_margin $result boosters_bare]
         append text "| $corner | [figure [dict get $result loop_cc_halved pm_deg] 1 %.1f] | [figure [dict get $entry ac_cc_halved pm_deg] 1 %.1f] | [figure [dict get $result loop_tied gain_db] 1 %.1f] | [figure [dict get $entry ac_tied gain_db] 1 %.1f] | [figure [dict get $entry ac_tied pm_deg] 1 %.1f] | [figure $least 1 %.1f] | [llength [right_half_plane [dict get $entry poles_no_cgb]]] | [figure [dict get $entry step_no_cgb settle_s] 1e9 %.1f] |\n"
     }
     append text "\n"

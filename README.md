@@ -54,7 +54,7 @@ sizer/kits/sky130.tcl and sizer/kits/sg13g2.tcl name each device's model, its ng
 
 ### Tables
 
-Each table is one device at one finger width and corner, swept over lengths, VSB, VDS and VGS (magnitudes for either polarity). The default grid is VGS 0 V to 2.7 V in 25 mV steps, VDS 25 mV to 1 V in 25 mV steps and on to 3.6 V in 100 mV steps, VSB 0 V to 2 V in 250 mV steps (the cascode sources reach 1.6 V at 3.6 V), and eight lengths per device. The first line says the file is generated, and the second line holds the header: kit, device, model, finger width, corner, temperature, supply, model files, ngspice version, the command that wrote it, the leakage floor and the grid. Every row is one grid point, in grid order, with these columns per finger:
+Each table is one device at one finger width and corner, swept over lengths, VSB, VDS and VGS (magnitudes for either polarity). The default grid is VGS 0 V to 2.7 V in 25 mV steps, VDS 25 mV to 1 V in 25 mV steps and on to 3.6 V in 100 mV steps, VSB 0 V to 2 V in 250 mV steps (the wider shifter diodes that the sizing tries put the cascode sources above 1.5 V at 3.6 V and 125 °C), and eight lengths per device. The first line says the file is generated, and the second line holds the header: kit, device, model, finger width, corner, temperature, supply, model files, ngspice version, the command that wrote it, the leakage floor and the grid. Every row is one grid point, in grid order, with these columns per finger:
 
 | Column | Unit | Meaning |
 |---|---|---|
@@ -68,7 +68,7 @@ Each table is one device at one finger width and corner, swept over lengths, VSB
 
 The look-up was compared with ngspice runs of the same NMOS on each kit at gm/ID 10, L = 1 µm and VDS = 0.875 V, on a VSB node and halfway between two: current and gm within 0.7 %, and the three capacitance columns, against two ac runs, within 0.6 %. `make test` runs that comparison (tests/test_characterise.tcl) and writes its figures to build/tests/lookup_against_ngspice_K.txt. A table is refused when its header names another kit, device, width or corner, when a row is missing, out of grid order or short, or when a value is not a finite number. Points whose current lies at or below the leakage floor (1 pA per µm of width) take no part in gm/ID. A look-up at a gm/ID takes the strong-inversion side of the curve's peak, interpolates the current logarithmically and everything else linearly, and refuses a point outside the grid or a gm/ID that the device does not reach there, naming the corner. Between VSB nodes it weighs in sqrt(0.8 V + VSB), the shape of the body effect, rather than in VSB itself, because a straight line there sets VGS a few millivolts low halfway between nodes.
 
-Each characterise run writes its script count, jobs and time to build/characterise/K/summary.txt. With VSB up to 2 V, `characterise --kit sky130 --jobs 8` on an 8-core machine swept the 28 sky130 scripts (two devices, two finger widths, seven corners) in 175 s. A table is read whole but each curve is parsed and checked the first time it is used, so loading a full table takes about 0.75 s.
+Each characterise run writes its script count, jobs and time to build/characterise/K/summary.txt. With VSB up to 2 V, `characterise --kit sky130 --jobs 8` on an 8-core machine swept the 28 sky130 scripts (two devices, two finger widths, seven corners) in 175 s. A table is read whole but each curve is parsed and checked the first time it is used, so loading a full table (nine VSB values) took 1.2 s to 1.5 s in two one-off runs on this machine.
 
 The tests use small tables that the tool wrote (tests/cases/tables/K/), and the command that wrote each stands in its header.
 

@@ -1,4 +1,5 @@
 # cap_unit capacitance at tt: ngspice on the combined library against the kit's area capacitance
+source tests/helpers.tcl
 test cap_unit_capacitance_matches_hand_calculation {
     if {[auto_execok ngspice] eq ""} { error "ngspice is not on the path" }
     set library $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
@@ -31,6 +32,13 @@ test cap_unit_capacitance_matches_hand_calculation {
     set expected [expr {2e-15 * (21 + 0.15) ** 2}]
     assert {abs($capacitance / $expected - 1) < 0.01} \
         "cap_unit is [format %.4f [expr {$capacitance * 1e12}]] pF, the hand calculation gives [format %.4f [expr {$expected * 1e12}]] pF"
-    set three [expr {3 * $capacitance * 1e12}]
-    assert {$three > 2.6 && $three < 2.8} "three units make [format %.3f $three] pF, not about 2.7 pF"
+
+    # the sizing's Cc, as units of this cell, against the value it states
+    set line [lsearch -inline -regexp [split [read_text design/sky130/boosted_opamp.sizes] \n] {^capacitor CC1 }]
+    if {$line eq ""} { error "design/sky130/boosted_opamp.sizes: no line for CC1" }
+    set units [dict get [lrange $line 2 end] units]
+    set stated [dict get [lrange $line 2 end] value_pf]
+    set simulated [expr {$units * $capacitance * 1e12}]
+    assert {abs($simulated / $stated - 1) < 0.01} \
+        "$units units simulate to [format %.4f $simulated] pF, the sizes state $stated pF for CC1"
 }

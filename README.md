@@ -103,7 +103,7 @@ The sky130 leaf cells are drawn by Magic Tcl scripts in layout/sky130/, one per 
 |---|---|---|
 | `input_pair` | M1 and M2, four units each of 4 fingers 5 µm × 2.5 µm (200 µm² of gate per device), ABBA over BAAB, a shorted dummy unit at both ends of each row, strapped to the ring, tail MB (8 fingers 5 µm × 2 µm), substrate guard ring | design/sky130/cells/input_pair.spice |
 | `booster_n` | NMOS booster MGB, shifter diode MLS, PMOS load MPL and shifter source MPS (5 to 1), guard rings | design/sky130/cells/booster_n.spice |
-| `cap_unit` | one cap_mim_m3_1 of 21 µm × 21 µm, 0.895 pF at tt (ngspice in tests/test_cap_unit_value.tcl), so the two units of each Cc of the sizing make 1.79 pF | design/sky130/cells/cap_unit.spice |
+| `cap_unit` | one cap_mim_m3_1 of 21 µm × 21 µm, 0.895 pF at tt (ngspice in tests/test_cap_unit_value.tcl), so the two units of each Cc of the sizing make 1.79 pF, which the same test holds to the sizes file | design/sky130/cells/cap_unit.spice |
 
 The dummies are drawn inside the cell whose rows they end (the procedure `shorted_dummy` in draw_lib.tcl), never as a cell of their own, so that each sits inside its cell's guard ring. A lone dummy cell would need its own substrate tap, and with one net it has no wiring for the extraction to find. Every drawn cell is listed in the sign-off configuration and passes drc, lvs, pex and rebuilt there on its own.
 

@@ -11,9 +11,9 @@ SIGNOFF_CONFIGS := signoff/boosted_opamp_sky130.toml signoff/boosted_opamp_sg13g
 # the sizer's ngspice runs at once, one thread each
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all layout test unit signoff pending lock tables sizing tables-present
+.PHONY: all layout test unit signoff pending lock tables sizing tables-present schematic
 
-all: layout sizing pending
+all: layout sizing schematic pending
 
 # every cell script runs from layout/sky130 and writes its .mag into
 # build/layout/sky130, where the parents find their subcells
@@ -45,8 +45,13 @@ tables-present:
 sizing: tables-present
 	$(TCLSH) sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec
 
+# the sky130 schematic from the committed sizes and the topology table, into
+# build/schematic/sky130; it never runs the sizer
+schematic:
+	$(TCLSH) sizer/crubs.tcl netlist --kit sky130
+
 # own tests first, then the whole sign-off of both kits; either failing fails the target
-test: layout sizing | build
+test: layout sizing schematic | build
 	@status=0; $(TCLSH) tests/run.tcl || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  report=build/signoff_$$(basename $$config .toml).txt; \

@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings of the design reviews of the CRUBS plan, one row each. A finding is covered by the test or run in the last column. Where that test or run does not exist yet, the column says "not yet built" and the part that will carry it stands in signoff/pending.
 
-DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). DR16 to DR19 come from a simulated probe of the plan, and DR20 to DR23 from a reading of the changed plan. The figures in the failing cases are the reviews' own. Those of DR1, DR2 and DR10 are evaluated again by the `equations` tests in tests/test_equations.tcl, and DR15 was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). Figures quoted below from the sizing come from `make sizing` (`tclsh sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec`), whose report is doc/sizing_sky130.md. Figures from the transistor-level schematic come from `signoff run signoff/boosted_opamp_sky130.toml` and the probes in benches/probes/, and doc/schematic_sky130.md gives them per corner with the run that made each. No layout of the op-amp exists yet, so none of them is extracted.
+DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). DR16 to DR19 come from a simulated probe of the plan, and DR20 to DR23 from a reading of the changed plan. DR24 to DR28 come from a reading of the plan after the tool was given the choice of Cc, the schematic was to be written from the sizes and the faults were to move to the layout. The figures in the failing cases are the reviews' own. Those of DR1, DR2 and DR10 are evaluated again by the `equations` tests in tests/test_equations.tcl, and DR15 was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). Figures quoted below from the sizing come from `make sizing` (`tclsh sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec`), whose report is *Sizing of boosted_opamp on sky130*. Figures from the transistor-level schematic come from the sign-off run of this change (`signoff run signoff/boosted_opamp_sky130.toml`) and the probes in benches/probes/ on the same schematic, and *boosted_opamp on sky130: schematic results* gives them per corner with the run that made each. No layout of the op-amp exists yet, so none of them is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - Equation 16 assumes CL much larger than 2Cc. At CL = 10 pF (gm1 = 0.6 mS, C2 = 0.2 pF, 18 MHz) it leads to about 48° of phase margin at tt.
      - high
      - Size Cc and gm10 from the poles with CL + 2Cc kept, for 65° at the worst corner. Equation 16 is only reported.
-     - `equations_dr1_fgbw_mode` in tests/test_equations.tcl (the `--fgbw` mode gives 47.9° and gm10 = 0.144 mS at that point), and `size_refuses_the_equation_16_point` in tests/test_size.tcl, where a specification that pins M9 at 14 µA with a long M10 exits 3 because no second stage gives 55°. The sizing takes its margin from the model of the whole signal path with CL + 2Cc kept, and reports equation 16's Cc only.
+     - `equations_dr1_fgbw_mode` in tests/test_equations.tcl (the `--fgbw` mode gives 47.9° and gm10 = 0.144 mS at that point), and `size_refuses_the_equation_16_point` in tests/test_size.tcl. There a specification that pins two units per Cc, M9 at 14 µA and M10 at L = 4 µm exits 3 with "size: no count of units per Cc can be sized", and for two units it lists that no second stage within the current budget gives the phase margin of 55.0°. The sizing takes its margin from the model of the whole signal path with CL + 2Cc kept, and reports equation 16's Cc only.
    * - DR2
      - Printed equation 12 counts one Cc current, while both reach node 2, so it gives half the second pole.
      - high
@@ -28,27 +28,27 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - Cc on nodes 1 and 3 pulls the cascode-source pole down to about 40 MHz, and the booster loops cross over near 190 MHz with negative margin.
      - high
      - A compensation capacitor Cgb (about 0.6 pF) on every booster output, sized by the tool, with each loop's margin reported at every corner.
-     - `size_no_right_half_plane_pole` (the poles of sizer/model/small_signal.sp at tt and ff_cold_high, open loop and follower, all in the left half-plane), the report's booster loops (77.9° or more with Cgb of 0.6 pF and 0.8 pF), and benches/probes/booster_loop.tcl, Tian's probe at the gates of MGB2 and MGB4 on a copy of the schematic, held to a known loop by tests/test_booster_loop_probe.tcl. It gives 8.82 MHz with 73.3° (M4's loop) and 5.17 MHz with 85.1° (M8's) at tt, and 13.02 MHz with 72.9° and 7.25 MHz with 86.0° at ff_cold_high. `step.overshoot_pct` reads 8.5 % to 17.4 % over the corners.
+     - `size_no_right_half_plane_pole` (the poles of sizer/model/small_signal.sp at tt and ff_cold_high, open loop and follower, all in the left half-plane), the report's booster loops (78.1° or more with Cgb of 0.6 pF and 0.8 pF), and benches/probes/booster_loop.tcl, Tian's probe at the gates of MGB2 and MGB4 on a copy of the schematic, held to a known loop by tests/test_booster_loop_probe.tcl. On the schematic of this change it gives 8.46 MHz with 74.5° (M4's loop) and 5.13 MHz with 85.7° (M8's) at tt, and 12.42 MHz with 75.1° and 7.18 MHz with 86.8° at ff_cold_high. In the sign-off run `step.overshoot_pct` reads 8.4 % to 17.1 % over the corners.
    * - DR4
      - With the first-cut sizes (83° at tt) halving Cc leaves 67°, so the planted fault does not fail the 55° row.
      - high
      - Target 65° at the worst corner, which needs gm10 of 0.3 to 0.5 mS. The tool prints the margin with Cc halved. A fault that is not caught becomes a listed miss, and the design is not weakened.
-     - The `cc_halved` `[[fault]]` (tests/faults/cc_halved.patch), caught by the faults check: the schematic's phase margin with Cc halved is 43.0° to 53.6°, under 55° at every corner. The sizing predicts 48.6° to 56.9° on its netlist.
+     - The `cc_halved` `[[fault]]` (tests/faults/cc_halved.patch), which halves both Cc in the sizes file and is caught by the faults check. In the sign-off run the schematic's phase margin with Cc halved is 43.7° to 54.0°, under 55° at every corner. The sizing predicts 47.9° to 56.2° on its netlist.
    * - DR5
      - Tying MGB2's gate to a fixed bias line cuts M4 off, the output sits at VSS and the ac bench has no crossing, which is a crash and not a catch.
      - high
      - Tie MGB2's gate to MGB1's gate and lift MGB2's shifter diode off node 1, so the gain falls by about 35 dB with the operating point held.
-     - `signoff sim` of the ac bench on the patched copy at every corner, then the `booster_tied` `[[fault]]` (tests/faults/booster_tied.patch), caught by the faults check on the gain row at ff_cold_high, sf_cold_low and fs_cold_low. No run is void: where the operating point collapses the bench prints a gain under −130 dB and lists no crossing.
+     - `signoff sim` of the ac bench on the patched copy at every corner, then the `booster_tied` `[[fault]]` (tests/faults/booster_tied.patch, now a patch of the topology table), caught by the faults check on the gain row at ss_cold_low and sf_cold_low in the sign-off run. No run is void. Where the operating point collapses the bench prints a gain near −130 dB and lists no crossing.
    * - DR6
      - With body effect on the shifter diode the protected VDS is only about 0.21 V, leaving 20 mV above VDSAT for M1 and M6.
      - high
      - PMOS diodes in their own n-well with body tied to source. The tool chooses the booster gm/ID and the diode size with body effect for 100 mV of margin at tt and 50 mV at every corner.
-     - The sizing's headroom table (every device, every corner, both ends of the input common mode) and `size_headroom_of_m1_by_hand`. The least margin is 51 mV (MB at fs_cold_low) and 131 mV at tt (M5). The op bench on the schematic at tt gives the VDS of M1, M2, M4, M5, M6 and M8 within 8.3 mV of the sizing report's drain-source table (doc/schematic_sky130.md).
+     - The sizing's headroom table (every device, every corner, both ends of the input common mode) and `size_headroom_of_m1_by_hand`. The least margin is 85 mV (M8 at ff_hot_high) and 139 mV at tt (M5 and M6). In the sign-off run the op bench gives the VDS of M1, M2, M4, M5, M6 and M8 within 1.8 mV of the sizing report's drain-source table at tt, and within 4.5 mV at the other corners (schematic results, Headroom at tt).
    * - DR7
      - A follower hides a booster stuck at a rail, because the output error stays near 0.3 mV with 35 dB of gain lost.
      - medium
      - The startup bench also checks every protected VDS and booster output against the sizing report's window 5 µs after the ramp. Those nets are labelled in the top cell.
-     - The bistable macromodel tests/cases/macromodels/bistable.spice, on which the startup bench reports `startup_ok` = 0 in its wrong state and 1 in its right one (tests/test_benches.tcl), the window tests of benches/startup_window.tcl, and benches/probes/rail_start.tcl, which starts each booster output at each rail by `.ic` at tt, ss_cold_low and ff_hot_high: every run ends in the right state. The first schematic of these sizes showed a limit cycle after some ramps, which MD7 (a start-up diode across M7) removed; the bench now also reads the output over the microsecond before its reading.
+     - The bistable macromodel tests/cases/macromodels/bistable.spice, on which the startup bench reports `startup_ok` = 0 in its wrong state and 1 in its right one (tests/test_benches.tcl), the window tests of benches/startup_window.tcl, and benches/probes/rail_start.tcl, which starts each booster output at each rail by `.ic` at tt, ss_cold_low and ff_hot_high. On the schematic of this change every run ends in the right state, with every node within 2 mV of the state after the 1 µs ramp. The first schematic of the earlier sizes showed a limit cycle after some ramps, which MD7 (a start-up diode across M7, kept in these sizes) removed. The bench now also reads the output over the microsecond before its reading.
    * - DR8
      - With only sky130 built, a missing SG13G2 configuration ends in SIGNOFF ERROR and its spec rows in SIGNOFF FAIL.
      - high
@@ -68,12 +68,12 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The offset budget leaves out the PMOS mirror (total 1.00 mV) and the pole near 48 MHz that a large mirror adds.
      - low
      - Budget the root sum of pair and mirror at 0.8 mV or less, with M5 and M6 near gm/ID 5, and put the mirror pole in the device-level model.
-     - The sizing budgets the pair and the mirror (0.62 mV and 0.34 mV, 0.71 mV together). The mirror's nodes are in the tool's model and in the small-signal netlist. The mc bench with 30 samples on the schematic gives σ = 0.525 mV at tt, 26 % under the budget's figure.
+     - The sizing budgets the pair and the mirror (0.611 mV and 0.329 mV, 0.694 mV together, against 0.80 mV). The mirror's nodes are in the tool's model and in the small-signal netlist. In the sign-off run the mc bench with 30 samples on the schematic gives σ = 0.603 mV at tt, 13 % under the budget's figure.
    * - DR12
      - The 100 µs start-up ramp with a 1 ns step takes about 25 minutes per kit.
      - medium
      - Cap the step at 20 ns and run the short form at tt and the two extreme corners.
-     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the whole sign-off run of the sky130 schematic with its faults took 6 min 31 s on 8 cores. The CI time of a full run on 2 cores is not measured.
+     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the sign-off run of this change took 34 s for its spec check and 135 s for its faults check on 8 cores. The CI time of `make test` on two cores is measured with each change that adds to CI.
    * - DR13
      - The per-size sky130 models are micro-binned and refuse off-bin sizes.
      - low
@@ -83,42 +83,42 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The NMOS boosters sit on the tail node, so an input drives the tail and, through MGB2, node 1 and Cc. An ac bench that drives inp sees a left-half-plane zero, while the follower closes its loop through inn, where the same term is a right-half-plane zero. By the case's estimate a bench reading 60° and 11 MHz can hide a loop near 46° and 9 MHz.
      - high
      - The ac bench drives inn through its 1 F capacitor with inp at AC ground, and takes `ugf_mhz` and `pm_deg` from that inverted response. The sizer sizes the phase margin on the same path.
-     - The ac bench, and benches/probes/follower_loop.tcl, Tian's probe in the step bench's follower at tt: 16.82 MHz and 61.50° against the ac bench's 16.81 MHz and 61.61°. The macromodel case tests/cases/macromodels/common_mode.spice carries the term (vinp + vinn)/4, and a bench that drives inp misses its hand margin by 30° (`bench_ac_common_mode_inp_drive_misses`).
+     - The ac bench, and benches/probes/follower_loop.tcl, Tian's probe in the step bench's follower at tt, which gives 16.88 MHz and 61.99° against the ac bench's 16.88 MHz and 62.10° on the schematic of this change. The macromodel case tests/cases/macromodels/common_mode.spice carries the term (vinp + vinn)/4, and a bench that drives inp misses its hand margin by 30° (`bench_ac_common_mode_inp_drive_misses`).
    * - DR15
      - With the cascode gm finite (0.67 mS, from the 40 MHz cascode-source pole) the second pole is a complex pair, 1 + s·C2(CL + 2Cc)/(2·gm10·Cc) + s²·C2·CL/(2·gm10·gmc). At gm10 = 1 mS, Cc = 2.65 pF, C2 = 0.25 pF and CL = 10 pF that is 116 MHz with Q near 1.9, not a real pole at 220 MHz.
      - high
      - The sizer's model carries the cascodes' finite gm and source capacitance, and the report gives its pair beside the closed quadratic with the cascode gm from the tables. A test checks the pair's frequency and Q against the device-level netlist.
-     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89), `equations_dr15_cascode_pair`, and `size_pair_against_netlist_poles`: at tt the model's pair (183.4 MHz, Q 2.91) lies within 10 % of the netlist's (182.9 MHz, Q 2.93). The closed quadratic alone gives 197.4 MHz with Q 3.93, and its test stays in as a listed miss.
+     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89), `equations_dr15_cascode_pair`, and `size_pair_against_netlist_poles`, in which the model's pair at tt (165.1 MHz, Q 2.87) lies within 10 % of the netlist's (164.7 MHz, Q 2.90). The closed quadratic alone gives 180.9 MHz with Q 3.52, and its test stays in as a listed miss.
    * - DR16
      - The dominant pole lies below 1 Hz, so a gain read at 1 Hz is not the DC gain, and with MGB2 tied the gain stays above 100 dB where the operating point holds.
      - high
      - Read `gain_db` on the plateau at 1 µHz. Keep the `booster_tied` fault as the specification names it, record per corner whether the operating point holds, and list it where the gain row does not fail. The design is not made weaker.
-     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault's schematic runs at all seven corners: the operating point holds at tt, ss_hot_low, ss_cold_low and ff_hot_high with 119 dB to 125 dB, where the gain row does not fail and the phase margin falls under 55° at three of them (row crubs:fault:booster_tied). It collapses at the other three, where the gain row fails.
+     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault runs on the schematic at all seven corners in the sign-off run. The operating point holds at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low with 125.6 dB to 132.2 dB, where the gain row does not fail and the phase margin falls under 55° at four of them (row crubs:fault:booster_tied). It collapses at ss_cold_low and sf_cold_low, where the gain row fails.
    * - DR17
      - The starting second stage is too weak for 55° over corners, M10's gate is most of C2, and the booster loops cross over below the node-1 pole.
      - high
      - Size gm10 and M10's length together with C2 from M10's own capacitance, for 65° at the worst corner, and model each booster loop where it crosses over.
-     - The sizing searches M10's length and M9's current with C2 from the tables, within the current budget. Its model gives 61.6° to 69.1°, and the schematic's ac runs 56.6° to 66.5° at the seven corners (doc/schematic_sky130.md), so the 55° row holds and the 65° target does not (row crubs:sizer:margin_target). The booster loops' crossovers are in the report and in the probe of DR3.
+     - The sizing searches M10's length and M9's current with C2 from the tables, within the current budget. Its model gives 61.0° to 68.7°, and the schematic's ac runs in the sign-off run give 57.2° to 67.0° at the seven corners (schematic results, Rows of the specification), so the 55° row holds and the 65° target does not (row crubs:sizer:margin_target). The booster loops' crossovers are in the report and in the probe of DR3.
    * - DR18
      - Boosters at gm/ID 6 with diodes at gm/ID 20 leave too little headroom, VDSAT flatters the margin, and a diode at gm/ID 20 does not exist at 125 °C.
      - high
      - Take the margin over the knee (10 % loss of gm from its value at 1 V) from the tables, boosters near gm/ID 4 to 5, and refuse a look-up that a device can't reach at a corner.
-     - `knee_sky130_against_ngspice` in tests/test_knee.tcl (the table's knee within 1.7 mV of a direct ngspice sweep for the NMOS and 1.2 mV for the PMOS), `lookup_refuses_gmid_20_at_ss_hot_low`, and the sizing's headroom table, which prints the knee margin with VDS − VDSAT beside it. The boosters run at gm/ID 4.31 (NMOS) and 4.38 (PMOS) at tt.
+     - `knee_sky130_against_ngspice` in tests/test_knee.tcl (the table's knee within 1.7 mV of a direct ngspice sweep for the NMOS and 1.2 mV for the PMOS), `lookup_refuses_gmid_20_at_ss_hot_low`, and the sizing's headroom table, which prints the knee margin with VDS − VDSAT beside it. The boosters run at gm/ID 4.85 (NMOS) and 4.53 (PMOS) at tt.
    * - DR19
      - The ac bench reads a passing margin while a booster loop oscillates, so only the settling row catches a missing Cgb.
      - high
      - A settling measure that gives no number when the output never stays in the band, and a `cgb_removed` fault that must fail spec:settling_1pct.
-     - The oscillating macromodel case, on which the step bench prints no `settle_ns` and both `overshoot_pct` (tests/test_benches.tcl), and the `cgb_removed` `[[fault]]` (tests/faults/cgb_removed.patch), caught by the faults check at ff_cold_high, where the falling edge rings with 620 % overshoot and never settles. At the other six corners the follower without Cgb still settles in 106 ns to 173 ns (row crubs:fault:cgb_removed).
+     - The oscillating macromodel case, on which the step bench prints no `settle_ns` and both `overshoot_pct` (tests/test_benches.tcl), and the `cgb_removed` `[[fault]]` (tests/faults/cgb_removed.patch). With the sizes of this change the fault is no longer caught. Without Cgb the schematic's follower still settles at every corner in the sign-off run, in 88 ns to 187 ns with up to 93 % overshoot (ff_cold_high, falling edge), so the fault stands as a listed miss in signoff/pending (row boosted_opamp_sky130:faults:cgb_removed). The earlier sizes were caught at ff_cold_high. The design is not made weaker to catch it.
    * - DR20
      - A measure with no number voids the run, so the new faults read as crashes, and a rising edge's record never ends before the falling edge.
      - high
      - Measure each edge in its own window, print `settle_ns` once per edge, and list every measure that a faulty design can leave without a number in `may_fail`.
-     - The step bench measures each edge in its own window and prints `settle_ns` once per edge; the ac and step benches list `ugf_mhz`, `pm_deg` and `settle_ns` in `may_fail`. `signoff sim` on each patched copy at every corner printed a failing figure and no void run before the `[[fault]]` entries went in, and the faults check passes all three.
+     - The step bench measures each edge in its own window and prints `settle_ns` once per edge; the ac and step benches list `ugf_mhz`, `pm_deg` and `settle_ns` in `may_fail`. `signoff sim` on each patched copy at every corner printed a failing figure and no void run before the `[[fault]]` entries went in. In the sign-off run of this change every fault run ends with figures, `cc_halved` and `booster_tied` are caught, and `cgb_removed` is a listed miss (DR19).
    * - DR21
      - On the falling edge M9 sinks CL and both Cc, and a linear 100 mV step at 18 to 25 MHz needs more current than the second stage carries.
      - medium
      - Report the current that a linear step needs beside I9 at each corner, and size I9 to it within 20 % of margin to 500 µA, or make M9 a class-AB sink.
-     - `size_slew_current_hand_calculation`, the report's slew table (M9 is raised to the linear step's need, 222 µA at the nominal reference, which is also the whole current budget, and carries 244 µA against the 242 µA that ff_cold_high needs), and benches/probes/slew_current.tcl on the schematic: M10's least current on the falling edge is 16 µA to 82 µA, so M10 never turns off, and no booster output comes within 584 mV of a rail. No class-AB sink is needed.
+     - `size_slew_current_hand_calculation` and the report's slew table, in which M9 carries 230 µA at the nominal reference and 253 µA at ff_cold_high, against the 251 µA that the linear step needs there. On the schematic benches/probes/slew_current.tcl finds M10's least current on the falling edge at 19 µA to 85 µA, so M10 never turns off, and no booster output comes within 590 mV of a rail. The class-AB sink is not built (row crubs:sizer:class_ab_sink), and the default specification exits 3 for it from CL = 10.25 pF.
    * - DR22
      - At 1 µHz the servo loop is closed, so a gain referred to the source reads 76 dB whatever the amplifier's gain.
      - medium
@@ -128,4 +128,29 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - Node 2 sits at VDD − VSG10 at M9's current, and the shifter's two gate-source voltages drift apart with temperature.
      - medium
      - Model node 2 from VSG10 at I9 and the protected VDS with each device's own temperature slope, with every device of the stack in the headroom table.
-     - The sizing sets node 2 from VSG10 at M9's current, looks up every corner's own table and checks M8's margin at ff_hot_high (78 mV, the least at that corner). The op bench's VDS of M1, M2, M4, M5, M6 and M8 match the sizing at tt within 8.3 mV, and node 2 is in the startup window.
+     - The sizing sets node 2 from VSG10 at M9's current, looks up every corner's own table and checks M8's margin at ff_hot_high (85 mV, the least at that corner). In the sign-off run the op bench's VDS of M1, M2, M4, M5, M6 and M8 match the sizing at tt within 1.8 mV, and node 2 is in the startup window.
+   * - DR24
+     - The Cc choice accepts a count on the tool's own margin, which ran 5° high at ff_cold_high, where the margin is tightest (61.6° predicted, 56.6° on the schematic of the earlier sizes). A count that meets every row on the tool's figures can then fall under 55° on the schematic. Extraction adds wiring on nodes 1, 2 and 3, the mirror gate and out, about 1° to 2° more, and the count was judged before the fingers were rounded.
+     - high
+     - Judge each count on its final sizes, after the rounding and the headroom check, and accept it only where the predicted worst-corner margin clears the row by the kit's measured error (5.0° on sky130). The kit file gives a wiring allowance per node (n1, n2, n3, n4 and out), which the model and the small-signal netlist carry. Cc is an even count of 0.459 pF units.
+     - `size_count_margin_against_error` (59.99° passed over and 60.01° accepted, with a row of 55° and an error of 5.0°), `size_count_choice_both_orders`, `size_override_of_the_chosen_count_writes_equal_sizes`, `size_override_that_misses_a_row` (four units exit 3 naming the phase margin and its corner) and `size_wiring_allowance_in_model_and_netlist`, all in tests/test_size.tcl. The sizing report's table of the counts tried, and the sign-off run of this change, with 57.2° at ff_cold_high against 61.0° predicted. The test that holds each node's extracted capacitance inside its allowance is not yet built and comes with the tile (row crubs:layout:boosted_opamp_sky130).
+   * - DR25
+     - About a quarter of the op-amp's area is MIM capacitor with no diffusion or poly under it, and the routing uses two or three metals, so the kits' minimum densities fail on the first drc run of the finished tile. The tile script only places, arrays, routes and labels.
+     - high
+     - `make layout` adds fill to the top cell with the kit's own fill generator before extraction, kept off nodes 1 to 3, the booster outputs and the capacitor arrays. The extracted netlist holds the fill's coupling, and the wiring allowances of DR24 include it. Leaf cells keep density off.
+     - Not yet built. A drc run of the top cell with density on comes with the tile (row crubs:layout:boosted_opamp_sky130).
+   * - DR26
+     - Once the schematic is written from the sizes, a fault patch that changes what the tool reads needs a build that runs the sizer again. With Cc halved the tool then sizes the copy back near the original Cc and nothing fails. With the booster tied it sizes a circuit whose MGB2 has no shifter, the headroom check exits 3 and the build fails, which is a crash and not a catch.
+     - high
+     - The schematic writer reads the committed sizes file, and `make schematic` writes the schematic from it and the topology table without the sizer. A fault patch changes the sizes file, the topology table or a layout script in the copy, and its build runs `make schematic` and the layout targets, never `make sizing`. No switch for faults goes into the product.
+     - The three `[[fault]]` entries with build "make schematic" in the sign-off run of this change, where `cc_halved` and `booster_tied` are caught and `cgb_removed` is a listed miss (DR19). tests/test_schematic.tcl, with `schematic_committed_is_written` and the writer's refusals.
+   * - DR27
+     - `cap_unit` is one cell arrayed for both Cc, so halving the cell halves both (which is `cc_halved` again), and with three units per Cc leaving units out gives two thirds or one third, never a half. A single Cc at two thirds could escape every row. `booster_n` is one cell placed twice with MGB's gate node inside it, so a patch to it ties or lifts both boosters and collapses the operating point at every corner, which is another fault than the one the specification names.
+     - medium
+     - Each Cc is an even count of small units, so the tile makes a half by leaving out every other unit. A booster cell brings MGB's gate and MLS's source out as ports that the tile wires, so a fault moves the wire of one placement. A single fault becomes a `[[fault]]` entry only once a run shows a row that sees it. One that no row sees stands in signoff/pending as a row of our own with its figures.
+     - Each Cc is six units, and an odd override is refused (`spec_refuses_odd_units` in tests/test_spec.tcl, `size_override_refused_values` in tests/test_size.tcl). The booster cells' ports and the single-fault entries are not yet built (rows crubs:layout:sky130_cells and crubs:layout:boosted_opamp_sky130).
+   * - DR28
+     - CI took about 46 CPU-minutes for one kit at schematic level with three faults. The plan adds the SG13G2 benches, DRC, LVS and extraction of about a dozen cells per kit, every bench on extracted netlists, and up to ten fault entries per kit, each a copy with a build, an extraction and its row's bench at seven corners. Across both kits that is about 140 fault runs and 20 builds, which adds 40 to 50 minutes on two cores.
+     - medium
+     - A fault's build remakes only what its patch touches. Single faults that are caught carry `release = true` where CI time needs it, while the specification's two faults and `cgb_removed` run on every landing. The tool takes the widest characterised finger that a role's matching allows, which cuts the instance count. The budget table follows a timed run on two cores.
+     - `size_fingers_widest_within_factor` and `size_fingers_whole_multiples_of_the_role` in tests/test_size.tcl, and the schematic of this change with 414 instances instead of 769 (M1 as 36 fingers of 5 µm, M9 as 115). The CI time of `make test` on two cores is measured with each change that adds to CI.

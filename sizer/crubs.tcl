@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 set sizer_folder [file dirname [file normalize [info script]]]
-foreach part {errors kit table lookup characterise equations spec opamp small_signal poles size} {
+foreach part {errors kit table lookup characterise equations spec opamp small_signal poles size topology netlist} {
     source [file join $sizer_folder $part.tcl]
 }
 
@@ -21,6 +21,9 @@ set usage {usage: tclsh sizer/crubs.tcl COMMAND [options]
   size --kit K --spec FILE [--tables DIR] [--out DIR]
                  sizes the op-amp at every corner of the kit and writes the
                  sizes, the report and the small-signal model
+  netlist --kit K [--sizes FILE] [--topology FILE] [--out FILE]
+                 the transistor-level schematic from the sizes file and the
+                 topology table, one instance per finger and capacitor unit
 
 Exit status: 0 done, 2 bad input, 3 a target that cannot be met,
 4 an internal error (its errorInfo is printed).}
@@ -33,6 +36,7 @@ proc crubs::main {arguments} {
         lookup       { lookup::command $arguments }
         equations    { equations::command $arguments }
         size         { size::command $arguments }
+        netlist      { netlist::command $arguments }
         compare {
             bad_input "$command: not built yet (signoff/pending row crubs:sizer:compare)"
         }

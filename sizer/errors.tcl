@@ -9,9 +9,10 @@ proc crubs::bad_input {message} {
     return -code error -errorcode {CRUBS INPUT} $message
 }
 
-# a target that no sizing meets (exit 3)
-proc crubs::unmeetable {message} {
-    return -code error -errorcode {CRUBS UNMET} $message
+# a target that no sizing meets (exit 3); a kind such as BUDGET tells the
+# caller why
+proc crubs::unmeetable {message {kind ""}} {
+    return -code error -errorcode [list CRUBS UNMET {*}$kind] $message
 }
 
 # Reads --name value options with tcllib's cmdline. cmdline's own usage text

@@ -10,8 +10,10 @@ namespace eval crubs::kit {
     variable optional_device_keys {avt}
     variable role_names {input_pair cascode_n mirror cascode_p booster_n booster_p
         shifter_n shifter_p bias_n bias_p second_stage}
-    variable role_keys {device gmid length}
-    variable capacitor_keys {model density side_extension unit_side low high}
+    variable role_keys {device gmid length multiple finger_widths}
+    variable capacitor_keys {model instance density side_extension unit_side low high}
+    # the nodes that the layout wires over a distance, each with its allowance
+    variable wiring_nodes {n1 n2 n3 n4 out}
     variable column_names {id gm gds gmb cgg cgd cdd vth vdsat cm}
     variable reading
 }
@@ -43,10 +45,10 @@ proc crubs::kit::load {name} {
 
     set reading [dict create file $path name "" library "" sections {} \
         spiceinit {} defaults {} devices {} sweep {} floor "" corners {} supply_max "" \
-        roles {} capacitor {}]
+        roles {} capacitor {} wiring {} phase_margin_error {}]
     set child [interp create -safe]
     foreach command {kit library section spiceinit defaults device sweep floor corner
-            supply_max role capacitor} {
+            supply_max role capacitor wiring_allowance phase_margin_error} {
         interp alias $child $command {} crubs::kit::on_$command
     }
 
@@ -163,7 +165,38 @@ proc crubs::kit::device_keys {what body} {
     }
 }
 
-# role NAME {device D gmid G length L}: the default gm/ID and length of a role
+# wiring_allowance {NODE FEMTOFARADS ...}: the capacitance that the layout may
+# add to each wired node, carried by the model and the small-signal netlist
+proc crubs::kit::on_wiring_allowance {body} {
+    variable reading
+    variable wiring_nodes
+    if {[catch {dict size $body}]} { error "wiring_allowance: nodes and values do not pair up" }
+    dict for {node value} $body {
+        if {$node ni $wiring_nodes} {
+            error "wiring_allowance: '$node' is not a wired node ([join $wiring_nodes {, }])"
+        }
+        number $value "wiring_allowance $node"
+    }
+    foreach node $wiring_nodes {
+        if {![dict exists $body $node]} { error "wiring_allowance: no allowance for $node" }
+    }
+    dict set reading wiring [dict map {node value} $body { expr {$value * 1e-15} }]
+}
+
+# phase_margin_error DEGREES RUN: the tool's phase margin minus the
+# schematic's at the corner where they differ most, and the run that measured it
+proc crubs::kit::on_phase_margin_error {degrees run} {
+    variable reading
+    if {![crubs::is_finite $degrees] || $degrees < 0 || $degrees >= 90} {
+        error "phase_margin_error: '$degrees' is not a number of degrees from 0 to 90"
+    }
+    if {[string trim $run] eq ""} { error "phase_margin_error: the run that measured it is not named" }
+    dict set reading phase_margin_error [dict create degrees [expr {double($degrees)}] run $run]
+}
+
+# role NAME {device D gmid G length L multiple M finger_widths {W ...}}: the
+# default gm/ID and length of a role, the multiple of fingers that its leaf
+# cell's pattern needs and the finger widths it may take
 proc crubs::kit::on_role {name body} {
     variable reading
     role_fields $name $body
@@ -192,6 +225,15 @@ proc crubs::kit::role_fields {name body} {
         error "role $name: gmid must lie in (1, 30] S/A, got '$gmid'"
     }
     positive [dict get $body length] "role $name length"
+    set multiple [dict get $body multiple]
+    if {![regexp {^[0-9]+$} $multiple] || $multiple == 0} {
+        error "role $name: multiple must be a whole number of fingers above 0, got '$multiple'"
+    }
+    set widths [dict get $body finger_widths]
+    if {[catch {llength $widths} count] || $count == 0} {
+        error "role $name: finger_widths must list at least one width"
+    }
+    foreach width $widths { positive $width "role $name finger width" }
 }
 
 # capacitor {model M density F side_extension S unit_side U ?low {density F
@@ -212,7 +254,7 @@ proc crubs::kit::capacitor_fields {body} {
             error "capacitor: unknown key '$key' (keys: [join $capacitor_keys {, }])"
         }
     }
-    foreach key {model density side_extension unit_side} {
+    foreach key {model instance density side_extension unit_side} {
         if {![dict exists $body $key]} { error "capacitor: missing key '$key'" }
     }
     positive [dict get $body density] "capacitor density"
@@ -351,6 +393,17 @@ proc crubs::kit::check {kit} {
         if {$length < [dict get $device length_min] || $length > [dict get $device length_max]} {
             crubs::bad_input "$path: role $name length $length um is outside [dict get $device length_min] to [dict get $device length_max] um of device $device_name"
         }
+        foreach width [dict get $role finger_widths] {
+            if {[lsearch -real [dict get $device finger_widths] $width] < 0} {
+                crubs::bad_input "$path: role $name finger width $width um is not one of the widths characterised for device $device_name ([join [dict get $device finger_widths] {, }] um)"
+            }
+        }
+    }
+    if {[dict size [dict get $kit wiring]] == 0} {
+        crubs::bad_input "$path: no wiring_allowance"
+    }
+    if {[dict size [dict get $kit phase_margin_error]] == 0} {
+        crubs::bad_input "$path: no phase_margin_error (the tool's measured error on the kit, with its run)"
     }
 
     if {![dict exists $kit capacitor] || [dict size [dict get $kit capacitor]] == 0} {

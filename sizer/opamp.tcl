@@ -4,72 +4,58 @@
 namespace eval crubs::opamp {
     variable pi [expr {acos(-1.0)}]
 
-    # name role polarity drain gate source bulk current
-    # Currents are expressions of i1 (one side of the pair), igb_n, igb_p
-    # (booster loads), is (shifter current), i9, ibp (PMOS bias branch) and
-    # iref. The PMOS shifter diodes sit in their own n-well, body on source.
-    variable devices {
-        M1   input_pair   n n1a  inn  tail 0    {$i1}
-        M2   input_pair   n n1   inp  tail 0    {$i1}
-        MB   bias_n       n tail vbn  0    0    {2 * $i1 + 2 * $igb_n}
-        M3   cascode_n    n n4   g3   n1a  0    {$i1 - $is}
-        M4   cascode_n    n n2   g4   n1   0    {$i1 - $is}
-        M5   mirror       p n3a  n4   vdd  vdd  {$i1}
-        M6   mirror       p n3   n4   vdd  vdd  {$i1}
-        M7   cascode_p    p n4   g7   n3a  vdd  {$i1 - $is}
-        M8   cascode_p    p n2   g8   n3   vdd  {$i1 - $is}
-        MGB1 booster_n    n g3   s1   tail 0    {$igb_n}
-        MGB2 booster_n    n g4   s2   tail 0    {$igb_n}
-        MLS1 shifter_n    n s1   s1   n1a  0    {$is}
-        MLS2 shifter_n    n s2   s2   n1   0    {$is}
-        MLN1 bias_p       p g3   vbp  vdd  vdd  {$igb_n}
-        MLN2 bias_p       p g4   vbp  vdd  vdd  {$igb_n}
-        MSN1 bias_p       p s1   vbp  vdd  vdd  {$is}
-        MSN2 bias_p       p s2   vbp  vdd  vdd  {$is}
-        MGB3 booster_p    p g7   s3   vdd  vdd  {$igb_p}
-        MGB4 booster_p    p g8   s4   vdd  vdd  {$igb_p}
-        MLS3 shifter_p    p s3   s3   n3a  n3a  {$is}
-        MLS4 shifter_p    p s4   s4   n3   n3   {$is}
-        MLP3 bias_n       n g7   vbn  0    0    {$igb_p}
-        MLP4 bias_n       n g8   vbn  0    0    {$igb_p}
-        MSP3 bias_n       n s3   vbn  0    0    {$is}
-        MSP4 bias_n       n s4   vbn  0    0    {$is}
-        M10  second_stage p out  n2   vdd  vdd  {$i9}
-        M9   bias_n       n out  vbn  0    0    {$i9}
-        MR   bias_n       n vbn  vbn  0    0    {$iref}
-        MRP  bias_n       n vbp  vbn  0    0    {$ibp}
-        MPR  bias_p       p vbp  vbp  vdd  vdd  {$ibp}
+    # Current of every transistor of the topology table that carries one, as
+    # an expression of i1 (one side of the pair), igb_n, igb_p (booster
+    # loads), is (shifter current), i9, ibp (PMOS bias branch) and iref
+    variable currents {
+        M1   {$i1}
+        M2   {$i1}
+        MB   {2 * $i1 + 2 * $igb_n}
+        M3   {$i1 - $is}
+        M4   {$i1 - $is}
+        M5   {$i1}
+        M6   {$i1}
+        M7   {$i1 - $is}
+        M8   {$i1 - $is}
+        MGB1 {$igb_n}
+        MGB2 {$igb_n}
+        MLS1 {$is}
+        MLS2 {$is}
+        MLN1 {$igb_n}
+        MLN2 {$igb_n}
+        MSN1 {$is}
+        MSN2 {$is}
+        MGB3 {$igb_p}
+        MGB4 {$igb_p}
+        MLS3 {$is}
+        MLS4 {$is}
+        MLP3 {$igb_p}
+        MLP4 {$igb_p}
+        MSP3 {$is}
+        MSP4 {$is}
+        M10  {$i9}
+        M9   {$i9}
+        MR   {$iref}
+        MRP  {$ibp}
+        MPR  {$ibp}
     }
 
-    # what each device is, for the sizes file and the report
-    variable purpose {
-        M1 "input pair, inverting side" M2 "input pair, output side"
-        MB "tail source" M3 "NMOS cascode" M4 "NMOS cascode, output side"
-        M5 "PMOS mirror" M6 "PMOS mirror, output side" M7 "PMOS cascode"
-        M8 "PMOS cascode, output side" MGB1 "booster of M3" MGB2 "booster of M4"
-        MLS1 "shifter diode of MGB1" MLS2 "shifter diode of MGB2"
-        MLN1 "load of MGB1" MLN2 "load of MGB2" MSN1 "shifter source of MLS1"
-        MSN2 "shifter source of MLS2" MGB3 "booster of M7" MGB4 "booster of M8"
-        MLS3 "shifter diode of MGB3" MLS4 "shifter diode of MGB4"
-        MLP3 "load of MGB3" MLP4 "load of MGB4" MSP3 "shifter sink of MLS3"
-        MSP4 "shifter sink of MLS4" M10 "second stage" M9 "second-stage sink"
-        MR "reference diode" MRP "PMOS bias branch" MPR "PMOS bias diode"
-        MD7 "start-up bypass of M7"
-    }
+    # nets at AC ground in the signal model
+    variable ac_ground {vss vdd ibias vbp}
 
     # diode-connected devices are saturated by construction
     variable diodes {MLS1 MLS2 MLS3 MLS4 MR MPR}
 
-    # Start-up devices, off at every operating point and so left out of the
-    # operating point and the signal model: name role polarity drain gate
-    # source bulk finger_width fingers length. MD7 is a PMOS diode across M7
+    # Start-up devices are off at every operating point and so left out of
+    # the operating point and the signal model. MD7 is a PMOS diode across M7
     # from n3a to n4. When MGB3 rails its output high at power-up and turns
     # M7 off, the mirror loses its diode node and the op-amp can stay in a
     # limit cycle (the schematic's startup runs at ss_cold_low and
     # fs_cold_low); MD7 keeps M5 and M6 fed until MGB3 recovers. In normal
-    # operation its VSG is M7's VSD, under its threshold.
-    variable startup_devices {
-        MD7 startup_bypass p n4 n4 n3a vdd 2 2 1
+    # operation its VSG is M7's VSD, under its threshold. Its size is fixed,
+    # as finger width, fingers and length.
+    variable startup_sizes {
+        MD7 {2 2 1}
     }
 
     # the booster loops: cascode, booster, shifter diode, load, shifter
@@ -83,31 +69,56 @@ namespace eval crubs::opamp {
 }
 
 proc crubs::opamp::names {} {
-    variable devices
     set names {}
     foreach {name -} [device_rows] { lappend names $name }
     return $names
 }
 
+# What a device of the topology table is for, for the report
+proc crubs::opamp::purpose {name} {
+    set table [crubs::topology::table]
+    foreach group {transistors capacitors} {
+        if {[dict exists $table $group $name]} { return [dict get $table $group $name purpose] }
+    }
+    error "the topology table has no $name"
+}
+
 # start-up device name -> dict of role polarity drain gate source bulk
 # finger_width fingers length
 proc crubs::opamp::startup_rows {} {
-    variable startup_devices
+    variable startup_sizes
+    set table [crubs::topology::table]
     set rows {}
-    foreach {name role polarity drain gate source bulk finger_width fingers length} $startup_devices {
-        lappend rows $name [dict create role $role polarity $polarity drain $drain gate $gate \
-            source $source bulk $bulk finger_width $finger_width fingers $fingers length $length]
+    dict for {name row} [dict get $table transistors] {
+        if {[dict get $row role] ne "startup_bypass"} continue
+        if {![dict exists $startup_sizes $name]} {
+            crubs::bad_input "[dict get $table file]:[dict get $row line]: start-up device $name has no fixed size in the sizer"
+        }
+        lassign [dict get $startup_sizes $name] finger_width fingers length
+        lappend rows $name [dict merge [dict remove $row purpose line] \
+            [dict create finger_width $finger_width fingers $fingers length $length]]
     }
     return $rows
 }
 
-# name -> dict of role polarity drain gate source bulk current
+# name -> dict of role polarity drain gate source bulk current, for every
+# transistor of the topology table but the start-up devices
 proc crubs::opamp::device_rows {} {
-    variable devices
+    variable currents
+    set table [crubs::topology::table]
     set rows {}
-    foreach {name role polarity drain gate source bulk current} $devices {
-        lappend rows $name [dict create role $role polarity $polarity drain $drain \
-            gate $gate source $source bulk $bulk current $current]
+    dict for {name row} [dict get $table transistors] {
+        if {[dict get $row role] eq "startup_bypass"} continue
+        if {![dict exists $currents $name]} {
+            crubs::bad_input "[dict get $table file]:[dict get $row line]: transistor $name has no current in the sizer's model"
+        }
+        lappend rows $name [dict merge [dict remove $row purpose line] \
+            [dict create current [dict get $currents $name]]]
+    }
+    foreach name [dict keys $currents] {
+        if {![dict exists $table transistors $name]} {
+            crubs::bad_input "[dict get $table file]: the sizer's model has a current for $name, which the table does not list"
+        }
     }
     return $rows
 }
@@ -339,17 +350,64 @@ proc crubs::opamp::complex_divide {a b} {
 
 # The figures that the closed forms of the reference take from the devices:
 # C2 at node 2, the load, the cascodes' gm with body effect (their harmonic
-# mean, as the two Cc paths add), and the capacitance at the mirror's gates
-proc crubs::opamp::model_values {figures cl cc} {
+# mean, as the two Cc paths add), and the capacitance at the mirror's gates,
+# each node with its wiring allowance
+proc crubs::opamp::model_values {figures cl cc wiring} {
     set get [list apply {{figures name quantity} { dict get $figures $name $quantity }} $figures]
-    set c2 [expr {[{*}$get M10 cgg] + [{*}$get M4 cdd] + [{*}$get M8 cdd]}]
-    set cl_node [expr {$cl + [{*}$get M10 cdd] + [{*}$get M9 cdd]}]
+    set c2 [expr {[{*}$get M10 cgg] + [{*}$get M4 cdd] + [{*}$get M8 cdd] + [dict get $wiring n2]}]
+    set cl_node [expr {$cl + [{*}$get M10 cdd] + [{*}$get M9 cdd] + [dict get $wiring out]}]
     set gmc4 [expr {[{*}$get M4 gm] + [{*}$get M4 gmb]}]
     set gmc8 [expr {[{*}$get M8 gm] + [{*}$get M8 gmb]}]
     set gmc [expr {2.0 / (1.0 / $gmc4 + 1.0 / $gmc8)}]
-    set c4 [expr {[{*}$get M5 cgg] + [{*}$get M6 cgg] + [{*}$get M7 cdd] + [{*}$get M3 cdd]}]
+    set c4 [expr {[{*}$get M5 cgg] + [{*}$get M6 cgg] + [{*}$get M7 cdd] + [{*}$get M3 cdd] + [dict get $wiring n4]}]
     return [dict create gm1 [{*}$get M1 gm] gm5 [{*}$get M5 gm] gm10 [{*}$get M10 gm] \
         gmc $gmc c2 $c2 cl $cl_node cc $cc c4 $c4]
+}
+
+# The transistors of the signal path, from the topology table, as name
+# drain gate source bulk with the rails and bias lines at AC ground (0). A
+# device with every terminal there carries no signal and is left out.
+proc crubs::opamp::signal_devices {} {
+    variable ac_ground
+    set devices {}
+    foreach {name row} [device_rows] {
+        set nodes [lmap terminal {drain gate source bulk} {
+            set net [dict get $row $terminal]
+            expr {$net in $ac_ground ? "0" : $net}
+        }]
+        if {$nodes eq {0 0 0 0}} continue
+        lappend devices $name {*}$nodes
+    }
+    return $devices
+}
+
+# The capacitors of the topology table as name plus minus kind, with the
+# rails at AC ground: cc for compensation, and cgb_n or cgb_p for a booster's
+# compensation by the polarity of the booster whose output it loads
+proc crubs::opamp::signal_capacitors {} {
+    variable ac_ground
+    set table [crubs::topology::table]
+    set boosters {}
+    dict for {name row} [dict get $table transistors] {
+        if {[dict get $row role] in {booster_n booster_p}} {
+            dict set boosters [dict get $row drain] [dict get $row polarity]
+        }
+    }
+    set capacitors {}
+    dict for {name row} [dict get $table capacitors] {
+        set plus [dict get $row plus]
+        set minus [dict get $row minus]
+        if {[dict get $row role] eq "compensation"} {
+            set kind cc
+        } elseif {[dict exists $boosters $plus]} {
+            set kind cgb_[dict get $boosters $plus]
+        } else {
+            crubs::bad_input "[dict get $table file]:[dict get $row line]: $name compensates no booster output (its plus side $plus is no booster's drain)"
+        }
+        lappend capacitors $name [expr {$plus in $ac_ground ? 0 : $plus}] \
+            [expr {$minus in $ac_ground ? 0 : $minus}] $kind
+    }
+    return $capacitors
 }
 
 # The tool's model of the open loop: the node equations of the whole signal
@@ -362,38 +420,12 @@ proc crubs::opamp::model_values {figures cl cc} {
 # charge follows its gate by its transcapacitance cm, which lags the drain
 # current of the long input pair and mirror by about 0.9 ns. Faults: cc_scale,
 # cgb_scale, and tied (MGB2's gate on the tail's level, as MGB1's gate
-# carries it, and its shifter diode lifted off node 1).
-proc crubs::opamp::signal_model {figures cc cl cgb_n cgb_p {overrides {}}} {
+# carries it, and its shifter diode lifted off node 1). wiring is the kit's
+# allowance on each wired node, to ground.
+proc crubs::opamp::signal_model {figures cc cl cgb_n cgb_p wiring {overrides {}}} {
     set parameters [dict merge {cc_scale 1.0 cgb_scale 1.0 tied 0} $overrides]
     set tied [dict get $parameters tied]
-    set devices {
-        M1   n1a inn  tail 0
-        M3   n4  g3   n1a  0
-        MGB1 g3  s1   tail 0
-        MLS1 s1  s1   n1a  0
-        MLN1 g3  0    0    0
-        MSN1 s1  0    0    0
-        M5   n3a n4   0    0
-        M7   n4  g7   n3a  0
-        MGB3 g7  s3   0    0
-        MLS3 s3  s3   n3a  n3a
-        MLP3 g7  0    0    0
-        MSP3 s3  0    0    0
-        M2   n1  inp  tail 0
-        M4   n2  g4   n1   0
-        MGB2 g4  s2   tail 0
-        MLS2 s2  s2   n1   0
-        MLN2 g4  0    0    0
-        MSN2 s2  0    0    0
-        M6   n3  n4   0    0
-        M8   n2  g8   n3   0
-        MGB4 g8  s4   0    0
-        MLS4 s4  s4   n3   n3
-        MLP4 g8  0    0    0
-        MSP4 s4  0    0    0
-        M10  out n2   0    0
-        M9   out 0    0    0
-    }
+    set devices [signal_devices]
     set stamps {}
     foreach {name drain gate source bulk} $devices {
         if {$tied && $name eq "MGB2"} { set gate tail }
@@ -412,11 +444,16 @@ proc crubs::opamp::signal_model {figures cc cl cgb_n cgb_p {overrides {}}} {
                 [list C [list $source $bulk] [expr {$cdd - $cgd}]]
         }
     }
-    set cc [expr {$cc * [dict get $parameters cc_scale]}]
-    set cgb_n [expr {$cgb_n * [dict get $parameters cgb_scale]}]
-    set cgb_p [expr {$cgb_p * [dict get $parameters cgb_scale]}]
-    lappend stamps [list C {out n1} $cc] [list C {out n3} $cc] [list C {out 0} $cl] \
-        [list C {g4 0} $cgb_n] [list C {g8 0} $cgb_p] [list C {g3 0} $cgb_n] [list C {g7 0} $cgb_p]
+    set values [dict create cc [expr {$cc * [dict get $parameters cc_scale]}] \
+        cgb_n [expr {$cgb_n * [dict get $parameters cgb_scale]}] \
+        cgb_p [expr {$cgb_p * [dict get $parameters cgb_scale]}]]
+    foreach {name plus minus kind} [signal_capacitors] {
+        lappend stamps [list C [list $plus $minus] [dict get $values $kind]]
+    }
+    lappend stamps [list C {out 0} $cl]
+    dict for {node capacitance} $wiring {
+        lappend stamps [list C [list $node 0] $capacitance]
+    }
 
     set known {0 inp inn tail}
     set unknowns {}
@@ -564,8 +601,9 @@ proc crubs::opamp::loop_figures {model} {
         pm_deg [expr {180.0 + $phase * 180.0 / $pi}]]
 }
 
-# One booster loop: crossover and phase margin, with its Cgb
-proc crubs::opamp::booster_loop {figures cascode cgb cc} {
+# One booster loop: crossover and phase margin, with its Cgb and the wiring
+# allowance of the cascode's source node
+proc crubs::opamp::booster_loop {figures cascode cgb cc wiring} {
     variable loops
     variable pi
     set loop [dict get $loops $cascode]
@@ -588,7 +626,8 @@ proc crubs::opamp::booster_loop {figures cascode cgb cc} {
     set c_out [expr {$cgb + [{*}$get $cascode cgg] + [{*}$get $booster cdd] + [{*}$get $load cdd]}]
     set g_node [expr {[{*}$get $cascode gm] + [{*}$get $cascode gmb] + [{*}$get $cascode gds] + [{*}$get $below gds]}]
     set c_node [expr {[{*}$get $below cdd] + [{*}$get $cascode cgg] + [{*}$get $cascode cdd]
-        - 2.0 * [{*}$get $cascode cgd] + [dict get $loop cc] * $cc}]
+        - 2.0 * [{*}$get $cascode cgd] + [dict get $loop cc] * $cc
+        + ([dict exists $wiring [dict get $loop node]] ? [dict get $wiring [dict get $loop node]] : 0.0)}]
     set dc [expr {$g_diode / $g_shift * [{*}$get $booster gm] / $g_out \
         * [{*}$get $cascode gm] / $g_node}]
     set gain [list apply {{dc g_diode c_diode g_shift c_shift g_out c_out g_node c_node omega} {

@@ -9,6 +9,14 @@ namespace eval crubs::size {
     variable stack_p {M5 M6 M7 M8}
     variable shifter_fingers 16
     variable cgb_step 0.05e-12
+    # the most units per Cc that the count search tries
+    variable largest_count 40
+    # target distances closer than this are equal, and the supply current
+    # decides (0.002 is 0.13 deg of margin at a 65 deg target)
+    variable equal_distance 0.002
+    # a role takes its widest finger at which a device lies within this
+    # factor of the width that its gm/ID asks
+    variable width_factor 1.5
 }
 
 proc crubs::size::command {arguments} {
@@ -28,29 +36,41 @@ proc crubs::size::command {arguments} {
     if {$tables eq ""} { set tables [file join build tables $name] }
     set out [dict get $options out]
     if {$out eq ""} { set out [file join build sizing $name] }
+    set command "crubs size --kit $name --spec [dict get $options spec]"
 
-    set state [start $kit $spec $tables]
-    set state [size_offset $state]
-    dict set state command "crubs size --kit $name --spec [dict get $options spec]"
-    dict set state out $out
-    set state [size_second_stage $state 0]
-    set state [size_shifters $state]
-    set state [size_booster_capacitors $state]
-
-    # M9 and M10 again with the final Cgb, which moves the margin, then M9
-    # up to the linear step's need with every figure of the final sizes
-    set state [size_second_stage $state]
-    set state [evaluate $state]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set raised [slew_raise $state]
-        if {$raised eq ""} break
-        dict set state branches i9 $raised
-        dict set state geometry [geometry $state]
-        dict set state slew need $raised
-        dict set state slew sized_by slew
-        set state [evaluate $state]
+    # every even count of units per Cc, until M9's budget no longer covers
+    # the linear step, or the one count that the specification gives
+    variable largest_count
+    set override [dict exists $spec compensation_units]
+    set counts [expr {$override ? [list [dict get $spec compensation_units]] : {}}]
+    if {!$override} {
+        for {set units 2} {$units <= $largest_count} {incr units 2} { lappend counts $units }
     }
+    set tried {}
+    foreach units $counts {
+        set trial [size_count $kit $spec $tables $units]
+        dict set trial command $command
+        dict set trial out $out
+        lappend tried $trial
+        if {[dict get $trial budget_out]} break
+    }
+    set candidates [lmap trial $tried { count_figures $trial [dict get $kit phase_margin_error degrees] }]
+    set chosen [choose_count $candidates]
+    set accepted [expr {$chosen ne ""}]
+    if {!$accepted} { set chosen [closest_count $candidates] }
+    if {$chosen eq ""} {
+        crubs::unmeetable "size: no count of units per Cc can be sized:\n  [join [lmap candidate $candidates {
+            string cat "[dict get $candidate units] units: " [dict get $candidate reason]}] "\n  "]"
+    }
+
+    set state [lindex $tried [lsearch -exact [lmap trial $tried { dict get $trial units }] $chosen]]
+    dict set state counts $candidates
+    dict set state override $override
     set state [simulate $state]
+    if {!$accepted} {
+        set reason [dict get [lindex $candidates [lsearch -exact [lmap candidate $candidates { dict get $candidate units }] $chosen]] reason]
+        dict set state unmet [linsert [dict get $state unmet] 0 "compensation: $reason"]
+    }
     write_outputs $state
     puts [summary $state]
     set problems [dict get $state unmet]
@@ -59,8 +79,151 @@ proc crubs::size::command {arguments} {
     }
 }
 
+# The op-amp sized with UNITS capacitor units per Cc, every figure evaluated
+# on its final, rounded sizes. A step that can't be met leaves a state with
+# the reason in failure and no results; budget_out is set where M9's current
+# budget no longer covers the count, so that a larger count can't do better.
+proc crubs::size::size_count {kit spec tables units} {
+    set state [start $kit $spec $tables $units]
+    dict set state budget_out 0
+    dict set state failure ""
+    try {
+        set state [size_offset $state]
+        set state [size_second_stage $state 0]
+        set state [size_shifters $state]
+        set state [size_booster_capacitors $state]
+
+        # M9 and M10 again with the final Cgb, which moves the margin, then M9
+        # up to the linear step's need with every figure of the final sizes
+        set state [size_second_stage $state]
+        set state [evaluate $state]
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set raised [slew_raise $state]
+            if {$raised eq ""} break
+            dict set state branches i9 $raised
+            dict set state geometry [geometry $state]
+            dict set state slew need $raised
+            dict set state slew sized_by slew
+            set state [evaluate $state]
+        }
+    } trap {CRUBS UNMET} {message options} {
+        dict set state failure $message
+        if {[lindex [dict get $options -errorcode] 2] eq "BUDGET"} { dict set state budget_out 1 }
+        return $state
+    }
+    # the need of the final sizes, which the second stage's search only estimated
+    set slew [dict get $state slew]
+    if {[dict get $slew sized_by] ne "specification"} {
+        dict set state slew need [evaluated_slew_need $state]
+        set state [check $state]
+    }
+    if {[dict get $slew sized_by] ne "specification" && [dict get $state slew need] > [dict get $slew budget] + 1e-12} {
+        dict set state budget_out 1
+    }
+    return $state
+}
+
+# The figures by which a count is judged: units, its worst-corner phase
+# margin and corner, its least unity-gain frequency and corner, its unity-gain
+# frequency at tt, the highest supply current, whether it is accepted, and why
+# it was taken or passed over. A count is accepted where every row is
+# predicted met and the worst margin clears the row by the kit's measured error.
+proc crubs::size::count_figures {state error} {
+    set spec [dict get $state spec]
+    set figures [dict create units [dict get $state units] \
+        cc [dict get $state cc] pm "" pm_corner "" ugf "" ugf_corner "" ugf_tt "" current "" \
+        accepted 0 reason ""]
+    if {[dict get $state failure] ne ""} {
+        dict set figures reason [regsub {^size: } [dict get $state failure] ""]
+        return $figures
+    }
+    set results [dict get $state results]
+    lassign [phase_margin_worst $results] pm_corner pm
+    set frequencies [dict map {corner result} $results {
+        set ugf [dict get $result loop ugf_hz]
+        expr {$ugf eq "" ? 0.0 : $ugf}
+    }]
+    set ugf_corner [crubs::opamp::worst $frequencies]
+    set currents [dict map {corner result} $results { expr {-[dict get $result supply_current]} }]
+    set current_corner [crubs::opamp::worst $currents]
+    dict set figures pm $pm
+    dict set figures pm_corner $pm_corner
+    dict set figures ugf [dict get $frequencies $ugf_corner]
+    dict set figures ugf_corner $ugf_corner
+    dict set figures ugf_tt [dict get $frequencies tt]
+    dict set figures current [dict get $results $current_corner supply_current]
+    dict set figures error $error
+    dict set figures targets [list [dict get $spec phase_margin_target] [dict get $spec unity_gain_frequency_target]]
+    set verdict [count_verdict $pm [dict get $spec phase_margin_min] $error [dict get $state unmet]]
+    dict set figures accepted [lindex $verdict 0]
+    dict set figures reason [string map [list CORNER $pm_corner] [lindex $verdict 1]]
+    return $figures
+}
+
+# {accepted reason}: a count is accepted where nothing is unmet and its worst
+# margin clears the row by at least the kit's measured error
+proc crubs::size::count_verdict {pm row error unmet} {
+    if {[llength $unmet] > 1} {
+        return [list 0 "[lindex $unmet 0] (and [expr {[llength $unmet] - 1}] more)"]
+    }
+    if {[llength $unmet] == 1} {
+        return [list 0 [lindex $unmet 0]]
+    }
+    if {$pm < $row + $error} {
+        return [list 0 [format "phase margin at CORNER: %.1f deg predicted, which clears the %g deg row by %.1f deg, less than the kit's measured error of %.1f deg" \
+            $pm $row [expr {$pm - $row}] $error]]
+    }
+    return [list 1 ""]
+}
+
+# Distance of a count's figures from the design targets: the worst-corner
+# phase margin and the unity-gain frequency at tt, each relative to its target
+proc crubs::size::target_distance {figures pm_target ugf_target} {
+    expr {abs([dict get $figures pm] - $pm_target) / $pm_target
+        + abs([dict get $figures ugf_tt] - $ugf_target) / $ugf_target}
+}
+
+# The accepted count nearest the design targets, the least supply current
+# deciding between counts whose distances lie within equal_distance; "" when
+# none is accepted. Each candidate carries targets {pm ugf}.
+proc crubs::size::choose_count {candidates} {
+    variable equal_distance
+    set best ""
+    foreach candidate $candidates {
+        if {![dict get $candidate accepted]} continue
+        lassign [dict get $candidate targets] pm_target ugf_target
+        set distance [target_distance $candidate $pm_target $ugf_target]
+        if {$best eq ""} {
+            set best [list $candidate $distance]
+            continue
+        }
+        lassign $best held held_distance
+        if {$distance < $held_distance - $equal_distance
+            || (abs($distance - $held_distance) <= $equal_distance
+                && ([dict get $candidate current] < [dict get $held current]
+                    || ([dict get $candidate current] == [dict get $held current]
+                        && [dict get $candidate units] < [dict get $held units])))} {
+            set best [list $candidate $distance]
+        }
+    }
+    if {$best eq ""} { return "" }
+    return [dict get [lindex $best 0] units]
+}
+
+# Where no count is accepted, the one with the best worst-corner margin among
+# those sized to the end, for the report; "" when none was
+proc crubs::size::closest_count {candidates} {
+    set best ""
+    foreach candidate $candidates {
+        if {[dict get $candidate pm] eq ""} continue
+        if {$best eq "" || [dict get $candidate pm] > [dict get $best pm]} { set best $candidate }
+    }
+    if {$best eq ""} { return "" }
+    return [dict get $best units]
+}
+
 # Roles, branch currents and first geometry
-proc crubs::size::start {kit spec tables} {
+proc crubs::size::start {kit spec tables units} {
     variable pi
     set roles [dict get $kit roles]
     dict for {role values} [dict get $spec roles] {
@@ -94,9 +257,11 @@ proc crubs::size::start {kit spec tables} {
     set capacitor [dict get $kit capacitor]
     set unit_capacitance [expr {[dict get $capacitor density]
         * ([dict get $capacitor unit_side] + [dict get $capacitor side_extension]) ** 2}]
-    set cc [expr {[dict get $spec compensation_units] * $unit_capacitance}]
+    set cc [expr {$units * $unit_capacitance}]
 
-    # the shifter current is the unit of every mirrored branch
+    # The shifter current is the unit of every mirrored branch. The PMOS
+    # gate line vbp takes a single unit, because its mirrors need no more and
+    # M9's slew budget needs every microampere (DR21).
     set unit [dict get $spec shifter_current]
     set gm1 [expr {4 * $pi * [dict get $spec unity_gain_frequency_target] * $cc}]
     set i1 [round_up [expr {$gm1 / [dict get $roles input_pair gmid]}] $unit]
@@ -104,14 +269,14 @@ proc crubs::size::start {kit spec tables} {
         igb_n [round_up [dict get $spec booster_current] $unit] \
         igb_p [round_up [dict get $spec booster_current] $unit] \
         is $unit i9 [expr {50 * $unit}] \
-        ibp [round_up [dict get $spec reference_current] $unit] \
+        ibp $unit \
         iref [round_up [dict get $spec reference_current] $unit]]
     if {abs([dict get $branches iref] - [dict get $spec reference_current]) > 1e-12} {
         crubs::bad_input "[dict get $spec file]: reference_current must be a whole multiple of shifter_current"
     }
 
     set state [dict create kit $kit spec $spec roles $roles tables $tables \
-        branches $branches cc $cc unit_capacitance $unit_capacitance \
+        branches $branches units $units cc $cc unit_capacitance $unit_capacitance \
         cgb_n 0.6e-12 cgb_p 0.6e-12 finger_overrides {} unmet {} notes {}]
     dict set state geometry [geometry $state]
     dict set state second_stage_length [dict get $roles second_stage length]
@@ -125,16 +290,21 @@ proc crubs::size::round_up {value unit} {
 # M9's nominal current for the linear step at every corner of the evaluated
 # sizes, where that is more than now and within the budget; otherwise ""
 proc crubs::size::slew_raise {state} {
-    set unit [dict get $state branches is]
-    set need 0.0
-    dict for {corner result} [dict get $state results] {
-        set need [expr {max($need, [dict get $result slew_need] / [dict get $result context scale])}]
-    }
-    set need [round_up $need $unit]
+    set need [evaluated_slew_need $state]
     set slew [dict get $state slew]
     if {[dict get $slew sized_by] eq "specification"} { return "" }
     if {$need <= [dict get $state branches i9] + 1e-12 || $need > [dict get $slew budget] + 1e-12} { return "" }
     return $need
+}
+
+# M9's nominal current, in whole units, for the linear step at every corner
+# of the evaluated sizes
+proc crubs::size::evaluated_slew_need {state} {
+    set need 0.0
+    dict for {corner result} [dict get $state results] {
+        set need [expr {max($need, [dict get $result slew_need] / [dict get $result context scale])}]
+    }
+    return [round_up $need [dict get $state branches is]]
 }
 
 # Tables of the corners, loaded once
@@ -162,24 +332,27 @@ proc crubs::size::density {state role gmid length} {
     return [dict get $point id_per_width]
 }
 
-# Fingers of a characterised width for every device. Mirrored devices are
-# whole units of the shifter current at the bias role's density.
+# Fingers of every device, at its role's widest finger width that keeps it
+# near its width and in whole multiples of the role's pattern. Mirrored
+# devices are whole units of the shifter current at the bias role's density,
+# so a mirror and its reference take the same finger.
 proc crubs::size::geometry {state {overrides {}}} {
     set branches [dict get $state branches]
     set currents [crubs::opamp::device_currents $branches]
     set unit [dict get $branches is]
     set roles [dict merge [dict get $state roles] $overrides]
-    set widths [dict get $state kit defaults finger_widths]
     set geometry [dict create]
     foreach {name row} [crubs::opamp::device_rows] {
         set role [dict get $row role]
         set gmid [dict get $roles $role gmid]
         set length [dict get $roles $role length]
+        set widths [dict get $roles $role finger_widths]
+        set multiple [dict get $roles $role multiple]
         set polarity [dict get $row polarity]
         set current [dict get $currents $name]
         if {$role in {bias_n bias_p}} {
             set width_per_unit [expr {$unit / [density $state $role $gmid $length]}]
-            lassign [fingers $width_per_unit $widths] finger_width per_unit
+            lassign [fingers $width_per_unit $widths $multiple] finger_width per_unit
             set units [expr {round($current / $unit)}]
             if {abs($units * $unit - $current) > 1e-12} {
                 error "$name carries [expr {$current * 1e6}] uA, not whole units of [expr {$unit * 1e6}] uA"
@@ -187,10 +360,13 @@ proc crubs::size::geometry {state {overrides {}}} {
             set count [expr {$per_unit * $units}]
         } else {
             set width [expr {$current / [density $state $role $gmid $length]}]
-            lassign [fingers $width $widths] finger_width count
+            lassign [fingers $width $widths $multiple] finger_width count
         }
         if {[dict exists $state finger_overrides $name]} {
             set count [dict get $state finger_overrides $name]
+        }
+        if {$count % $multiple} {
+            error "$name has $count fingers, not a whole multiple of $multiple for role $role"
         }
         dict set geometry $name [dict create role $role polarity $polarity \
             finger_width $finger_width fingers $count length $length]
@@ -198,17 +374,20 @@ proc crubs::size::geometry {state {overrides {}}} {
     return $geometry
 }
 
-# A width as fingers of the characterised width that fits it best
-proc crubs::size::fingers {width widths} {
-    set best ""
+# A width as {finger count}: the widest of the widths at which the count,
+# rounded up to whole multiples, lies within width_factor of the width, or
+# the narrowest where none does
+proc crubs::size::fingers {width widths multiple} {
+    variable width_factor
     foreach finger [lsort -real -decreasing $widths] {
         set count [expr {max(1, round($width / $finger))}]
-        set error [expr {abs($count * $finger - $width) / $width}]
-        if {$best eq "" || $error < [lindex $best 2] - 1e-9} {
-            set best [list $finger $count $error]
+        set count [expr {$multiple * int(ceil(double($count) / $multiple - 1e-9))}]
+        set ratio [expr {$count * $finger / $width}]
+        if {$ratio <= $width_factor && $ratio >= 1.0 / $width_factor} {
+            return [list $finger $count]
         }
     }
-    return [lrange $best 0 1]
+    return [list $finger $count]
 }
 
 # One corner's context for the op-amp model
@@ -335,7 +514,7 @@ proc crubs::size::size_second_stage {state {final 1}} {
             lappend candidates_i9 $i9
         }
         if {[llength $candidates_i9] == 0} {
-            crubs::unmeetable "size: the first stage alone takes [format %.1f [expr {$rest * 1e6}]] uA, leaving no current for M9 within [format %.0f [expr {(1.0 - [dict get $spec current_margin]) * 100}]] % of supply_current_max"
+            crubs::unmeetable "size: the first stage alone takes [format %.1f [expr {$rest * 1e6}]] uA, leaving no current for M9 within [format %.0f [expr {(1.0 - [dict get $spec current_margin]) * 100}]] % of supply_current_max" BUDGET
         }
     }
     set lengths [second_stage_lengths $state]
@@ -456,7 +635,8 @@ proc crubs::size::second_stage_lengths {state} {
 proc crubs::size::loop {state corner figures {overrides {}}} {
     set capacitors [capacitors_at $state $corner]
     set model [crubs::opamp::signal_model $figures [dict get $capacitors cc] \
-        [dict get $state spec load_capacitance] [dict get $capacitors cgb_n] [dict get $capacitors cgb_p] $overrides]
+        [dict get $state spec load_capacitance] [dict get $capacitors cgb_n] [dict get $capacitors cgb_p] \
+        [dict get $state kit wiring] $overrides]
     return [crubs::opamp::loop_figures $model]
 }
 
@@ -465,7 +645,7 @@ proc crubs::size::loop {state corner figures {overrides {}}} {
 proc crubs::size::capacitors_at {state corner} {
     set kit [dict get $state kit]
     return [dict create \
-        cc [crubs::kit::capacitance_at $kit $corner [dict get $state cc] [dict get $state spec compensation_units]] \
+        cc [crubs::kit::capacitance_at $kit $corner [dict get $state cc] [dict get $state units]] \
         cgb_n [crubs::kit::capacitance_at $kit $corner [dict get $state cgb_n] 1] \
         cgb_p [crubs::kit::capacitance_at $kit $corner [dict get $state cgb_p] 1]]
 }
@@ -486,7 +666,9 @@ proc crubs::size::size_shifters {state} {
     variable shifter_fingers
     foreach {diodes stack} [list {MLS1 MLS2} $stack_n {MLS3 MLS4} $stack_p] {
         set slacks [dict create]
-        for {set count 1} {$count <= $shifter_fingers} {incr count} {
+        set role [dict get [crubs::opamp::device_rows] [lindex $diodes 0] role]
+        set multiple [dict get $state roles $role multiple]
+        for {set count $multiple} {$count <= $shifter_fingers} {incr count $multiple} {
             set trial $state
             foreach diode $diodes { dict set trial finger_overrides $diode $count }
             try {
@@ -497,7 +679,7 @@ proc crubs::size::size_shifters {state} {
             }
         }
         if {[dict size $slacks] == 0} {
-            crubs::unmeetable "size: no [join $diodes { and }] of 1 to $shifter_fingers fingers keeps every device of its stack out of triode at every corner"
+            crubs::unmeetable "size: no [join $diodes { and }] of $multiple to $shifter_fingers fingers keeps every device of its stack out of triode at every corner"
         }
 
         # the least diode within 2 mV of the best
@@ -548,7 +730,8 @@ proc crubs::size::size_booster_capacitors {state} {
             dict for {corner figures} $figures_of {
                 foreach cascode $cascodes {
                     set at [capacitors_at [dict replace $state $key $cgb] $corner]
-                    set loop [crubs::opamp::booster_loop $figures $cascode [dict get $at $key] [dict get $at cc]]
+                    set loop [crubs::opamp::booster_loop $figures $cascode [dict get $at $key] [dict get $at cc] \
+                        [dict get $state kit wiring]]
                     set margin [dict get $loop pm_deg]
                     if {$margin eq ""} { set margin 180.0 }
                     if {$least eq "" || $margin < $least} { set least $margin }
@@ -629,16 +812,17 @@ proc crubs::size::evaluate {state} {
         # booster loops, with and without Cgb
         foreach cascode {M3 M4 M7 M8} {
             set cgb [dict get $at [expr {$cascode in {M3 M4} ? "cgb_n" : "cgb_p"}]]
-            dict set result boosters $cascode [crubs::opamp::booster_loop $figures $cascode $cgb $cc]
-            dict set result boosters_bare $cascode [crubs::opamp::booster_loop $figures $cascode 0.0 $cc]
+            set wiring [dict get $state kit wiring]
+            dict set result boosters $cascode [crubs::opamp::booster_loop $figures $cascode $cgb $cc $wiring]
+            dict set result boosters_bare $cascode [crubs::opamp::booster_loop $figures $cascode 0.0 $cc $wiring]
         }
 
         # open loop, clean and with the faults of the specification
-        set model [crubs::opamp::model_values $figures $cl $cc]
+        set model [crubs::opamp::model_values $figures $cl $cc [dict get $state kit wiring]]
         dict set result model $model
         dict set result loop [loop $state $corner $figures]
         set poles [crubs::opamp::model_poles [crubs::opamp::signal_model $figures $cc $cl \
-            [dict get $at cgb_n] [dict get $at cgb_p]]]
+            [dict get $at cgb_n] [dict get $at cgb_p] [dict get $state kit wiring]]]
         dict set result capacitors $at
         dict set result model_poles $poles
         dict set result loop_cc_halved [loop $state $corner $figures {cc_scale 0.5}]
@@ -705,7 +889,7 @@ proc crubs::size::area_of {state} {
             * ([dict get $device finger_width] + 1.2) * ([dict get $device length] + 1.0)}]
     }
     set capacitor [dict get $state kit capacitor]
-    set cc_units [expr {2 * [dict get $state spec compensation_units]}]
+    set cc_units [expr {2 * [dict get $state units]}]
     set unit_area [expr {([dict get $capacitor unit_side] + 3.0) ** 2}]
     set cgb_area 0.0
     foreach key {cgb_n cgb_n cgb_p cgb_p} {
@@ -808,44 +992,43 @@ proc crubs::size::simulate {state} {
     set spec [dict get $state spec]
     set out [dict get $state out]
     file mkdir $out
-    set ground {vdd 0 vbn 0 vbp 0 0 0}
+    # the topology table's devices with the rails and bias lines at AC
+    # ground, each capacitor of the topology, the load and the wiring
     set elements {}
-    foreach {name row} [crubs::opamp::device_rows] {
-        if {$name in {MR MRP MPR}} continue
-        set element [dict create kind mos name $name]
-        foreach terminal {drain gate source bulk} {
-            set node [dict get $row $terminal]
-            if {[dict exists $ground $node]} { set node 0 }
-            dict set element $terminal $node
-        }
+    set included {}
+    foreach {name drain gate source bulk} [crubs::opamp::signal_devices] {
+        set element [dict create kind mos name $name drain $drain gate $gate source $source bulk $bulk]
         if {$name eq "MGB2"} { dict set element tied_gate s1 }
         if {$name eq "MLS2"} { dict set element lifted 1 }
         lappend elements $element
+        lappend included $name
     }
-    foreach {name plus minus scale} {
-        CC1 out n1 cc_scale  CC2 out n3 cc_scale
-        CGB1 g3 0 cgb_scale  CGB2 g4 0 cgb_scale  CGB3 g7 0 cgb_scale  CGB4 g8 0 cgb_scale
-        CL out 0 ""
-    } {
+    set wiring [dict get $state kit wiring]
+    set kinds [dict create]
+    foreach {name plus minus kind} [crubs::opamp::signal_capacitors] {
+        set scale [expr {$kind eq "cc" ? "cc_scale" : "cgb_scale"}]
         lappend elements [dict create kind cap name $name plus $plus minus $minus scale $scale]
+        dict set kinds $name $kind
+    }
+    lappend elements [dict create kind cap name CL plus out minus 0 scale ""]
+    dict for {node capacitance} $wiring {
+        lappend elements [dict create kind cap name CW_$node plus $node minus 0 scale ""]
     }
     set values [dict create]
     dict for {corner result} [dict get $state results] {
         set at [capacitors_at $state $corner]
-        set capacitors [dict create CC1 [dict get $at cc] CC2 [dict get $at cc] \
-            CGB1 [dict get $at cgb_n] CGB2 [dict get $at cgb_n] \
-            CGB3 [dict get $at cgb_p] CGB4 [dict get $at cgb_p] \
-            CL [dict get $spec load_capacitance]]
-        dict for {name figure} [dict get $result figures] {
-            if {$name in {MR MRP MPR}} continue
-            dict set values $corner $name [dict filter $figure key gm gmb gds cgg cgd cdd cm]
+        dict for {name kind} $kinds { dict set values $corner $name [dict create value [dict get $at $kind]] }
+        dict set values $corner CL [dict create value [dict get $spec load_capacitance]]
+        dict for {node capacitance} $wiring { dict set values $corner CW_$node [dict create value $capacitance] }
+        foreach name $included {
+            dict set values $corner $name [dict filter [dict get $result figures $name] key gm gmb gds cgg cgd cdd cm]
         }
-        dict for {name value} $capacitors { dict set values $corner $name [dict create value $value] }
     }
     set model [file join $out small_signal.sp]
     crubs::small_signal::write $model [list \
         "small-signal model of boosted_opamp on [dict get $state kit name], one .lib section per corner" \
         "every transistor at its operating point at input common mode VDD/2, supplies and bias lines at AC ground" \
+        "CW_<node> is the kit's wiring allowance on each wired node" \
         "written by: [dict get $state command]"] $elements $values
 
     set step [dict get $spec step]
@@ -976,16 +1159,20 @@ proc crubs::size::sizes_text {state} {
             [dict get $device finger_width] [dict get $device fingers] [dict get $device length]]
     }
     set capacitor [dict get $kit capacitor]
-    lappend lines "# capacitor NAME plus NODE minus NODE model MODEL units N or side UM, value_pf at nominal density"
-    foreach {label plus} {CC1 n1 CC2 n3} {
-        lappend lines [format "capacitor %s plus out minus %s model %s units %d side %g value_pf %.4f" \
-            $label $plus [dict get $capacitor model] [dict get $state spec compensation_units] \
-            [dict get $capacitor unit_side] [expr {[dict get $state cc] * 1e12}]]
-    }
-    foreach {label plus minus key} {CGB1 g3 vss cgb_n CGB2 g4 vss cgb_n CGB3 g7 vdd cgb_p CGB4 g8 vdd cgb_p} {
-        lappend lines [format "capacitor %s plus %s minus %s model %s units 1 side %.2f value_pf %.4f" \
-            $label $plus $minus [dict get $capacitor model] [cgb_side $state [dict get $state $key]] \
-            [expr {[dict get $state $key] * 1e12}]]
+    lappend lines "# capacitor NAME role ROLE model MODEL units N side UM value_pf PF, the value at nominal density"
+    set roles [dict map {name row} [dict get [crubs::topology::table] capacitors] { dict get $row role }]
+    foreach {name plus minus kind} [crubs::opamp::signal_capacitors] {
+        if {$kind eq "cc"} {
+            set units [dict get $state units]
+            set side [dict get $capacitor unit_side]
+            set value [dict get $state cc]
+        } else {
+            set units 1
+            set side [format %.2f [cgb_side $state [dict get $state $kind]]]
+            set value [dict get $state $kind]
+        }
+        lappend lines [format "capacitor %-4s role %-20s model %s units %d side %g value_pf %.4f" \
+            $name [dict get $roles $name] [dict get $capacitor model] $units $side [expr {$value * 1e12}]]
     }
     return "[join $lines \n]\n"
 }
@@ -1039,6 +1226,13 @@ proc crubs::size::summary {state} {
     set results [dict get $state results]
     set simulated [dict get $state simulated]
     set lines [list "size: [dict get $state kit name], [dict size $results] corners, outputs in [dict get $state out]"]
+    lappend lines "counts of units per Cc tried:"
+    foreach candidate [dict get $state counts] {
+        lappend lines [format "  %2d units, %.3f pF: worst PM %s, %s" [dict get $candidate units] \
+            [expr {[dict get $candidate cc] * 1e12}] [figure [dict get $candidate pm] 1 %.1f] \
+            [expr {[dict get $candidate units] == [dict get $state units] ? "taken"
+                : ([dict get $candidate accepted] ? "accepted, passed over" : "passed over: [dict get $candidate reason]")}]]
+    }
     lappend lines [format "Cc %.3f pF each, Cgb %.2f pF (NMOS boosters) and %.2f pF (PMOS boosters), M9 %.0f uA and M10 L = %g um at tt" \
         [expr {[dict get $state cc] * 1e12}] [expr {[dict get $state cgb_n] * 1e12}] \
         [expr {[dict get $state cgb_p] * 1e12}] [expr {[dict get $state branches i9] * 1e6}] \
@@ -1093,7 +1287,7 @@ proc crubs::size::report_text {state} {
     append text "The tool predicts with the node equations of the whole signal path, every device at its operating point from the tables, with only the tail held where the pair splits the signal current in half. "
     append text "The simulated figures come from ngspice on the device-level small-signal netlist that the same run wrote from the same tables (small_signal.sp), tail node included, which is the second simulation of every prediction here. "
     append text "Poles are the eigenvalues of that netlist's own matrices, because ngspice's pz does not converge on it (it hands back its search seeds as roots). "
-    append text "Every corner takes the reference current of the locked limits (slow corners -[format %.0f [expr {[dict get $spec reference_tolerance] * 100}]] %, fast corners +[format %.0f [expr {[dict get $spec reference_tolerance] * 100}]] %), and the MIM capacitors the density of the corner's capacitance model (the slow corners high, the fast ones low), each drawn for its nominal value. Each device's transcapacitance, the charge its drain takes from its gate beyond their shared capacitance, is in both the model and the netlist, because it lags the drain current of the long input pair and mirror by about 0.9 ns.\n\n"
+    append text "Every wired node carries the kit's wiring allowance ([join [lmap {node value} [dict get $kit wiring] { string cat "$node [format %.0f [expr {$value * 1e15}]] fF" }] {, }]), which the extracted netlist must stay within. Every corner takes the reference current of the locked limits (slow corners -[format %.0f [expr {[dict get $spec reference_tolerance] * 100}]] %, fast corners +[format %.0f [expr {[dict get $spec reference_tolerance] * 100}]] %), and the MIM capacitors the density of the corner's capacitance model (the slow corners high, the fast ones low), each drawn for its nominal value. Each device's transcapacitance, the charge its drain takes from its gate beyond their shared capacitance, is in both the model and the netlist, because it lags the drain current of the long input pair and mirror by about 0.9 ns.\n\n"
 
     # outcome
     append text "## Outcome\n\n"
@@ -1127,8 +1321,10 @@ proc crubs::size::report_text {state} {
     # compensation
     set tt [dict get $results tt]
     set model [dict get $tt model]
+    append text [counts_text $state]
     append text "## Compensation at tt\n\n"
-    append text "Each Cc is [dict get $spec compensation_units] units of [dict get $kit capacitor model], [format %.3f [expr {$cc * 1e12}]] pF. "
+    append text "Each Cc is [dict get $state units] units of [dict get $kit capacitor model], [format %.3f [expr {$cc * 1e12}]] pF. "
+    append text "The Miller design of equation 17 would need [figure [dict get $tt cc_miller] 1e12 %.2f] pF per capacitor for the same gm1, gm10 and load, [format %.1f [expr {[dict get $tt cc_miller] / $cc}]] times the chosen Cc. "
     append text "The pair's gm1 is [format %.1f [expr {[dict get $model gm1] * 1e6}]] uS, so equation 14 with its 2 pi gives fGBW = [figure [dict get $tt gbw_hz] 1e-6 %.2f] MHz. "
     append text "M10's gm is [format %.1f [expr {[dict get $model gm10] * 1e6}]] uS, C2 is [format %.3f [expr {[dict get $model c2] * 1e12}]] pF and the cascodes' gm (harmonic mean of M4 and M8 with their body effect) is [format %.1f [expr {[dict get $model gmc] * 1e6}]] uS.\n\n"
     append text "| Figure | Value | Use |\n|---|---|---|\n"
@@ -1179,7 +1375,8 @@ proc crubs::size::report_text {state} {
 
     # slew
     append text "## Slew of the falling edge\n\n"
-    append text "On the falling edge M9 alone sinks CL and both Cc. A linear [format %.0f [expr {[dict get $spec step] * 1e3}]] mV follower step needs (CL + 2 Cc) x step x 2 pi x fu (DR21). "
+    append text "On the falling edge M9 alone sinks CL and both Cc. A linear [format %.0f [expr {[dict get $spec step] * 1e3}]] mV follower step needs (CL + 2 Cc) x step x 2 pi x fu (DR21), with CL the whole output node (load, junctions and wiring allowance). "
+    append text "The PMOS bias branch (MRP and MPR) carries a single unit of the shifter current, so that the rest of the current budget goes to M9. "
     set slew [dict get $state slew]
     switch -- [dict get $slew sized_by] {
         slew { append text "M9 is sized to that current at the worst corner, [format %.0f [expr {[dict get $slew need] * 1e6}]] uA at the nominal reference, which the current budget allows up to [format %.0f [expr {[dict get $slew budget] * 1e6}]] uA ([format %.0f [expr {[dict get $spec current_margin] * 100}]] % margin to the supply-current row at the highest reference).\n\n" }
@@ -1286,12 +1483,46 @@ proc crubs::size::report_text {state} {
     append text "| Device | Purpose | Role | Finger width (um) | Fingers | L (um) | Current at tt (uA) | gm/ID at tt (S/A) |\n|---|---|---|---|---|---|---|---|\n"
     set currents [dict get $tt context currents]
     dict for {device values} [dict get $state geometry] {
-        append text "| $device | [dict get $crubs::opamp::purpose $device] | [dict get $values role] | [dict get $values finger_width] | [dict get $values fingers] | [dict get $values length] | [format %.1f [expr {[dict get $currents $device] * 1e6}]] | [format %.2f [dict get $tt figures $device gm_id]] |\n"
+        append text "| $device | [crubs::opamp::purpose $device] | [dict get $values role] | [dict get $values finger_width] | [dict get $values fingers] | [dict get $values length] | [format %.1f [expr {[dict get $currents $device] * 1e6}]] | [format %.2f [dict get $tt figures $device gm_id]] |\n"
     }
     foreach {device values} [crubs::opamp::startup_rows] {
-        append text "| $device | [dict get $crubs::opamp::purpose $device] | [dict get $values role] | [dict get $values finger_width] | [dict get $values fingers] | [dict get $values length] | off | - |\n"
+        append text "| $device | [crubs::opamp::purpose $device] | [dict get $values role] | [dict get $values finger_width] | [dict get $values fingers] | [dict get $values length] | off | - |\n"
     }
     append text "\nMD7 is off at every operating point (its VSG is M7's VSD, in the headroom table), so it is in neither the operating point nor the signal model. It keeps the mirror fed while MGB3's output is railed at power-up.\n"
+    return $text
+}
+
+# The report's table of the counts of units per Cc that the sizing tried
+proc crubs::size::counts_text {state} {
+    set spec [dict get $state spec]
+    set kit [dict get $state kit]
+    set error [dict get $kit phase_margin_error]
+    set unit [dict get $state unit_capacitance]
+    set text "## Compensation capacitor\n\n"
+    if {[dict get $state override]} {
+        append text "The specification fixes the count of units per Cc at [dict get $state units] (compensation_units), so no other count was tried. "
+    } else {
+        append text "The tool sized the op-amp for every even count of [dict get $kit capacitor model] units per Cc from two up, until M9's current budget no longer covered the linear step or nothing was left for M9. "
+    }
+    append text "Each unit is [format %.3f [expr {$unit * 1e12}]] pF at nominal density ([dict get $kit capacitor unit_side] um square), and CL is [format %g [expr {[dict get $spec load_capacitance] * 1e12}]] pF. "
+    append text "A count is judged on its final sizes, after the rounding of every device to its role's finger multiple and the headroom check, with the wiring allowance of the kit on nodes 1, 2 and 3, n4 and out. "
+    append text "It is accepted where every row is predicted met and the worst-corner phase margin clears the [format %g [dict get $spec phase_margin_min]] deg row by the kit's measured error of [format %.1f [dict get $error degrees]] deg ([dict get $error run]). "
+    append text "Of the accepted counts the tool takes the one nearest the design targets ([format %g [dict get $spec phase_margin_target]] deg at the worst corner and [format %g [expr {[dict get $spec unity_gain_frequency_target] * 1e-6}]] MHz at tt), and the least supply current among counts equally near.\n\n"
+    append text "| Units per Cc | Cc (pF) | Worst PM (deg) | Least UGF (MHz) | Highest supply current (uA) | Outcome |\n|---|---|---|---|---|---|\n"
+    foreach candidate [dict get $state counts] {
+        set units [dict get $candidate units]
+        if {$units == [dict get $state units]} {
+            set outcome [expr {[dict get $candidate accepted] ? "taken" : "taken as the nearest, not accepted: [dict get $candidate reason]"}]
+        } elseif {[dict get $candidate accepted]} {
+            set outcome "accepted, passed over as farther from the targets or drawing more current"
+        } else {
+            set outcome "passed over: [dict get $candidate reason]"
+        }
+        set pm [expr {[dict get $candidate pm] eq "" ? "none" : "[format %.1f [dict get $candidate pm]] at [dict get $candidate pm_corner]"}]
+        set ugf [expr {[dict get $candidate ugf] eq "" ? "none" : "[format %.2f [expr {[dict get $candidate ugf] * 1e-6}]] at [dict get $candidate ugf_corner]"}]
+        append text "| $units | [format %.3f [expr {[dict get $candidate cc] * 1e12}]] | $pm | $ugf | [figure [dict get $candidate current] 1e6 %.0f] | $outcome |\n"
+    }
+    append text "\n"
     return $text
 }
 

@@ -29,10 +29,12 @@ namespace eval crubs::spec {
         startup_window               mV     -3   (0,1000]       required
         booster_current              uA     -6   (0,1000]       required
         shifter_current              uA     -6   (0,1000]       required
-        compensation_units           units  0    [1,20]         required
+        compensation_units           units  0    [2,40]         optional
         second_stage_current         uA     -6   (0,100000]     optional
     }
     variable whole_numbers {compensation_units}
+    # Cc is counted in pairs of units, so that a half is every other unit
+    variable even_numbers {compensation_units}
 
     variable role_names {input_pair cascode_n mirror cascode_p booster_n booster_p
         shifter_n shifter_p bias_n bias_p second_stage}
@@ -106,6 +108,7 @@ proc crubs::spec::read {path} {
 proc crubs::spec::key_line {path number words written_name} {
     variable table
     variable whole_numbers
+    variable even_numbers
     upvar 1 $written_name written
     set where "$path:$number"
     set key [lindex $words 0]
@@ -134,6 +137,9 @@ proc crubs::spec::key_line {path number words written_name} {
         crubs::bad_input "$where: $key value '$value' is not a whole number"
     }
     check_range $where $key $value $unit $range
+    if {$key in $even_numbers && $value % 2} {
+        crubs::bad_input "$where: $key value '$value' is odd; Cc is counted in pairs of units"
+    }
     dict set written $key [list $number $value]
 
     if {$key in $whole_numbers} { return [expr {int($value)}] }

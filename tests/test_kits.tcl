@@ -77,10 +77,11 @@ test kits_sky130_uses_the_combined_library {
     assert {[string match "*/libs.tech/combined/sky130.lib.spice" $library]} "sky130 library is $library"
 }
 
-# tests/test_cap_unit_value.tcl holds the same 0.8946 pF against ngspice
+# 2 fF/um2 on a 15 um unit grown by 0.15 um each side; the corner test below
+# holds the same figure against ngspice
 test kits_sky130_capacitor_unit {
     set value [kit_tests::unit_picofarads sky130]
-    assert {abs($value / 0.8946 - 1) < 1e-3} "sky130 unit is [format %.4f $value] pF, not 0.8946 pF"
+    assert {abs($value / 0.4590 - 1) < 1e-3} "sky130 unit is [format %.4f $value] pF, not 0.4590 pF"
 }
 
 test kits_sg13g2_capacitor_unit_matches_ngspice {
@@ -103,14 +104,15 @@ test kits_sg13g2_capacitor_unit_matches_ngspice {
         "sg13g2 unit is [format %.4f $value] pF from the kit, [format %.4f [expr {$farads * 1e12}]] pF in ngspice"
 }
 
-# The MIM capacitance at the capacitance corners, against ngspice on one Cc of
-# three 21 um units with the parameters signoff loads there, to 0.2 %; the
-# corners of the kit file take the capacitance of the locked limits
+# The MIM capacitance at the capacitance corners, against ngspice on three
+# units of the kit's side with the parameters signoff loads there, to 0.2 %;
+# the corners of the kit file take the capacitance of the locked limits
 test kits_sky130_capacitance_corners_against_ngspice {
     if {[auto_execok ngspice] eq ""} { error "ngspice is not on the path" }
     source tools/bench.tcl
     set kit [crubs::kit::load sky130]
     set nominal [expr {3 * [kit_tests::unit_picofarads sky130] * 1e-12}]
+    set side [dict get $kit capacitor unit_side]
     foreach {corner cap} {tt nominal ss_hot_low high ff_cold_high low} {
         set limits [crubs::bench::corner signoff/boosted_opamp_sky130.limits.toml $corner]
         assert {[dict get $limits cap] eq $cap} "$corner: the limits take cap [dict get $limits cap], the test $cap"
@@ -118,8 +120,8 @@ test kits_sky130_capacitance_corners_against_ngspice {
         set deck build/tests/cap_mim_$corner.spice
         write_text $deck [join [concat [list "cap_mim_m3_1 at $corner"] [crubs::bench::corner_models $limits] \
             [list "vtest top 0 dc 0 ac 1" \
-            "xunit1 top 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21" "xunit2 top 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21" \
-            "xunit3 top 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21" ".control" "ac lin 1 1e6 1e6" \
+            "xunit1 top 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" "xunit2 top 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" \
+            "xunit3 top 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" ".control" "ac lin 1 1e6 1e6" \
             "let capacitance = -imag(i(vtest)) / (2 * pi * 1e6)" "print capacitance" ".endc" ".end"]] \n]\n
         set log build/tests/cap_mim_$corner.log
         if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { error "ngspice failed on $deck ($message), see $log" }
@@ -129,7 +131,7 @@ test kits_sky130_capacitance_corners_against_ngspice {
         assert {abs($predicted / $farads - 1) < 2e-3} \
             "$corner: the kit gives [format %.4f [expr {$predicted * 1e12}]] pF, ngspice [format %.4f [expr {$farads * 1e12}]] pF"
     }
-    assert {abs([crubs::kit::capacitance_at $kit ff_cold_high $nominal 3] / $nominal - 0.882) < 0.002} "the low corner is not 11.8 % under nominal"
+    assert {abs([crubs::kit::capacitance_at $kit ff_cold_high $nominal 3] / $nominal - 0.879) < 0.002} "the low corner is not 12.1 % under nominal"
 }
 
 # the sky130 kit file with its capacitor's corner sets taken out, while its
@@ -163,7 +165,19 @@ foreach {name arguments message} [list \
     role_missing {--kit tests/cases/kits/role_missing.tcl} \
         "tests/cases/kits/role_missing.tcl: no role bias_p (roles: input_pair, cascode_n, mirror, cascode_p, booster_n, booster_p, shifter_n, shifter_p, bias_n, bias_p, second_stage)" \
     role_unknown_key {--kit tests/cases/kits/role_unknown_key.tcl} \
-        "tests/cases/kits/role_unknown_key.tcl:3: role input_pair: unknown key 'width' (keys: device, gmid, length)" \
+        "tests/cases/kits/role_unknown_key.tcl:3: role input_pair: unknown key 'width' (keys: device, gmid, length, multiple, finger_widths)" \
+    role_multiple_missing {--kit tests/cases/kits/role_multiple_missing.tcl} \
+        "tests/cases/kits/role_multiple_missing.tcl:3: role input_pair: missing key 'multiple'" \
+    role_multiple_zero {--kit tests/cases/kits/role_multiple_zero.tcl} \
+        "tests/cases/kits/role_multiple_zero.tcl:3: role input_pair: multiple must be a whole number of fingers above 0, got '0'" \
+    role_multiple_negative {--kit tests/cases/kits/role_multiple_negative.tcl} \
+        "tests/cases/kits/role_multiple_negative.tcl:3: role input_pair: multiple must be a whole number of fingers above 0, got '-4'" \
+    role_multiple_fraction {--kit tests/cases/kits/role_multiple_fraction.tcl} \
+        "tests/cases/kits/role_multiple_fraction.tcl:3: role input_pair: multiple must be a whole number of fingers above 0, got '2.5'" \
+    wiring_missing_node {--kit tests/cases/kits/wiring_missing_node.tcl} \
+        "tests/cases/kits/wiring_missing_node.tcl:3: wiring_allowance: no allowance for n4" \
+    error_without_run {--kit tests/cases/kits/error_without_run.tcl} \
+        "tests/cases/kits/error_without_run.tcl:3: phase_margin_error: the run that measured it is not named" \
     role_length_outside {--kit tests/cases/kits/role_length_outside.tcl} \
         "tests/cases/kits/role_length_outside.tcl: role mirror length 12 um is outside 0.45 to 10 um of device nmos" \
     capacitor_missing_key {--kit tests/cases/kits/capacitor_missing_key.tcl} \

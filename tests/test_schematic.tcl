@@ -1,136 +1,391 @@
-# the sky130 schematic against the sizes file, and changed copies that must not pass
-source tools/schematic.tcl
+# The schematic that the netlist command writes from the sizes file and the topology table
+source sizer/errors.tcl
+source sizer/kit.tcl
+source sizer/topology.tcl
+source sizer/netlist.tcl
+source tools/netlist_rules.tcl
+source tests/helpers.tcl
 
 namespace eval schematic_tests {
     variable schematic design/sky130/boosted_opamp.spice
     variable sizes design/sky130/boosted_opamp.sizes
-    variable folder build/tests/schematic
+    variable topology sizer/boosted_opamp.topology
+    variable folder build/tests/netlist
 }
 
-# A copy of FILE with the first line that starts with OLD replaced by NEW
-# ("" drops it, and an OLD of "" appends NEW after .subckt)
-proc schematic_tests::copy {file name old new} {
+# The netlist command on sky130 into FILE under the test folder, with more options
+proc schematic_tests::netlist {out args} {
     variable folder
     file mkdir $folder
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {$old eq ""} {
-        set at [lsearch -glob $lines ".subckt*"]
-        set lines [linsert $lines [expr {$at + 1}] $new]
-    } else {
-        set at [lsearch -glob $lines "$old*"]
-        if {$at < 0} { error "$file has no line starting '$old'" }
-        set lines [expr {$new eq "" ? [lreplace $lines $at $at] : [lreplace $lines $at $at $new]}]
+    set path [file join $folder $out]
+    file delete -force $path
+    return [run_crubs sizer netlist [list --kit sky130 --out $path {*}$args]]
+}
+
+# The schematic of the committed inputs, written once per run
+proc schematic_tests::written {} {
+    variable folder
+    set path [file join $folder default.spice]
+    if {![info exists ::schematic_tests::written_once]} {
+        set result [netlist default.spice]
+        if {[dict get $result status] != 0} {
+            error "netlist exited [dict get $result status]: [dict get $result stderr]"
+        }
+        set ::schematic_tests::written_once 1
     }
-    set path [file join $folder $name[file extension $file]]
-    set channel [open $path w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
     return $path
 }
 
-proc schematic_tests::problems_of {schematic} {
-    variable sizes
-    return [crubs::schematic::compare $schematic $sizes]
+proc schematic_tests::lines_of {path} {
+    return [split [read_text $path] \n]
 }
 
-proc schematic_tests::expect_problem {schematic pattern} {
-    set problems [problems_of $schematic]
-    if {[llength $problems] != 1 || ![string match $pattern [lindex $problems 0]]} {
-        error "expected one problem matching '$pattern', got: [join $problems {; }]"
+# Index and text of the first line of FILE that matches PATTERN
+proc schematic_tests::find {path pattern} {
+    set at [lsearch -regexp [lines_of $path] $pattern]
+    if {$at < 0} { error "$path has no line matching '$pattern'" }
+    return [list $at [lindex [lines_of $path] $at]]
+}
+
+# A copy of FILE named NAME with these lines, in the test folder
+proc schematic_tests::copy_of {path name lines} {
+    variable folder
+    set copy [file join $folder $name[file extension $path]]
+    write_text $copy [join $lines \n]
+    return $copy
+}
+
+# A copy of the sizes file with the first line matching PATTERN edited by regsub
+proc schematic_tests::sizes_edited {name pattern from to} {
+    variable sizes
+    lassign [find $sizes $pattern] at line
+    set copy [copy_of $sizes $name [lreplace [lines_of $sizes] $at $at [regsub $from $line $to]]]
+    return [list $copy [expr {$at + 1}]]
+}
+
+# Device and capacitor lines of a sizes file: NAME -> {kind K key value ...}
+proc schematic_tests::sized {path} {
+    set entries [dict create]
+    foreach line [lines_of $path] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ni {device capacitor}} continue
+        dict set entries [lindex $words 1] [dict merge [list kind [lindex $words 0]] [lrange $words 2 end]]
+    }
+    return $entries
+}
+
+# Cards of a written schematic: {number words} each, comments dropped
+proc schematic_tests::cards {path} {
+    return [lmap card [netlist_rules::cards $path] {
+        list [lindex $card 0] [regexp -all -inline {\S+} [lindex $card 1]]
+    }]
+}
+
+# Instances of a written schematic grouped by device: DEVICE -> {INDEX {nodes model parameters}}
+proc schematic_tests::instances {path} {
+    set devices [dict create]
+    foreach card [cards $path] {
+        set words [lindex $card 1]
+        if {![regexp {^X(.+)_([0-9]+)$} [lindex $words 0] -> device index]} continue
+        set positional {}
+        set parameters [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
+                dict set parameters [string tolower $key] $value
+            } else {
+                lappend positional $word
+            }
+        }
+        dict set devices $device $index [dict create nodes [lrange $positional 0 end-1] \
+            model [lindex $positional end] parameters $parameters]
+    }
+    return $devices
+}
+
+proc schematic_tests::instance_count {path} {
+    set count 0
+    dict for {device fingers} [instances $path] { incr count [dict size $fingers] }
+    return $count
+}
+
+# A refusal with exit 2 whose first line of stderr names WHERE (FILE or FILE:LINE)
+proc schematic_tests::expect_refused {result where {pattern *}} {
+    set first [lindex [split [dict get $result stderr] \n] 0]
+    if {[dict get $result status] != 2 || ![string match "$where: $pattern" $first]} {
+        error "expected exit 2 with '$where: $pattern', got exit [dict get $result status] with '[string trim [dict get $result stderr]]'"
     }
 }
 
-test schematic_equals_sizes {
-    set problems [schematic_tests::problems_of $schematic_tests::schematic]
-    assert {[llength $problems] == 0} [join $problems \n]
+proc schematic_tests::same_number {a b} {
+    expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= 1e-9 * max(1.0, abs($b))}
 }
 
-# the first line of the schematic that starts with PREFIX, and a size of the sizes file
-proc schematic_tests::line_of {prefix} {
-    variable schematic
-    set channel [open $schematic r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set at [lsearch -glob $lines "$prefix*"]
-    if {$at < 0} { error "$schematic has no line starting '$prefix'" }
-    return [lindex $lines $at]
+namespace eval schematic_tests {
+
+test schematic_committed_is_written {
+    set written [read_text [schematic_tests::written]]
+    assert {$written eq [read_text $schematic_tests::schematic]} \
+        "$schematic_tests::schematic differs from what the netlist command writes now; run make schematic"
 }
 
-proc schematic_tests::size_of {name key} {
-    variable sizes
-    set sized [crubs::schematic::read_sizes $sizes]
-    foreach kind {devices capacitors} {
-        if {[dict exists $sized $kind $name]} { return [dict get $sized $kind $name $key] }
+test schematic_fingers_match_sizes {
+    set path [schematic_tests::written]
+    set instances [schematic_tests::instances $path]
+    set table [crubs::topology::read $schematic_tests::topology]
+    set problems {}
+    dict for {name size} [schematic_tests::sized $schematic_tests::sizes] {
+        if {![dict exists $instances $name]} { lappend problems "$name has no instance"; continue }
+        set written [dict get $instances $name]
+        if {[dict get $size kind] eq "device"} {
+            set count [dict get $size fingers]
+            set entry [dict get $table transistors $name]
+            set nodes [lmap terminal {drain gate source bulk} { dict get $entry $terminal }]
+            set parameters [list w [dict get $size finger_width] l [dict get $size length] nf 1]
+        } else {
+            set count [dict get $size units]
+            set entry [dict get $table capacitors $name]
+            set nodes [list [dict get $entry plus] [dict get $entry minus]]
+            set parameters [list w [dict get $size side] l [dict get $size side]]
+        }
+        set indices [lsort -integer [dict keys $written]]
+        set expected {}
+        for {set index 1} {$index <= $count} {incr index} { lappend expected $index }
+        if {$indices ne $expected} {
+            lappend problems "$name has instances [join $indices ,], the sizes file $count"
+        }
+        dict for {index instance} $written {
+            set at "X${name}_$index"
+            if {[dict get $instance model] ne [dict get $size model]} {
+                lappend problems "$at is a [dict get $instance model], the sizes file gives [dict get $size model]"
+            }
+            if {[dict get $instance nodes] ne $nodes} {
+                lappend problems "$at connects '[dict get $instance nodes]', the table '$nodes'"
+            }
+            foreach {key want} $parameters {
+                set have [expr {[dict exists $instance parameters $key] ? [dict get $instance parameters $key] : "none"}]
+                if {![schematic_tests::same_number $have $want]} {
+                    lappend problems "$at has $key=$have, expected $want"
+                }
+            }
+        }
+        dict unset instances $name
     }
-    error "$sizes has no $name"
-}
-
-test schematic_one_finger_missing {
-    set copy [schematic_tests::copy $schematic_tests::schematic finger_missing "XM1_1 " ""]
-    set fingers [schematic_tests::size_of M1 fingers]
-    schematic_tests::expect_problem $copy "*M1 has [expr {$fingers - 1}] fingers, the sizes file $fingers"
+    dict for {name written} $instances {
+        lappend problems "[dict size $written] instances of $name, which the sizes file does not have"
+    }
+    assert {[llength $problems] == 0} "[llength $problems] problems, the first:\n[join [lrange $problems 0 9] \n]"
 }
 
 test schematic_one_finger_more {
-    set line [schematic_tests::line_of "XM10_1 "]
-    set copy [schematic_tests::copy $schematic_tests::schematic finger_more "XM10_1 " \
-        "$line\n[regsub {^XM10_1 } $line {XM10_999 }]"]
-    set fingers [schematic_tests::size_of M10 fingers]
-    schematic_tests::expect_problem $copy "*M10 has [expr {$fingers + 1}] fingers, the sizes file $fingers"
+    lassign [schematic_tests::find $schematic_tests::sizes {^device\s}] at line
+    regexp {^device\s+(\S+).*\sfingers\s+([0-9]+)} $line -> name fingers
+    lassign [schematic_tests::sizes_edited finger_more {^device\s} {fingers\s+[0-9]+} "fingers [expr {$fingers + 1}]"] copy
+    set result [schematic_tests::netlist finger_more.spice --sizes $copy]
+    assert {[dict get $result status] == 0} [dict get $result stderr]
+    set path build/tests/netlist/finger_more.spice
+    set count [dict size [dict get [schematic_tests::instances $path] $name]]
+    assert {$count == $fingers + 1} "$name has $count instances, the copy gives [expr {$fingers + 1}] fingers"
+    set total [schematic_tests::instance_count $path]
+    set before [schematic_tests::instance_count [schematic_tests::written]]
+    assert {$total == $before + 1} "$total instances with one finger more, $before before"
 }
 
-test schematic_length_off {
-    set line [regsub { l=\S+} [schematic_tests::line_of "XM10_7 "] { l=0.51}]
-    set copy [schematic_tests::copy $schematic_tests::schematic length_off "XM10_7 " $line]
-    schematic_tests::expect_problem $copy "*xm10_7 has l=0.51, the sizes file [schematic_tests::size_of M10 length]"
+test schematic_one_unit_fewer {
+    set most ""
+    dict for {name size} [schematic_tests::sized $schematic_tests::sizes] {
+        if {[dict get $size kind] eq "capacitor" && ($most eq "" || [dict get $size units] > $units)} {
+            set most $name
+            set units [dict get $size units]
+        }
+    }
+    assert {$units > 1} "no capacitor of the sizes file has more than one unit"
+    lassign [schematic_tests::sizes_edited unit_fewer "^capacitor\\s+$most\\s" {units\s+[0-9]+} "units [expr {$units - 1}]"] copy
+    set result [schematic_tests::netlist unit_fewer.spice --sizes $copy]
+    assert {[dict get $result status] == 0} [dict get $result stderr]
+    set path build/tests/netlist/unit_fewer.spice
+    set count [dict size [dict get [schematic_tests::instances $path] $most]]
+    assert {$count == $units - 1} "$most has $count units, the copy gives [expr {$units - 1}]"
+    set total [schematic_tests::instance_count $path]
+    set before [schematic_tests::instance_count [schematic_tests::written]]
+    assert {$total == $before - 1} "$total instances with one unit fewer, $before before"
 }
 
-test schematic_width_off {
-    set line [regsub { w=\S+} [schematic_tests::line_of "XMLS2_3 "] { w=2.5}]
-    set copy [schematic_tests::copy $schematic_tests::schematic width_off "XMLS2_3 " $line]
-    schematic_tests::expect_problem $copy "*xmls2_3 has w=2.5, the sizes file [schematic_tests::size_of MLS2 finger_width]"
+test schematic_no_multiplier_no_braces {
+    set path [schematic_tests::written]
+    foreach card [schematic_tests::cards $path] {
+        lassign $card number words
+        assert {[lsearch -regexp -nocase $words {^m=}] < 0} "$path:$number: [lindex $words 0] carries m="
+    }
+    assert {![regexp {[{}]} [read_text $path]]} "$path holds a brace"
 }
 
-test schematic_multiplier_refused {
-    set copy [schematic_tests::copy $schematic_tests::schematic multiplier "XM9_1 " \
-        "[schematic_tests::line_of {XM9_1 }] m=1"]
-    schematic_tests::expect_problem $copy "*xm9_1 carries m=*"
-}
-
-test schematic_swapped_drain {
-    set line [regsub {^XM2_5 n1 } [schematic_tests::line_of "XM2_5 "] {XM2_5 n1a }]
-    set copy [schematic_tests::copy $schematic_tests::schematic swapped "XM2_5 " $line]
-    schematic_tests::expect_problem $copy "*xm2_5 connects 'n1a inp tail vss', expected 'n1 inp tail vss'"
-}
-
-test schematic_ideal_element_refused {
-    set copy [schematic_tests::copy $schematic_tests::schematic ideal "" "Rleak out vss 1meg"]
-    schematic_tests::expect_problem $copy "*'rleak' is not a subcircuit instance*"
-}
-
-test schematic_capacitor_side_off {
-    set line [regsub { w=\S+} [schematic_tests::line_of "XCC2_1 "] { w=20}]
-    set copy [schematic_tests::copy $schematic_tests::schematic cap_side "XCC2_1 " $line]
-    schematic_tests::expect_problem $copy "*xcc2_1 has w=20, the sizes file [schematic_tests::size_of CC2 side]"
-}
-
-test schematic_capacitor_plates_swapped {
-    set line [regsub {^XCGB3_1 g7 vdd } [schematic_tests::line_of "XCGB3_1 "] {XCGB3_1 vdd g7 }]
-    set copy [schematic_tests::copy $schematic_tests::schematic cap_plates "XCGB3_1 " $line]
-    schematic_tests::expect_problem $copy "*xcgb3_1 connects 'vdd g7', expected 'g7 vdd'*"
-}
-
-test schematic_missing_file {
-    expect_error "*no_such.spice: not found" {
-        schematic_tests::problems_of build/tests/schematic/no_such.spice
+test schematic_only_instances_inside {
+    set path [schematic_tests::written]
+    set table [crubs::topology::read $schematic_tests::topology]
+    set cards [schematic_tests::cards $path]
+    set first [lindex $cards 0 1]
+    assert {$first eq [concat .subckt boosted_opamp [dict keys [dict get $table ports]]]} \
+        "$path: the first card is '$first'"
+    assert {[lindex $cards end 1] eq {.ends boosted_opamp}} "$path: the last card is '[lindex $cards end 1]'"
+    foreach card [lrange $cards 1 end-1] {
+        lassign $card number words
+        assert {[string match -nocase x* [lindex $words 0]]} \
+            "$path:$number: '[lindex $words 0]' is not a subcircuit instance"
     }
 }
 
-test schematic_sizes_garbled {
-    set garbled [schematic_tests::copy $schematic_tests::sizes garbled "device M5 " "device M5 role mirror model"]
-    expect_error "*garbled.sizes:*: not a device or capacitor line" {
-        crubs::schematic::compare $schematic_tests::schematic $garbled
+test schematic_header_names_inputs_ports_and_nets {
+    set path [schematic_tests::written]
+    set lines [schematic_tests::lines_of $path]
+    set want "* generated by crubs netlist --kit sky130 (sizer/netlist.tcl) from $schematic_tests::sizes and $schematic_tests::topology; run make schematic, never edit"
+    assert {[lindex $lines 0] eq $want} "$path:1: '[lindex $lines 0]'"
+    set named [dict create]
+    foreach line [lrange $lines 1 [lsearch $lines .subckt*]] {
+        if {[regexp {^\*\s+(\S+)\s+(.*)$} $line -> net purpose]} { dict set named $net $purpose }
     }
+    set table [crubs::topology::read $schematic_tests::topology]
+    dict for {net purpose} [dict merge [dict get $table ports] [dict get $table nets]] {
+        assert {[dict exists $named $net] && [dict get $named $net] eq $purpose} \
+            "$path names no $net with '$purpose'"
+    }
+}
+
+test schematic_leaf_cell {
+    set kit [crubs::kit::load sky130]
+    set table [crubs::topology::read $schematic_tests::topology]
+    set sizes [crubs::netlist::read_sizes $schematic_tests::sizes $kit]
+    set text [crubs::netlist::cell_text $kit $sizes $table input_pair {inp inn n1a n1 ibias vss} {M1 M2 MB} "input pair"]
+    set path [file join $schematic_tests::folder input_pair.spice]
+    write_text $path $text
+    set cards [schematic_tests::cards $path]
+    assert {[lindex $cards 0 1] eq {.subckt input_pair inp inn n1a n1 ibias vss}} "$path: '[lindex $cards 0 1]'"
+    set instances [schematic_tests::instances $path]
+    assert {[lsort [dict keys $instances]] eq {M1 M2 MB}} "$path holds [dict keys $instances]"
+    set sized_devices [schematic_tests::sized $schematic_tests::sizes]
+    foreach name {M1 M2 MB} {
+        assert {[dict size [dict get $instances $name]] == [dict get $sized_devices $name fingers]} \
+            "$path: $name has [dict size [dict get $instances $name]] instances"
+    }
+    assert {[regexp {\n\* Nets:\n\*\s+tail\s[^\n]*\n\n} $text]} "$path: tail is not the one net inside"
+}
+
+test schematic_writer_refuses_unknown_device {
+    set kit [crubs::kit::load sky130]
+    set table [crubs::topology::read $schematic_tests::topology]
+    set sizes [crubs::netlist::read_sizes $schematic_tests::sizes $kit]
+    expect_error "$schematic_tests::topology: cell input_pair names MZ, which the topology table does not have" {
+        crubs::netlist::cell_text $kit $sizes $table input_pair {inp inn n1a n1 vss} {M1 MZ} ""
+    }
+}
+
+test schematic_refuses_unknown_role {
+    lassign [schematic_tests::find $schematic_tests::topology {^transistor\s}] at line
+    set lines [schematic_tests::lines_of $schematic_tests::topology]
+    set changed [regsub {^(transistor\s+\S+\s+)\S+} $line {\1no_such_role}]
+    set copy [schematic_tests::copy_of $schematic_tests::topology unknown_role [lreplace $lines $at $at $changed]]
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --topology $copy] \
+        $copy:[expr {$at + 1}] "* has role 'no_such_role', which is not a transistor role*"
+}
+
+test schematic_refuses_unused_net {
+    lassign [schematic_tests::find $schematic_tests::topology {^net\s}] at
+    set lines [linsert [schematic_tests::lines_of $schematic_tests::topology] $at "net spare on no device"]
+    set copy [schematic_tests::copy_of $schematic_tests::topology unused_net $lines]
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --topology $copy] \
+        $copy:[expr {$at + 1}] "net spare is declared but no device uses it"
+}
+
+test schematic_refuses_device_missing_from_table {
+    lassign [schematic_tests::find $schematic_tests::sizes {^device\s}] at line
+    set lines [linsert [schematic_tests::lines_of $schematic_tests::sizes] $at [regsub {^device\s+\S+} $line {device MSPARE}]]
+    set copy [schematic_tests::copy_of $schematic_tests::sizes not_in_table $lines]
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --sizes $copy] \
+        $copy:[expr {$at + 1}] "device MSPARE is not in the topology table *"
+}
+
+test schematic_refuses_device_missing_from_sizes {
+    lassign [schematic_tests::find $schematic_tests::sizes {^device\s}] at line
+    set name [lindex $line 1]
+    set copy [schematic_tests::copy_of $schematic_tests::sizes not_in_sizes [lreplace [schematic_tests::lines_of $schematic_tests::sizes] $at $at]]
+    lassign [schematic_tests::find $schematic_tests::topology "^transistor\\s+$name\\s"] row
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --sizes $copy] \
+        $schematic_tests::topology:[expr {$row + 1}] "transistor $name has no device line in $copy"
+}
+
+test schematic_refuses_garbled_sizes_line {
+    lassign [schematic_tests::find $schematic_tests::sizes {^device\s}] at line
+    set garbled [join [lrange [regexp -all -inline {\S+} $line] 0 4]]
+    set copy [schematic_tests::copy_of $schematic_tests::sizes garbled [lreplace [schematic_tests::lines_of $schematic_tests::sizes] $at $at $garbled]]
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --sizes $copy] \
+        $copy:[expr {$at + 1}] "a device line is 'device NAME role ROLE *'"
+}
+
+test schematic_refuses_fractional_fingers {
+    lassign [schematic_tests::sizes_edited fractional {^device\s} {fingers\s+\S+} {fingers 2.5}] copy number
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --sizes $copy] \
+        $copy:$number "* fingers must be a whole number above 0, got '2.5'"
+}
+
+test schematic_refuses_bad_sizes {
+    set failures {}
+    foreach {name pattern from to message} {
+        zero_width   {^device\s}    {finger_width\s+\S+} {finger_width 0}  "* finger_width must be a finite number above 0, got '0'"
+        nan_length   {^device\s}    {length\s+\S+}       {length nan}      "* length must be a finite number above 0, got 'nan'"
+        no_units     {^capacitor\s} {units\s+\S+}        {units 0}         "* units must be a whole number above 0, got '0'"
+        no_length    {^device\s}    {\s+length\s+\S+}    {}                "* has no length"
+        no_model     {^device\s}    {model\s+\S+}        {model no_such}   "* is a no_such, which kit sky130 does not have*"
+        other_kit    {^kit\s}       {kit\s+\S+}          {kit sg13g2}      "the sizes are for kit sg13g2, not sky130"
+    } {
+        lassign [schematic_tests::sizes_edited $name $pattern $from $to] copy number
+        if {[catch {
+            schematic_tests::expect_refused [schematic_tests::netlist refused.spice --sizes $copy] $copy:$number $message
+        } problem]} { lappend failures "$name: $problem" }
+    }
+    assert {[llength $failures] == 0} [join $failures \n]
+}
+
+test schematic_refuses_name_twice {
+    lassign [schematic_tests::find $schematic_tests::sizes {^device\s}] at line
+    set copy [schematic_tests::copy_of $schematic_tests::sizes twice [linsert [schematic_tests::lines_of $schematic_tests::sizes] $at $line]]
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --sizes $copy] \
+        $copy:[expr {$at + 2}] "[lindex $line 1] is given again (first on line [expr {$at + 1}])"
+}
+
+test schematic_refuses_role_mismatch {
+    lassign [schematic_tests::find $schematic_tests::sizes {^device\s}] at line
+    regexp {\srole\s+(\S+)} $line -> role
+    set other [expr {$role eq "bias_n" ? "bias_p" : "bias_n"}]
+    lassign [schematic_tests::sizes_edited role_mismatch {^device\s} {role\s+\S+} "role $other"] copy number
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --sizes $copy] \
+        $copy:$number "[lindex $line 1] has role $other, but the topology table $schematic_tests::topology:* gives $role"
+}
+
+test schematic_refuses_polarity_mismatch {
+    set kit [crubs::kit::load sky130]
+    set table [crubs::topology::read $schematic_tests::topology]
+    set name [lindex [dict keys [dict get $table transistors]] 0]
+    set polarity [dict get $table transistors $name polarity]
+    dict for {device settings} [dict get $kit devices] {
+        if {[dict get $settings polarity] ne $polarity} { set model [dict get $settings model] }
+    }
+    lassign [schematic_tests::sizes_edited polarity "^device\\s+$name\\s" {model\s+\S+} "model $model"] copy number
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --sizes $copy] \
+        $copy:$number "$name is a $model, of polarity *, but the topology table $schematic_tests::topology:* gives $polarity"
+}
+
+test schematic_refuses_missing_sizes {
+    set absent [file join $schematic_tests::folder absent.sizes]
+    file delete -force $absent
+    schematic_tests::expect_refused [schematic_tests::netlist refused.spice --sizes $absent] \
+        $absent "sizes file not found"
+}
+
+test schematic_refusal_leaves_no_file {
+    lassign [schematic_tests::sizes_edited partial {^capacitor\s} {units\s+\S+} {units 1.5}] copy
+    set out [file join $schematic_tests::folder partial.spice]
+    set result [schematic_tests::netlist partial.spice --sizes $copy]
+    assert {[dict get $result status] == 2} "exit [dict get $result status]"
+    assert {![file exists $out] && ![file exists $out.part]} "a refusal left $out or $out.part"
+}
+
 }

@@ -1,7 +1,7 @@
 # The size command: its choices of worst corner, its hand-checkable figures,
 # its refusals, and the sized design against the small-signal netlist
 source tests/helpers.tcl
-foreach part {errors kit table lookup equations spec opamp small_signal poles size} { source sizer/$part.tcl }
+foreach part {errors kit table lookup equations spec topology opamp small_signal poles size} { source sizer/$part.tcl }
 
 namespace eval size_tests {
     variable sizing build/sizing/sky130
@@ -125,7 +125,7 @@ test size_reference_current_follows_the_limits {
 test size_refuses_the_equation_16_point {
     set result [run_crubs sizer size {--kit sky130 --spec tests/cases/spec/equation_16_point.spec --out build/tests/size/equation_16_point}]
     assert {[dict get $result status] == 3} "exit [dict get $result status]: [dict get $result stderr]"
-    assert {[string match "size: no second stage within the current budget gives the phase margin of 55.0 deg*" \
+    assert {[string match "size: no count of units per Cc can be sized:\n  2 units: no second stage within the current budget gives the phase margin of 55.0 deg*" \
         [dict get $result stderr]]} [dict get $result stderr]
 }
 
@@ -137,6 +137,92 @@ test size_sizes_use_characterised_finger_widths {
     dict for {name device} [size_tests::devices design/sky130/boosted_opamp.sizes] {
         assert {[dict get $device finger_width] in $widths} "$name has finger width [dict get $device finger_width]"
         assert {[dict get $device model] in $models} "$name has model [dict get $device model]"
+    }
+}
+
+# every finger count of the committed sizes is a whole multiple of its role's
+# in the kit file, and every role of a pattern is there
+test size_fingers_whole_multiples_of_the_role {
+    set kit [crubs::kit::load sky130]
+    set seen {}
+    dict for {name device} [size_tests::devices design/sky130/boosted_opamp.sizes] {
+        set role [dict get $device role]
+        if {$role eq "startup_bypass"} continue
+        set multiple [dict get $kit roles $role multiple]
+        assert {[dict get $device fingers] % $multiple == 0} \
+            "$name ($role) has [dict get $device fingers] fingers, not a whole multiple of $multiple"
+        dict set seen $role $multiple
+    }
+    foreach {role multiple} {input_pair 4 cascode_n 2 mirror 2 cascode_p 2} {
+        assert {[dict exists $seen $role] && [dict get $seen $role] == $multiple} "role $role has multiple [dict get $kit roles $role multiple], not $multiple"
+    }
+}
+
+# the widest finger that keeps a device within the factor, rounded up to the
+# multiple, whatever the order of the widths
+test size_fingers_widest_within_factor {
+    foreach widths {{2 5} {5 2}} {
+        # 174 um of pair: 35 fingers of 5 um, up to 36 for a multiple of 4
+        set got [crubs::size::fingers 174.0 $widths 4]
+        assert {$got eq {5 36}} "174 um as $got with widths $widths"
+        # 1.9 um: one 5 um finger is 2.6 times too wide, so one 2 um finger
+        set got [crubs::size::fingers 1.9 $widths 1]
+        assert {$got eq {2 1}} "1.9 um as $got with widths $widths"
+        # 3.4 um per unit: 5 um is 1.47 times, just inside the factor of 1.5
+        set got [crubs::size::fingers 3.4 $widths 1]
+        assert {$got eq {5 1}} "3.4 um as $got with widths $widths"
+        # 3.3 um per unit: 5 um is 1.52 times, just past it, so two of 2 um
+        set got [crubs::size::fingers 3.3 $widths 1]
+        assert {$got eq {2 2}} "3.3 um as $got with widths $widths"
+        # matched halves: 7 fingers of 5 um round up to 8
+        set got [crubs::size::fingers 34.0 $widths 2]
+        assert {$got eq {5 8}} "34 um as $got with widths $widths"
+    }
+}
+
+# a count is passed over where its worst margin clears the row by less than
+# the kit's measured error, and accepted just past it, or where a row is unmet
+test size_count_margin_against_error {
+    foreach {pm unmet accepted} {
+        59.99 {} 0  60.01 {} 1  60.0 {} 1  70.0 {{headroom: M1 at tt}} 0
+    } {
+        lassign [crubs::size::count_verdict $pm 55 5.0 $unmet] verdict reason
+        assert {$verdict == $accepted} "$pm deg with unmet '$unmet': verdict $verdict ($reason)"
+    }
+    set reason [lindex [crubs::size::count_verdict 59.99 55 5.0 {}] 1]
+    assert {[string match "phase margin at CORNER: 60.0 deg predicted, which clears the 55 deg row by 5.0 deg, less than*" $reason]} $reason
+}
+
+# candidates of the count choice, each as count_figures gives them
+proc ::size_tests::candidate {units pm ugf current accepted} {
+    dict create units $units cc [expr {$units * 0.459e-12}] pm $pm pm_corner ff_cold_high \
+        ugf 10.6e6 ugf_corner ss_hot_low ugf_tt $ugf current $current \
+        accepted $accepted reason "" error 5.0 targets {65.0 18e6}
+}
+
+# the accepted count nearest the targets, tried in both orders; the least
+# current among equally near counts, in both orders; none when none is
+# accepted; and the best margin among counts that are not
+test size_count_choice_both_orders {
+    set near [size_tests::candidate 6 63.0 16.6e6 400e-6 1]
+    set far [size_tests::candidate 8 60.5 16.6e6 380e-6 1]
+    set refused [size_tests::candidate 10 64.9 18e6 300e-6 0]
+    foreach order [list [list $near $far $refused] [list $refused $far $near]] {
+        set chosen [crubs::size::choose_count $order]
+        assert {$chosen == 6} "took $chosen units from [lmap c $order { dict get $c units }]"
+    }
+    set costly [size_tests::candidate 4 63.0 16.6e6 420e-6 1]
+    set cheap [size_tests::candidate 6 63.05 16.6e6 400e-6 1]
+    foreach order [list [list $costly $cheap] [list $cheap $costly]] {
+        set chosen [crubs::size::choose_count $order]
+        assert {$chosen == 6} "took $chosen units of equally near counts"
+    }
+    assert {[crubs::size::choose_count [list $refused]] eq ""} "a count was taken though none is accepted"
+    set lower [size_tests::candidate 4 57.2 16.6e6 390e-6 0]
+    set higher [size_tests::candidate 6 59.0 16.6e6 398e-6 0]
+    foreach order [list [list $lower $higher] [list $higher $lower]] {
+        set closest [crubs::size::closest_count $order]
+        assert {$closest == 6} "closest was $closest units"
     }
 }
 
@@ -243,7 +329,8 @@ test size_unknown_option {
 }
 
 # a deliberate bug that sizes with the printed equation 12 must fail the
-# margin or the right-half-plane test
+# margin or the right-half-plane test, or find no second stage for the count
+# that the tool sizes
 test size_planted_printed_equation_12 {
     set copy build/tests/size/planted_equation_12
     file delete -force $copy
@@ -252,9 +339,21 @@ test size_planted_printed_equation_12 {
     if {[catch {exec patch -f -p1 -s -d $copy < tests/planted/printed_equation_12.patch} message]} {
         error "the planted patch does not apply: $message"
     }
-    set result [run_crubs $copy/sizer size [list --kit sky130 --spec spec/boosted_opamp.spec --out $copy/out]]
+    # the committed count, so that the copy sizes one count only
+    set line [lsearch -inline -regexp [split [read_text design/sky130/boosted_opamp.sizes] \n] {^capacitor CC1 }]
+    set spec $copy/boosted_opamp.spec
+    write_text $spec "[read_text spec/boosted_opamp.spec]compensation_units [dict get [lrange $line 2 end] units] units\n"
+    set result [run_crubs $copy/sizer size [list --kit sky130 --spec $spec --out $copy/out]]
     if {[dict get $result status] ni {0 3}} {
         error "the patched size exited [dict get $result status]: [dict get $result stderr]"
+    }
+
+    # the unpatched tool sizes this count (make sizing), so a copy that finds
+    # no second stage for it has been caught
+    if {![file exists $copy/out/figures.txt]} {
+        assert {[string match "*no second stage within the current budget gives the phase margin*" [dict get $result stderr]]} \
+            "the patched size wrote no figures and gave no margin refusal: [dict get $result stderr]"
+        return
     }
     set found [size_tests::margin_disagreements [size_tests::figures $copy/out/figures.txt]]
     set right {}
@@ -265,4 +364,96 @@ test size_planted_printed_equation_12 {
         "the sizing with the printed equation 12 passed both the margin and the right-half-plane tests"
 }
 
+}
+
+# The size command run from FOLDER on a copy of the project's specification
+# with LINES added, kept at spec/boosted_opamp.spec there so that the
+# outputs' first lines name the same command: dict of status and stderr
+proc size_tests::run_variant {folder lines} {
+    file delete -force $folder
+    file mkdir $folder/spec
+    write_text $folder/spec/boosted_opamp.spec "[read_text spec/boosted_opamp.spec][join $lines \n]\n"
+    set tables [file normalize build/tables/sky130]
+    set status 0
+    set here [pwd]
+    cd $folder
+    try {
+        exec [info nameofexecutable] [file join $here sizer crubs.tcl] size --kit sky130 \
+            --spec spec/boosted_opamp.spec --tables $tables --out out > stdout.txt 2> stderr.txt
+    } trap CHILDSTATUS {- options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $here
+    }
+    return [dict create status $status stderr [read_text $folder/stderr.txt] out $folder/out]
+}
+
+# the count that make sizing chose, given back as the override, writes the
+# same sizes file byte for byte
+test size_override_of_the_chosen_count_writes_equal_sizes {
+    set sizes $::size_tests::sizing/boosted_opamp.sizes
+    set line [lsearch -inline -regexp [split [read_text $sizes] \n] {^capacitor CC1 }]
+    if {$line eq ""} { error "$sizes: no line for CC1" }
+    set units [dict get [lrange $line 2 end] units]
+    set result [size_tests::run_variant build/tests/size/override [list "compensation_units $units units"]]
+    assert {[dict get $result status] == 0} "exit [dict get $result status]: [dict get $result stderr]"
+    set written [read_text [dict get $result out]/boosted_opamp.sizes]
+    assert {$written eq [read_text $sizes]} "the override of $units units writes another sizes file than $sizes"
+}
+
+# an override whose margin can't clear the row by the kit's error exits 3,
+# naming the row and the corner
+test size_override_that_misses_a_row {
+    set result [size_tests::run_variant build/tests/size/override_short [list "compensation_units 4 units"]]
+    assert {[dict get $result status] == 3} "exit [dict get $result status]: [dict get $result stderr]"
+    set kit [crubs::kit::load sky130]
+    set pattern {compensation: phase margin at (\w+): [0-9.]+ deg predicted, which clears the 55 deg row by [0-9.]+ deg}
+    assert {[regexp $pattern [dict get $result stderr] -> corner] && [dict exists $kit corners $corner]} \
+        [dict get $result stderr]
+}
+
+# overrides that are no count of pairs of units, refused with the file and line
+test size_override_refused_values {
+    set line [llength [split [read_text spec/boosted_opamp.spec] \n]]
+    foreach {value message} {
+        0 "compensation_units must lie in \[2, 40\] units, got 0 units"
+        3 "compensation_units value '3' is odd; Cc is counted in pairs of units"
+        2.5 "compensation_units value '2.5' is not a whole number"
+        42 "compensation_units must lie in \[2, 40\] units, got 42 units"
+    } {
+        set result [size_tests::run_variant build/tests/size/override_$value [list "compensation_units $value units"]]
+        set first [lindex [split [dict get $result stderr] \n] 0]
+        assert {[dict get $result status] == 2 && $first eq "spec/boosted_opamp.spec:$line: $message"} \
+            "$value units: exit [dict get $result status] with '$first'"
+    }
+}
+
+# the wiring allowance of the kit in the model: each node's capacitance to
+# ground grows by its allowance, and the small-signal netlist carries it at
+# every corner
+test size_wiring_allowance_in_model_and_netlist {
+    set kit [crubs::kit::load sky130]
+    set wiring [dict get $kit wiring]
+    set figures {}
+    foreach {name -} [crubs::opamp::device_rows] {
+        dict set figures $name {gm 1e-4 gmb 1e-5 gds 1e-6 cgg 2e-15 cgd 5e-16 cdd 1e-15 cm 0.0}
+    }
+    set bare [crubs::opamp::signal_model $figures 2e-12 10e-12 0.6e-12 0.8e-12 {}]
+    set wired [crubs::opamp::signal_model $figures 2e-12 10e-12 0.6e-12 0.8e-12 $wiring]
+    set nodes [dict get $bare nodes]
+    dict for {node allowance} $wiring {
+        set index [lsearch -exact $nodes $node]
+        assert {$index >= 0} "the model has no node $node"
+        set added [expr {[lindex [dict get $wired c] $index $index] - [lindex [dict get $bare c] $index $index]}]
+        assert {abs($added - $allowance) < 1e-6 * $allowance} "$node gains [format %.4g $added] F, its allowance is $allowance F"
+    }
+    set text [read_text sizer/model/small_signal.sp]
+    foreach corner [dict keys [dict get $kit corners]] {
+        dict for {node allowance} $wiring {
+            set section [lindex [regexp -inline "\\.lib $corner\n(.*?)\\.endl $corner" $text] 1]
+            assert {[regexp "\\.param p_CW_${node}_value=(\\S+)" $section -> value] && abs($value / $allowance - 1) < 1e-5} \
+                "$corner: CW_$node is '[expr {[info exists value] ? $value : "missing"}]', the kit's allowance $allowance F"
+        }
+    }
+    assert {[regexp -line {^CW_n2 n2 0 } $text]} "sizer/model/small_signal.sp has no CW_n2 instance from n2 to ground"
 }

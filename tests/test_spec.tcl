@@ -35,7 +35,7 @@ namespace eval spec_tests {
         startup_window               mV     (0,1000]
         booster_current              uA     (0,1000]
         shifter_current              uA     (0,1000]
-        compensation_units           units  [1,20]
+        compensation_units           units  [2,40]
         second_stage_current         uA     (0,100000]
     }
 }
@@ -100,7 +100,7 @@ test spec_project_reads_in_si_units {
         supply_current_max 5e-4  current_margin 0.2  area_max 50000
         reference_current 1e-5  reference_tolerance 0.1  offset_max 8e-4
         headroom_typical 0.1  headroom_corner 0.05  common_mode_span 0.1  startup_window 0.15
-        booster_current 8e-6  shifter_current 2e-6  compensation_units 3
+        booster_current 8e-6  shifter_current 2e-6
     }
     set spec [crubs::spec::read $spec_tests::project]
     assert {[lsort [dict keys $spec]] eq [lsort [concat [dict keys $expected] roles file]]} \
@@ -109,7 +109,6 @@ test spec_project_reads_in_si_units {
         set have [dict get $spec $key]
         assert {abs($have - $want) <= 1e-12 * abs($want)} "$key is $have, expected $want"
     }
-    assert {[string is integer -strict [dict get $spec compensation_units]]} "compensation_units is not a whole number"
     assert {[dict get $spec roles] eq {} && [dict get $spec file] eq $spec_tests::project} \
         "roles '[dict get $spec roles]', file '[dict get $spec file]'"
 }
@@ -136,7 +135,7 @@ test spec_role_lines_are_read {
 foreach {key unit range} $spec_tests::ranges {
     test spec_range_$key [list apply {{key unit range} {
         regexp {^([\[(])([^,]+),([^\])]+)([\])])$} $range -> open low high close
-        set step [expr {$key eq "compensation_units" ? 1 : 0.001}]
+        set step [expr {$key eq "compensation_units" ? 2 : 0.001}]
         set below [expr {$open eq "(" ? $low : [format %.3f [expr {$low - $step}]]}]
         set above [expr {$close eq ")" ? $high : [format %.3f [expr {$high + $step}]]}]
         if {$key eq "compensation_units"} {
@@ -145,7 +144,7 @@ foreach {key unit range} $spec_tests::ranges {
         }
         set shown "$open$low, $high$close $unit"
         foreach {end value} [list below $below above $above] {
-            if {$key eq "second_stage_current"} {
+            if {$key in {second_stage_current compensation_units}} {
                 set path [spec_tests::variant ${key}_$end {} [list "$key $value $unit"]]
                 set line [expr {[spec_tests::line_count] + 1}]
             } else {
@@ -193,6 +192,7 @@ foreach {name message} [list \
     word_count "2: expected 'load_capacitance VALUE pF', got 2 words" \
     not_finite "2: settling_max value 'inf' is not a finite number" \
     fractional_units "2: compensation_units value '2.5' is not a whole number" \
+    odd_units "2: compensation_units value '3' is odd; Cc is counted in pairs of units" \
     unknown_role "2: unknown role 'tail_source' (roles: $role_names)" \
     unknown_role_key "2: role input_pair: unknown key 'width' (keys: gmid, length)" \
     role_gmid_range "3: role input_pair gmid must lie in (1, 30] S/A, got 31 S/A" \

@@ -66,25 +66,34 @@ device pmos {
     avt 4.5
 }
 
-# default gm/ID (S/A) and length (um) of each role; a specification can override them
-role input_pair   {device nmos gmid 15  length 2}
-role cascode_n    {device nmos gmid 12  length 1}
-role mirror       {device pmos gmid 5   length 4}
-role cascode_p    {device pmos gmid 10  length 1}
-role booster_n    {device nmos gmid 4.5 length 1}
-role booster_p    {device pmos gmid 4.5 length 1}
-role shifter_n    {device nmos gmid 16  length 1}
-role shifter_p    {device pmos gmid 16  length 1}
-role bias_n       {device nmos gmid 10  length 2}
-role bias_p       {device pmos gmid 10  length 2}
-role second_stage {device pmos gmid 10  length 0.5}
+# default gm/ID (S/A) and length (um) of each role; a specification can
+# override them. multiple is the number of fingers that the role's leaf-cell
+# pattern repeats, as on sky130.
+role input_pair   {device nmos gmid 15  length 2 multiple 4 finger_widths {2 5}}
+role cascode_n    {device nmos gmid 12  length 1 multiple 2 finger_widths {2 5}}
+role mirror       {device pmos gmid 5   length 4 multiple 2 finger_widths {2 5}}
+role cascode_p    {device pmos gmid 10  length 1 multiple 2 finger_widths {2 5}}
+role booster_n    {device nmos gmid 4.5 length 1 multiple 1 finger_widths {2 5}}
+role booster_p    {device pmos gmid 4.5 length 1 multiple 1 finger_widths {2 5}}
+role shifter_n    {device nmos gmid 16  length 1 multiple 1 finger_widths {2 5}}
+role shifter_p    {device pmos gmid 16  length 1 multiple 1 finger_widths {2 5}}
+role bias_n       {device nmos gmid 10  length 2 multiple 1 finger_widths {2 5}}
+role bias_p       {device pmos gmid 10  length 2 multiple 1 finger_widths {2 5}}
+role second_stage {device pmos gmid 10  length 0.5 multiple 1 finger_widths {2 5}}
 
 # MIM unit of the compensation capacitors. The density is cap_carea of
 # models/cornerCAP.lib at cap_typ (10 % less at cap_wcs, 10 % more at
 # cap_bcs). The side extension stands for the sidewall term CJSW = 40e-18 F/um
 # of model cmim_core in models/capacitors_mod.lib, as 2 CJSW / cap_carea, so a
 # 26 um unit is 1.018 pF, the figure ngspice gives for cap_cmim at cap_typ.
-capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26}
+capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26
+    instance {{name} {plus} {minus} cap_cmim w={side}u l={side}u}}
+
+# capacitance in fF that the layout may add to each wired node, as on sky130
+wiring_allowance {n1 50 n2 30 n3 50 n4 50 out 100}
+
+# No SG13G2 schematic has been run, so the tool's error is sky130's
+phase_margin_error 5.0 {sky130's figure, signoff run signoff/boosted_opamp_sky130.toml on commit f762bee; no SG13G2 schematic has been run}
 
 sweep vgs {0 2.7 0.025}
 sweep vds {0.025 1.0 0.025} {1.1 3.6 0.1}

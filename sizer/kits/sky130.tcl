@@ -63,25 +63,40 @@ device pmos {
 # headroom and phase margin. The boosters are long so that one 2 um finger
 # still runs near gm/ID 4.5, and M10 and the NMOS mirrors run low in gm/ID for
 # VSG10 (node 2, DR23) and the tail's knee.
-role input_pair   {device nmos gmid 15  length 2}
-role cascode_n    {device nmos gmid 12  length 1}
-role mirror       {device pmos gmid 6   length 4}
-role cascode_p    {device pmos gmid 10  length 1}
-role booster_n    {device nmos gmid 4.5 length 2}
-role booster_p    {device pmos gmid 4.5 length 2}
-role shifter_n    {device nmos gmid 16  length 1}
-role shifter_p    {device pmos gmid 16  length 1}
-role bias_n       {device nmos gmid 12  length 2}
-role bias_p       {device pmos gmid 10  length 2}
-role second_stage {device pmos gmid 6   length 0.5}
+# multiple is the number of fingers that the role's leaf-cell pattern repeats:
+# four for the common-centroid pair (ABBA over BAAB), two for the matched
+# halves of the cascodes and the mirror. The tool takes the widest of a role's
+# finger widths that keeps the device within half again of its width,
+# because every finger is an instance in every simulation.
+role input_pair   {device nmos gmid 15  length 2   multiple 4 finger_widths {2 5}}
+role cascode_n    {device nmos gmid 12  length 1   multiple 2 finger_widths {2 5}}
+role mirror       {device pmos gmid 6   length 4   multiple 2 finger_widths {2 5}}
+role cascode_p    {device pmos gmid 10  length 1   multiple 2 finger_widths {2 5}}
+role booster_n    {device nmos gmid 4.5 length 2   multiple 1 finger_widths {2 5}}
+role booster_p    {device pmos gmid 4.5 length 2   multiple 1 finger_widths {2 5}}
+role shifter_n    {device nmos gmid 16  length 1   multiple 1 finger_widths {2 5}}
+role shifter_p    {device pmos gmid 16  length 1   multiple 1 finger_widths {2 5}}
+role bias_n       {device nmos gmid 12  length 2   multiple 1 finger_widths {2 5}}
+role bias_p       {device pmos gmid 10  length 2   multiple 1 finger_widths {2 5}}
+role second_stage {device pmos gmid 6   length 0.5 multiple 1 finger_widths {2 5}}
 
 # MIM unit of the compensation capacitors: density is sw_cap_mim_ca and the
 # side extension sw_cap_mim_dw of continuous/parameters_cap_nom.spice. The
-# models grow each drawn side by it, so a 21 um unit is 0.895 pF. The
+# models grow each drawn side by it, so a 15 um unit is 0.459 pF. The
 # capacitance corners of parameters_cap_low.spice and parameters_cap_high.spice
-# move both, by -11.8 % and +12.5 % on a 21 um unit.
-capacitor {model sky130_fd_pr__cap_mim_m3_1 density 2e-15 side_extension 0.15 unit_side 21
+# move both, by -12.1 % and +12.9 % on a 15 um unit.
+capacitor {model sky130_fd_pr__cap_mim_m3_1 density 2e-15 side_extension 0.15 unit_side 15
+    instance {{name} {plus} {minus} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}}
     low {density 1.78e-15 side_extension 0.055} high {density 2.23e-15 side_extension 0.245}}
+
+# Capacitance in fF that the layout may add to each node that it wires over a
+# distance. The model and the small-signal netlist carry it, and the extracted
+# netlist is held inside it. Node 2 runs from M4 and M8 to M10's gate, about
+# 150 um to 300 um (DR24), and the output reaches both Cc arrays and the pin.
+wiring_allowance {n1 50 n2 30 n3 50 n4 50 out 100}
+
+# The tool's phase margin minus the schematic's where the two differ most
+phase_margin_error 5.0 {signoff run signoff/boosted_opamp_sky130.toml on commit f762bee, ff_cold_high: 61.6 deg from the tool, 56.6 deg on the schematic}
 
 # magnitudes in volts; VDS is fine below 1 V, where the knee lies
 sweep vgs {0 2.7 0.025}

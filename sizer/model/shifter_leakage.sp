@@ -5,12 +5,13 @@
 .param hot_high = 0
 .temp 125
 
-* node voltages at VDD/2 from the schematic's operating point at each corner
-* (benches/op.sp through tools/bench.tcl, printing v(xdut.s1), s3 and n3a)
+* node voltages at VDD/2 from the op bench (benches/op.sp) on
+* design/sky130/boosted_opamp.spice at the locked ss_hot_low and ff_hot_high
+* corners, run through crubs::bench::run with v(xdut.s1), s3 and n3a printed
 .param vdd = {hot_high ? 3.6 : 2.7}
-.param v_s1 = {hot_high ? 2.2267 : 1.7488}
-.param v_s3 = {hot_high ? 2.3123 : 1.3702}
-.param v_n3a = {hot_high ? 3.0861 : 2.2228}
+.param v_s1 = {hot_high ? 2.2196 : 1.7514}
+.param v_s3 = {hot_high ? 2.3192 : 1.3718}
+.param v_n3a = {hot_high ? 3.0728 : 2.2042}
 
 * The kit's subcircuits default to ad = pd = 0, which leaves the junction no
 * area and no perimeter, so every finger gets the drain and source strip of
@@ -19,8 +20,8 @@
 * can't be sd, which the kit's subcircuit defines for itself and would win.
 .param strip = 0.29
 
-* ngspice puts gmin across every junction, which at 1e-12 S would add more
-* than a PMOS junction leaks here.
+* ngspice puts gmin across every junction, which at 1e-12 S would add about
+* as much as a PMOS finger leaks here.
 .option gmin = 1e-15
 
 Vdd n_vdd 0 {vdd}
@@ -48,29 +49,24 @@ XMLS1_15 n_s1 0 0 b_mls1 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 ad={strip*5} 
 
 * MSN1, source, gate and n-well on VDD
 Vb_msn1 n_vdd b_msn1 0
-XMSN1_1 n_s1 n_vdd n_vdd b_msn1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMSN1_2 n_s1 n_vdd n_vdd b_msn1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMSN1_3 n_s1 n_vdd n_vdd b_msn1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
+XMSN1_1 n_s1 n_vdd n_vdd b_msn1 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
 
 * MLS3, source, gate and its own n-well on n3a
 Vb_mls3 n_n3a b_mls3 0
-XMLS3_1 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMLS3_2 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMLS3_3 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMLS3_4 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMLS3_5 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMLS3_6 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMLS3_7 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMLS3_8 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMLS3_9 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMLS3_10 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
+XMLS3_1 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
+XMLS3_2 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
+XMLS3_3 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
+XMLS3_4 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
+XMLS3_5 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
+XMLS3_6 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
+XMLS3_7 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
+XMLS3_8 n_s3 n_n3a n_n3a b_mls3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
 
 * MSP3, gate and source on the substrate
 Vb_msp3 b_msp3 0 0
-XMSP3_1 n_s3 0 0 b_msp3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
-XMSP3_2 n_s3 0 0 b_msp3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad={strip*2} pd={2*(2+strip)} as={strip*2} ps={2*(2+strip)}
+XMSP3_1 n_s3 0 0 b_msp3 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad={strip*5} pd={2*(5+strip)} as={strip*5} ps={2*(5+strip)}
 
-* one MLS1 finger as the sizer and the schematic write it, without ad and pd
+* one MLS1 finger left at the kit's default ad = pd = 0
 Vb_bare b_bare 0 0
 XBARE n_s1 0 0 b_bare sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1
 

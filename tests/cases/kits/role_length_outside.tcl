@@ -23,15 +23,18 @@ sweep vsb {0 0.5 0.5}
 supply_max 3.6
 floor 1e-12
 corner tt process tt temperature 27 vdd 3.3
-role input_pair   {device nmos gmid 15  length 2}
-role cascode_n    {device nmos gmid 12  length 1}
-role mirror       {device nmos gmid 5   length 12}
-role cascode_p    {device nmos gmid 10  length 1}
-role booster_n    {device nmos gmid 4.5 length 1}
-role booster_p    {device nmos gmid 4.5 length 1}
-role shifter_n    {device nmos gmid 16  length 1}
-role shifter_p    {device nmos gmid 16  length 1}
-role bias_n       {device nmos gmid 10  length 2}
-role bias_p       {device nmos gmid 10  length 2}
-role second_stage {device nmos gmid 10  length 0.5}
-capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26}
+role input_pair   {device nmos gmid 15  length 2 multiple 1 finger_widths {5}}
+role cascode_n    {device nmos gmid 12  length 1 multiple 1 finger_widths {5}}
+role mirror       {device nmos gmid 5   length 12 multiple 1 finger_widths {5}}
+role cascode_p    {device nmos gmid 10  length 1 multiple 1 finger_widths {5}}
+role booster_n    {device nmos gmid 4.5 length 1 multiple 1 finger_widths {5}}
+role booster_p    {device nmos gmid 4.5 length 1 multiple 1 finger_widths {5}}
+role shifter_n    {device nmos gmid 16  length 1 multiple 1 finger_widths {5}}
+role shifter_p    {device nmos gmid 16  length 1 multiple 1 finger_widths {5}}
+role bias_n       {device nmos gmid 10  length 2 multiple 1 finger_widths {5}}
+role bias_p       {device nmos gmid 10  length 2 multiple 1 finger_widths {5}}
+role second_stage {device nmos gmid 10  length 0.5 multiple 1 finger_widths {5}}
+capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26
+    instance {{name} {plus} {minus} cap_cmim w={side}u l={side}u}}
+wiring_allowance {n1 50 n2 30 n3 50 n4 50 out 100}
+phase_margin_error 5.0 {a test case, no run}

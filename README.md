@@ -2,7 +2,7 @@
 
 CRUBS is a gm/ID sizing tool in plain Tcl for gain-boosted two-stage op-amps with indirect compensation, after "High Gain Amplifier with Enhanced Cascoded Compensation". The first stage is a telescopic amplifier whose cascodes are regulated by single-transistor boosters, and the compensation capacitors return through the low-impedance cascode nodes. We prove the tool on one op-amp (`boosted_opamp`, 3.3 V, CL = 10 pF), sized, laid out and signed off on sky130 and on SG13G2.
 
-What exists today is the sizing tool without its `compare` command (kit files, the gm/ID tables it sweeps in ngspice, their look-up, the design equations of the reference and the sizing of the op-amp on sky130 at every locked corner), the sky130 transistor-level schematic with the five benches that `signoff` runs on it at every corner, the three planted faults, the first sky130 leaf cells and the sign-off configurations of both kits. signoff/pending lists every part and every row of the specification that is not built or not met.
+What exists today is the sizing tool without its `compare` command (kit files, the gm/ID tables it sweeps in ngspice, their look-up, the design equations of the reference, the sizing of the op-amp on sky130 at every locked corner with its choice of Cc, and the schematic writer), the sky130 transistor-level schematic written from the sizes, with the five benches that `signoff` runs on it at every corner, the three planted faults, the first sky130 leaf cells and the sign-off configurations of both kits. signoff/pending lists every part and every row of the specification that is not built or not met.
 
 ## Required tools
 
@@ -26,10 +26,11 @@ On a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | the main job: builds the sky130 leaf-cell layouts from their scripts into build/layout/sky130, characterises sky130 if its tables are missing, sizes the default op-amp into build/sizing/sky130 and prints the summary of its report, then signoff/pending |
-| `make test` | what CI runs: the leaf-cell layouts, the sizing (with the tables first), our own tests, then `signoff run` whole on both configurations |
+| `make test` | what CI runs: the leaf-cell layouts, the sizing (with the tables first), the schematic, our own tests, then `signoff run` whole on both configurations |
 | `make layout` | only the leaf-cell layouts, into build/layout/sky130 |
 | `make tables` | the sky130 gm/ID tables at every locked corner, into build/tables/sky130 (`JOBS=N` ngspice runs at once) |
 | `make sizing` | only the sizing of the default sky130 op-amp (spec/boosted_opamp.spec), characterising first if no finished characterise run is in build/ |
+| `make schematic` | only the transistor-level schematic, written into build/schematic/sky130 from the committed sizes file and the topology table, without the sizer |
 | `make lock` | copies the locked limits into signoff/ after the lock changes (for a developer, never run by CI) |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which is how both configurations end today. `make test` fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR, or when one of our own tests fails that is not a listed miss in tests/misses.txt.
@@ -43,7 +44,8 @@ The tool is plain Tcl 8.6 with tcllib, run as `tclsh sizer/crubs.tcl COMMAND`.
 | `characterise --kit K` | writes one ngspice control script per device, finger width and corner, runs them through make (one thread each, `--jobs N` at once) and writes the gm/ID tables to build/tables/K/ |
 | `lookup --kit K --device D --width W --corner C --length L --vds V --vsb V --gmid G` | one interpolated point of a table (`--vgs V` or the current of one finger, `--id A`, in place of `--gmid`) |
 | `equations --gm G --gm10 G --c2 C --cl C` | the equations of Section 4 of "High Gain Amplifier with Enhanced Cascoded Compensation", printed and corrected forms side by side; `--cc`, `--ro` and `--gmc` add figures, and `--fgbw F` takes Cc from equation 14 and gm10 from equation 16 |
-| `size --kit K --spec FILE` | sizes the op-amp for a specification at every corner of the kit and writes the sizes, the report, the small-signal netlist and a figures file into build/sizing/K/ (`--out DIR` elsewhere, `--tables DIR` for other tables) |
+| `size --kit K --spec FILE` | sizes the op-amp for a specification at every corner of the kit, choosing the count of capacitor units per Cc, and writes the sizes, the report, the small-signal netlist and a figures file into build/sizing/K/ (`--out DIR` elsewhere, `--tables DIR` for other tables) |
+| `netlist --kit K` | writes the transistor-level schematic from design/K/boosted_opamp.sizes and sizer/boosted_opamp.topology into build/schematic/K/boosted_opamp.spice (`--sizes`, `--topology` and `--out` for other files) |
 | `compare` | not built yet |
 
 Exit status is 0 when done, 2 for bad input, 3 for a target that can't be met and 4 for an internal error, which prints its errorInfo. Every refusal names the file and line, the option or the corner. `--kit` takes a kit name from sizer/kits/ or the path of a kit file ending in `.tcl`.
@@ -74,9 +76,13 @@ The tests use small tables that the tool wrote (tests/cases/tables/K/), and the 
 
 ### Sizing
 
-`size` reads a specification (spec/boosted_opamp.spec is the project's): one `key value unit` a line, with the supply and temperature ranges, the load, the rows of the specification, the design targets (65° of phase margin, 18 MHz, 60° on every booster loop, 100 mV of headroom at tt and 50 mV at every corner), the reference, booster and shifter currents and the number of capacitor units per Cc. `role NAME gmid G S/A` and `role NAME length L um` lines override the kit file's defaults for a role (input_pair, cascode_n, mirror, cascode_p, booster_n, booster_p, shifter_n, shifter_p, bias_n, bias_p, second_stage). A key it does not know, a wrong unit or a value out of range exits 2 with the file and line.
+`size` reads a specification (spec/boosted_opamp.spec is the project's): one `key value unit` a line, with the supply and temperature ranges, the load, the rows of the specification, the design targets (65° of phase margin, 18 MHz, 60° on every booster loop, 100 mV of headroom at tt and 50 mV at every corner) and the reference, booster and shifter currents. A line `compensation_units N units` fixes the count of capacitor units per Cc (an even number from 2 to 40), which the tool otherwise chooses. `role NAME gmid G S/A` and `role NAME length L um` lines override the kit file's defaults for a role (input_pair, cascode_n, mirror, cascode_p, booster_n, booster_p, shifter_n, shifter_p, bias_n, bias_p, second_stage). A key it does not know, a wrong unit or a value out of range exits 2 with the file and line.
 
-It then sizes in this order, every step on every corner's own tables:
+The tool sizes the op-amp once for every even count of capacitor units per Cc, from two up to the count at which M9's current budget no longer covers the linear step of the falling edge (DR21). Each count is judged on its final sizes, after the rounding of the fingers and the headroom check. It is accepted where every row is predicted met and the worst-corner phase margin clears the 55° row by the tool's measured error on the kit, which the kit file gives with the run that measured it (5.0° of model minus schematic on sky130, from the sign-off run of f762bee). Of the accepted counts the tool takes the one nearest the design targets, the worst-corner phase margin and the unity-gain frequency at tt, each relative to its target, and the least supply current between counts equally near. The report's table lists every count tried with its worst-corner phase margin, least unity-gain frequency and highest supply current, and why it was taken or passed over. On sky130 at CL = 10 pF the tool takes six units of 0.459 pF (15 µm square), 2.754 pF per Cc: two units give no second stage with 55°, four clear the row by only 2.2°, and eight need 252 µA of M9 where the budget leaves 202 µA. That leaves M9 2 µA over the linear step's need at the worst corner, and from about 10.25 pF of load the default specification exits 3 for the class-AB sink of DR21, which is not built (row crubs:sizer:class_ab_sink).
+
+Every device gets its fingers at the widest of its role's finger widths (kit file) at which it stays within a factor of 1.5 of the width that its gm/ID asks, because every finger is an instance in every simulation, and in whole multiples of the role's pattern: four for the common-centroid pair, two for the matched halves of the cascodes and the mirror, one elsewhere. The mirrored devices are whole units of the shifter current on one finger width, so a mirror and its reference match. The kit file also gives a wiring allowance on nodes 1, 2 and 3, n4 and out (50, 30, 50, 50 and 100 fF on sky130), which the model and the small-signal netlist carry and which the extracted netlist must stay within.
+
+For each count the steps run in this order, every step on every corner's own tables:
 
 1. The pair's current from the unity-gain target and Cc, and every mirrored branch in whole units of the shifter current.
 2. The lengths of the pair and the PMOS mirror for the offset budget, √(pair² + mirror²), with the mirror referred through gm5/gm1.
@@ -89,7 +95,7 @@ The tool predicts with the node equations of the whole signal path, every device
 
 | Output | Contents |
 |---|---|
-| design/sky130/boosted_opamp.sizes | every device's role, model, finger width, fingers, length and current, and the capacitors |
+| design/sky130/boosted_opamp.sizes | every device's role, model, finger width, fingers, length and current, and each capacitor's role, units and side |
 | doc/sizing_sky130.md | the report: open loop per corner, compensation, booster loops, slew, headroom per device and corner, fault predictions, linear settling, offset, current, area and the devices |
 | sizer/model/small_signal.sp | the small-signal netlist, one `.lib` section per corner |
 | design/sky130/boosted_opamp.window | the start-up window per corner, which the startup bench's post script reads |
@@ -98,7 +104,7 @@ All four are written into build/sizing/sky130/ by `make sizing`, and the committ
 
 ## Schematic and benches
 
-design/sky130/boosted_opamp.spice is the transistor-level schematic of the sky130 op-amp, with the sizes of design/sky130/boosted_opamp.sizes. Every finger is its own instance (X<device>_<n>, nf = 1, with the diffusion strips of the tables), and the capacitors are cap_mim_m3_1 units. tests/test_schematic.tcl holds every width, length, finger count, terminal and capacitor unit to the sizes file through tools/schematic.tcl, so after `make sizing` changes a size the schematic is edited to match.
+design/sky130/boosted_opamp.spice is the transistor-level schematic of the sky130 op-amp. It is generated: `make schematic` writes it into build/schematic/sky130 from the committed sizes file and the topology table sizer/boosted_opamp.topology, which names every port, net, transistor and capacitor with its role and terminals. The small-signal netlist and the tool's model are written from the same table, so the three can't differ in a connection. Every finger is its own instance (X<device>_<n>, nf = 1, with the diffusion strips of the tables), parallel fingers are repeated instances and never `m=`, and the capacitors are cap_mim_m3_1 units. The sky130 configuration's `[[rebuilt]]` entry holds the committed copy equal to the built one, so after `make sizing` changes a size, run `make schematic` and copy the file back. tests/test_schematic.tcl holds the written instances to the sizes file and the table, and checks the writer's refusals.
 
 The benches in benches/ are ngspice decks that `signoff` runs on `boosted_opamp` at every corner of the locked limits (`signoff sim signoff/boosted_opamp_sky130.toml BENCH`, `--corner C` for one):
 
@@ -112,7 +118,7 @@ The benches in benches/ are ngspice decks that `signoff` runs on `boosted_opamp`
 
 tests/test_benches.tcl runs the same decks on the macromodels of tests/cases/macromodels (single pole, two poles, a 150 dB plateau, a follower that rings, a bistable model, a common-mode feedforward term) and compares each figure with its hand calculation. tools/bench.tcl assembles a bench as `signoff` does and runs it with plain ngspice, for those tests and for the probes in benches/probes/: the booster-loop probe (booster_loop.tcl), the follower's loop gain against the ac bench (follower_loop.tcl), M10's current on each edge against the sizing's slew line (slew_current.tcl) and the runs with each booster output started at a rail (rail_start.tcl). The probes write into build/probes/, and CI does not run them. The figures of every run are in doc/schematic_sky130.md.
 
-The three planted faults are patches in tests/faults/, each a `[[fault]]` of the sky130 configuration that `signoff` applies to a copy: Cc halved (phase margin), MGB2's gate tied to MGB1's with its shifter diode lifted (DC gain) and every Cgb removed (settling).
+The three planted faults are patches in tests/faults/, each a `[[fault]]` of the sky130 configuration that `signoff` applies to a copy: Cc halved (phase margin), MGB2's gate tied to MGB1's with its shifter diode lifted (DC gain) and every Cgb removed (settling). Each patches what the schematic is written from, the committed sizes file or the topology table, and its build is `make schematic`, never the sizer, which would size around the fault (DR26).
 
 ## Layout
 
@@ -122,11 +128,11 @@ The sky130 leaf cells are drawn by Magic Tcl scripts in layout/sky130/, one per 
 |---|---|---|
 | `input_pair` | M1 and M2, four units each of 4 fingers 5 µm × 2.5 µm (200 µm² of gate per device), ABBA over BAAB, a shorted dummy unit at both ends of each row, strapped to the ring, tail MB (8 fingers 5 µm × 2 µm), substrate guard ring | design/sky130/cells/input_pair.spice |
 | `booster_n` | NMOS booster MGB, shifter diode MLS, PMOS load MPL and shifter source MPS (5 to 1), guard rings | design/sky130/cells/booster_n.spice |
-| `cap_unit` | one cap_mim_m3_1 of 21 µm × 21 µm, 0.895 pF at tt (ngspice in tests/test_cap_unit_value.tcl), so the two units of each Cc of the sizing make 1.79 pF, which the same test holds to the sizes file | design/sky130/cells/cap_unit.spice |
+| `cap_unit` | one cap_mim_m3_1 of 21 µm × 21 µm, 0.895 pF at tt (ngspice in tests/test_cap_unit_value.tcl); the sizing's unit is 15 µm square (0.459 pF), to which the cell is not yet redrawn | design/sky130/cells/cap_unit.spice |
 
 The dummies are drawn inside the cell whose rows they end (the procedure `shorted_dummy` in draw_lib.tcl), never as a cell of their own, so that each sits inside its cell's guard ring. A lone dummy cell would need its own substrate tap, and with one net it has no wiring for the extraction to find. Every drawn cell is listed in the sign-off configuration and passes drc, lvs, pex and rebuilt there on its own.
 
-The cells follow the starting budget of the architecture, not yet the sizer's sizes in design/sky130/boosted_opamp.sizes. They are redrawn to those sizes with the schematic (row crubs:layout:sky130_sizes in signoff/pending).
+The cells follow the starting budget of the architecture, not yet the sizer's sizes in design/sky130/boosted_opamp.sizes, which now ask for M1 and M2 of 36 fingers of 5 µm at L = 2 µm and six 15 µm units per Cc. They are redrawn to those sizes with the other leaf cells (row crubs:layout:sky130_sizes in signoff/pending). Until then the check in tests/test_cap_unit_value.tcl that six units of the drawn cell make the sizing's Cc fails, and stands in tests/misses.txt.
 
 ## Repository
 
@@ -136,8 +142,8 @@ The cells follow the starting budget of the architecture, not yet the sizer's si
 | layout/K/ | leaf-cell scripts and layouts per kit |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | spec/ | the specification that the size command reads |
-| sizer/ | the sizing tool, with its kit files in sizer/kits/ and the generated small-signal netlist in sizer/model/ |
+| sizer/ | the sizing tool, with the topology table, its kit files in sizer/kits/ and the generated small-signal netlist in sizer/model/ |
 | benches/ | the ngspice benches, the startup bench's post script and the probes |
-| tools/ | our own netlist checks, the schematic-against-sizes check and the bench runner |
+| tools/ | our own netlist checks and the bench runner |
 | tests/ | our own tests (`tclsh tests/run.tcl`), test inputs we wrote in tests/cases/, inputs taken from elsewhere in tests/fixtures/, planted bugs in tests/planted/ |
 | doc/ | the design review table, the sizing report and the design notes |

@@ -59,3 +59,24 @@ proc crubs::positive_number {command name value low high unit} {
     }
     return [expr {double($value)}]
 }
+
+# The lines of a file of words that carry any, as {number words}, leaving
+# out blank lines and lines that start with #; a missing file is bad input
+# naming what it should have been
+proc crubs::word_lines {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        bad_input "$path: $what not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend lines [list $number [regexp -all -inline {\S+} $line]]
+    }
+    return $lines
+}

@@ -66,13 +66,6 @@ proc crubs::netlist::command {arguments} {
 proc crubs::netlist::read_sizes {path kit} {
     variable keys
     variable forms
-    if {![file isfile $path] || ![file readable $path]} {
-        crubs::bad_input "$path: sizes file not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set models [dict create]
     dict for {device settings} [dict get $kit devices] {
         dict set models [dict get $settings model] $device
@@ -81,13 +74,9 @@ proc crubs::netlist::read_sizes {path kit} {
 
     set sizes [dict create file $path kit "" kit_line "" reference_current "" devices {} capacitors {}]
     set seen [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach entry [crubs::word_lines $path "sizes file"] {
+        lassign $entry number words
         set where "$path:$number"
-        set words [regexp -all -inline {\S+} $line]
         set kind [lindex $words 0]
         switch -- $kind {
             kit {

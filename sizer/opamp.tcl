@@ -83,38 +83,41 @@ proc crubs::opamp::purpose {name} {
     error "the topology table has no $name"
 }
 
+# Transistors of the topology table, the start-up devices or the others, as
+# name -> dict of role polarity drain gate source bulk merged with the
+# device's entry in values; a device without one is bad input naming what
+# it lacks
+proc crubs::opamp::table_rows {startup values lacking} {
+    set table [crubs::topology::table]
+    set rows {}
+    dict for {name row} [dict get $table transistors] {
+        if {([dict get $row role] eq "startup_bypass") != $startup} continue
+        if {![dict exists $values $name]} {
+            crubs::bad_input "[dict get $table file]:[dict get $row line]: $name has no $lacking"
+        }
+        lappend rows $name [dict merge [dict remove $row purpose line] [dict get $values $name]]
+    }
+    return $rows
+}
+
 # start-up device name -> dict of role polarity drain gate source bulk
 # finger_width fingers length
 proc crubs::opamp::startup_rows {} {
     variable startup_sizes
-    set table [crubs::topology::table]
-    set rows {}
-    dict for {name row} [dict get $table transistors] {
-        if {[dict get $row role] ne "startup_bypass"} continue
-        if {![dict exists $startup_sizes $name]} {
-            crubs::bad_input "[dict get $table file]:[dict get $row line]: start-up device $name has no fixed size in the sizer"
-        }
-        lassign [dict get $startup_sizes $name] finger_width fingers length
-        lappend rows $name [dict merge [dict remove $row purpose line] \
-            [dict create finger_width $finger_width fingers $fingers length $length]]
-    }
-    return $rows
+    set values [dict map {name size} $startup_sizes {
+        lassign $size finger_width fingers length
+        dict create finger_width $finger_width fingers $fingers length $length
+    }]
+    return [table_rows 1 $values "fixed size in the sizer, as a start-up device"]
 }
 
 # name -> dict of role polarity drain gate source bulk current, for every
 # transistor of the topology table but the start-up devices
 proc crubs::opamp::device_rows {} {
     variable currents
+    set rows [table_rows 0 [dict map {name current} $currents { dict create current $current }] \
+        "current in the sizer's model"]
     set table [crubs::topology::table]
-    set rows {}
-    dict for {name row} [dict get $table transistors] {
-        if {[dict get $row role] eq "startup_bypass"} continue
-        if {![dict exists $currents $name]} {
-            crubs::bad_input "[dict get $table file]:[dict get $row line]: transistor $name has no current in the sizer's model"
-        }
-        lappend rows $name [dict merge [dict remove $row purpose line] \
-            [dict create current [dict get $currents $name]]]
-    }
     foreach name [dict keys $currents] {
         if {![dict exists $table transistors $name]} {
             crubs::bad_input "[dict get $table file]: the sizer's model has a current for $name, which the table does not list"

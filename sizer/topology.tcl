@@ -19,22 +19,11 @@ proc crubs::topology::read {{path ""}} {
     variable transistor_roles
     variable capacitor_roles
     if {$path eq ""} { set path $default }
-    if {![file isfile $path] || ![file readable $path]} {
-        crubs::bad_input "$path: topology table not found"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
     set table [dict create file $path ports {} nets {} transistors {} capacitors {}]
     set seen [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach entry [crubs::word_lines $path "topology table"] {
+        lassign $entry number words
         set where "$path:$number"
-        set words [regexp -all -inline {\S+} $line]
         set kind [lindex $words 0]
         set name [lindex $words 1]
         if {$kind ni {port net transistor capacitor}} {

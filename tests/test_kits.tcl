@@ -146,6 +146,23 @@ test kits_capacitance_without_set {
         "build/tests/kits/capacitance_without_set.tcl: corner ss_hot_low takes capacitance high, which the capacitor does not give"
 }
 
+# the sky130 kit file without its wiring allowance, and without its measured
+# phase-margin error, each refused as a whole-file check
+foreach {name pattern message} {
+    without_wiring {\nwiring_allowance [^\n]*} "no wiring_allowance"
+    without_error {\nphase_margin_error [^\n]*} "no phase_margin_error (the tool's measured error on the kit, with its run)"
+} {
+    test kits_sky130_$name [list apply {{name pattern message} {
+        set text [read_text sizer/kits/sky130.tcl]
+        set cut [regsub $pattern $text ""]
+        assert {$cut ne $text} "sizer/kits/sky130.tcl: no line matching '$pattern' to take out"
+        set path build/tests/kits/$name.tcl
+        file mkdir build/tests/kits
+        write_text $path $cut
+        expect_refusal [run_crubs sizer characterise [list --kit $path]] 2 "$path: $message"
+    }} $name $pattern $message]
+}
+
 # refusals, each naming the file and, where one command is at fault, its line
 foreach {name arguments message} [list \
     nokit {--kit nokit} \

@@ -66,8 +66,9 @@ device pmos {
 # multiple is the number of fingers that the role's leaf-cell pattern repeats:
 # four for the common-centroid pair (ABBA over BAAB), two for the matched
 # halves of the cascodes and the mirror. The tool takes the widest of a role's
-# finger widths that keeps the device within half again of its width,
-# because every finger is an instance in every simulation.
+# finger widths at which the device stays within a factor of 1.5 of the
+# width that its gm/ID asks, because every finger is an instance in every
+# simulation.
 role input_pair   {device nmos gmid 15  length 2   multiple 4 finger_widths {2 5}}
 role cascode_n    {device nmos gmid 12  length 1   multiple 2 finger_widths {2 5}}
 role mirror       {device pmos gmid 6   length 4   multiple 2 finger_widths {2 5}}

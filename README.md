@@ -78,9 +78,9 @@ The tests use small tables that the tool wrote (tests/cases/tables/K/), and the 
 
 `size` reads a specification (spec/boosted_opamp.spec is the project's): one `key value unit` a line, with the supply and temperature ranges, the load, the rows of the specification, the design targets (65° of phase margin, 18 MHz, 60° on every booster loop, 100 mV of headroom at tt and 50 mV at every corner) and the reference, booster and shifter currents. A line `compensation_units N units` fixes the count of capacitor units per Cc (an even number from 2 to 40), which the tool otherwise chooses. `role NAME gmid G S/A` and `role NAME length L um` lines override the kit file's defaults for a role (input_pair, cascode_n, mirror, cascode_p, booster_n, booster_p, shifter_n, shifter_p, bias_n, bias_p, second_stage). A key it does not know, a wrong unit or a value out of range exits 2 with the file and line.
 
-The tool sizes the op-amp once for every even count of capacitor units per Cc, from two up to the count at which M9's current budget no longer covers the linear step of the falling edge (DR21). Each count is judged on its final sizes, after the rounding of the fingers and the headroom check. It is accepted where every row is predicted met and the worst-corner phase margin clears the 55° row by the tool's measured error on the kit, which the kit file gives with the run that measured it (5.0° of model minus schematic on sky130, from the sign-off run of f762bee). Of the accepted counts the tool takes the one nearest the design targets, the worst-corner phase margin and the unity-gain frequency at tt, each relative to its target, and the least supply current between counts equally near. The report's table lists every count tried with its worst-corner phase margin, least unity-gain frequency and highest supply current, and why it was taken or passed over. On sky130 at CL = 10 pF the tool takes six units of 0.459 pF (15 µm square), 2.754 pF per Cc: two units give no second stage with 55°, four clear the row by only 2.2°, and eight need 252 µA of M9 where the budget leaves 202 µA. That leaves M9 2 µA over the linear step's need at the worst corner, and from about 10.25 pF of load the default specification exits 3 for the class-AB sink of DR21, which is not built (row crubs:sizer:class_ab_sink).
+The tool sizes the op-amp once for every even count of capacitor units per Cc, from two up to the count at which M9's current budget no longer covers the linear step of the falling edge (DR21). Each count is judged on its final sizes, after the rounding of the fingers and the headroom check. It is accepted where every row is predicted met and the worst-corner phase margin clears the 55° row by the tool's measured error on the kit, which the kit file gives with the run that measured it (5.0° of model minus schematic on sky130, from the sign-off run of f762bee). Of the accepted counts the tool takes the one nearest the design targets, the worst-corner phase margin and the unity-gain frequency at tt, each relative to its target, and the least supply current between counts equally near. The report's table lists every count tried with its worst-corner phase margin, least unity-gain frequency and highest supply current, and why it was taken or passed over. In `make sizing` on sky130 at CL = 10 pF the tool takes six units of 0.459 pF (15 µm square), 2.754 pF per Cc: two units give no second stage with 55°, four clear the row by only 2.2°, and eight need 252 µA of M9 where the budget leaves 202 µA. That leaves M9 2 µA over the linear step's need at the worst corner. Size runs of the default specification with only the load changed sized at 10.1 pF and exited 3 at 10.25 pF for the class-AB sink of DR21, which is not built (row crubs:sizer:class_ab_sink).
 
-Every device gets its fingers at the widest of its role's finger widths (kit file) at which it stays within a factor of 1.5 of the width that its gm/ID asks, because every finger is an instance in every simulation, and in whole multiples of the role's pattern: four for the common-centroid pair, two for the matched halves of the cascodes and the mirror, one elsewhere. The mirrored devices are whole units of the shifter current on one finger width, so a mirror and its reference match. The kit file also gives a wiring allowance on nodes 1, 2 and 3, n4 and out (50, 30, 50, 50 and 100 fF on sky130), which the model and the small-signal netlist carry and which the extracted netlist must stay within.
+Every sized device gets its fingers at the widest of its role's finger widths (kit file) at which it stays within a factor of 1.5 of the width that its gm/ID asks, because every finger is an instance in every simulation, and in whole multiples of the role's pattern: four for the common-centroid pair, two for the matched halves of the cascodes and the mirror, one elsewhere. The mirrored devices are whole units of the shifter current on one finger width, so a mirror and its reference match. The kit file also gives a wiring allowance on nodes 1, 2 and 3, n4 and out (50, 30, 50, 50 and 100 fF on sky130), which the model and the small-signal netlist carry and which the extracted netlist must stay within.
 
 For each count the steps run in this order, every step on every corner's own tables:
 

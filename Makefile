@@ -5,7 +5,10 @@ TCLSH ?= tclsh
 MAGIC_SKY130 := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the leaf cells of the sky130 op-amp, each drawn alone from the sizes file
-SKY130_CELLS := input_pair cascode_n mirror booster_n booster_p second_stage bias cap_unit cgb_n cgb_p
+SKY130_LEAVES := input_pair cascode_n mirror booster_n booster_p second_stage bias cap_unit cgb_n cgb_p
+SKY130_CELLS := $(SKY130_LEAVES)
+# the tile that places and wires them, drawn when every leaf cell is
+SKY130_TILE := $(if $(filter-out $(SKY130_CELLS),$(SKY130_LEAVES)),,boosted_opamp)
 SIGNOFF_CONFIGS := signoff/boosted_opamp_sky130.toml signoff/boosted_opamp_sg13g2.toml
 
 # the sizer's ngspice runs at once, one thread each
@@ -23,10 +26,20 @@ LAYOUT_BUILD := $(CURDIR)/build/layout/sky130
 layout:
 	@mkdir -p $(LAYOUT_BUILD)
 	@for cell in $(SKY130_CELLS); do \
-	  echo "layout: sky130 $$cell into build/layout/sky130"; \
 	  rm -f $(LAYOUT_BUILD)/$$cell.mag; \
+	  if ! grep -qE "^cell[[:space:]]+$$cell([[:space:]]|$$)" sizer/boosted_opamp.topology; then \
+	    echo "layout: sky130 $$cell is no cell of the topology table, not drawn"; continue; fi; \
+	  echo "layout: sky130 $$cell into build/layout/sky130"; \
 	  (cd $(LAYOUT_BUILD) && $(MAGIC_SKY130) $(LAYOUT_SCRIPTS)/$$cell.tcl > $$cell.log 2>&1 < /dev/null) \
 	    || { echo "layout: $$cell.tcl failed, see build/layout/sky130/$$cell.log"; exit 1; }; \
+	  test -s $(LAYOUT_BUILD)/$$cell.mag || { grep -h "^layout error:" $(LAYOUT_BUILD)/$$cell.log; \
+	    echo "layout: $$cell.mag was not written, see build/layout/sky130/$$cell.log"; exit 1; }; \
+	done
+	@for cell in $(SKY130_TILE); do \
+	  echo "layout: sky130 $$cell tile into build/layout/sky130"; \
+	  rm -f $(LAYOUT_BUILD)/$$cell.mag; \
+	  (cd $(LAYOUT_BUILD) && $(MAGIC_SKY130) $(LAYOUT_SCRIPTS)/tile.tcl > $$cell.log 2>&1 < /dev/null) \
+	    || { echo "layout: tile.tcl failed, see build/layout/sky130/$$cell.log"; exit 1; }; \
 	  test -s $(LAYOUT_BUILD)/$$cell.mag || { grep -h "^layout error:" $(LAYOUT_BUILD)/$$cell.log; \
 	    echo "layout: $$cell.mag was not written, see build/layout/sky130/$$cell.log"; exit 1; }; \
 	done

@@ -113,9 +113,10 @@ proc crubs::topology::read {{path ""}} {
 
 # cell NAME PORT...: a leaf cell of the layout and its ports in pin order.
 # A port is a net of the cell's first placement (PORT), that net under
-# another name (PORT=NET), or one device terminal of the first placement
-# taken off its net onto a port of its own (PORT=DEVICE.TERMINAL), which the
-# level above wires.
+# another name (PORT=NET), or device terminals of the first placement taken
+# off their net onto a port of their own (PORT=DEVICE.TERMINAL, or several
+# joined by commas), which the level above wires. A terminal port follows
+# its terminals when a fault moves them to another net.
 proc crubs::topology::read_cell {table_name seen_name where number words} {
     upvar 1 $table_name table $seen_name seen
     set name [lindex $words 1]
@@ -131,13 +132,19 @@ proc crubs::topology::read_cell {table_name seen_name where number words} {
     dict set seen cell $name $number
     set ports {}
     foreach word [lrange $words 2 end] {
-        if {![regexp {^([A-Za-z][A-Za-z0-9_]*)(?:=([A-Za-z][A-Za-z0-9_]*)(?:\.(drain|gate|source|bulk|plus|minus))?)?$} \
-                $word -> port target terminal]} {
-            crubs::bad_input "$where: cell $name has port '$word', which is neither NET, PORT=NET nor PORT=DEVICE.TERMINAL (a terminal is drain, gate, source, bulk, plus or minus)"
+        set name_pattern {[A-Za-z][A-Za-z0-9_]*}
+        set terminal_pattern "$name_pattern\\.(?:drain|gate|source|bulk|plus|minus)"
+        if {![regexp "^(${name_pattern})(?:=(${name_pattern}|${terminal_pattern}(?:,${terminal_pattern})*))?\$" \
+                $word -> port target]} {
+            crubs::bad_input "$where: cell $name has port '$word', which is neither NET, PORT=NET nor PORT=DEVICE.TERMINAL\[,DEVICE.TERMINAL...\] (a terminal is drain, gate, source, bulk, plus or minus)"
         }
         if {[dict exists $ports $port]} { crubs::bad_input "$where: cell $name has port $port twice" }
         if {$target eq ""} { set target $port }
-        dict set ports $port [dict create target $target terminal $terminal]
+        set terminals {}
+        if {[string first . $target] >= 0} {
+            set terminals [lmap part [split $target ,] { split $part . }]
+        }
+        dict set ports $port [dict create target $target terminals $terminals]
     }
     dict set table cells $name [dict create ports $ports line $number placements {}]
 }
@@ -234,21 +241,27 @@ proc crubs::topology::leaf {table cell} {
     set cell_nets [dict create]
     set port_nets [dict create]
     dict for {port spec} [dict get $entry ports] {
-        set target [dict get $spec target]
-        set terminal [dict get $spec terminal]
-        if {$terminal ne ""} {
-            if {$target ni $first} {
-                crubs::bad_input "$where: port $port of cell $cell is on $target.$terminal, but $target is not in the cell's first place line"
+        foreach pair [dict get $spec terminals] {
+            lassign $pair device terminal
+            if {$device ni $first} {
+                crubs::bad_input "$where: port $port of cell $cell is on $device.$terminal, but $device is not in the cell's first place line"
             }
-            if {![dict exists $on $target $terminal]} {
-                crubs::bad_input "$where: port $port of cell $cell is on $target.$terminal, which $target does not have"
+            if {![dict exists $on $device $terminal]} {
+                crubs::bad_input "$where: port $port of cell $cell is on $device.$terminal, which $device does not have"
             }
-            dict set port_nets $port [dict get $on $target $terminal]
-            dict set cell_nets $target $terminal $port
+            if {[dict exists $cell_nets $device $terminal]} {
+                crubs::bad_input "$where: $device.$terminal of cell $cell is on port [dict get $cell_nets $device $terminal] and on port $port"
+            }
+            set net [dict get $on $device $terminal]
+            if {[dict exists $port_nets $port] && [dict get $port_nets $port] ne $net} {
+                crubs::bad_input "$where: port $port of cell $cell joins terminals on [dict get $port_nets $port] and on $net"
+            }
+            dict set port_nets $port $net
+            dict set cell_nets $device $terminal $port
         }
     }
     dict for {port spec} [dict get $entry ports] {
-        if {[dict get $spec terminal] ne ""} continue
+        if {[llength [dict get $spec terminals]] > 0} continue
         set net [dict get $spec target]
         set found 0
         dict for {device terminals} $on {

@@ -551,4 +551,33 @@ test leaf_cell_refuses_sizes_without_its_device {
     }
 }
 
+# The same fault on the first placement (MGB1 lost) keeps the cell and moves
+# its own ports
+test leaf_cell_first_placement_follows_a_moved_wire {
+    set lines [schematic_tests::lines_of $schematic_tests::topology]
+    foreach {pattern from to} {
+        {^transistor\s+MGB1\s} {(n g3\s+)s1} {\1s2}
+        {^transistor\s+MLS1\s} {(s1\s+s1\s+)n1a} {\1s1}
+    } {
+        set at [lsearch -regexp $lines $pattern]
+        lset lines $at [regsub $from [lindex $lines $at] $to]
+    }
+    set copy [schematic_tests::copy_of $schematic_tests::topology lost_first $lines]
+    set leaf [crubs::topology::leaf [crubs::topology::read $copy] booster_n]
+    lassign [dict get $leaf placements] first second
+    assert {[dict get $first nets gate] eq "s2" && [dict get $first nets node] eq "s1" && [dict get $first nets shift] eq "s1"} \
+        "first placement: [dict get $first nets]"
+    assert {[dict get $second nets gate] eq "s2" && [dict get $second nets node] eq "n1"} "second placement: [dict get $second nets]"
+    assert {[dict get $leaf devices MLS1 source] eq "node"} "MLS1's source is on [dict get $leaf devices MLS1 source]"
+}
+
+test leaf_cell_refuses_terminal_port_across_nets {
+    lassign [schematic_tests::table_edited across {^cell\s+booster_p\s} \
+        "cell  booster_p    out=g7 gate=MGB3.gate shift=s3 node=MLS3.source,MGB3.drain ibias vdd vss"] copy number
+    schematic_tests::expect_table_refused $copy $copy:$number "port node of cell booster_p joins terminals on n3a and on g7"
+    lassign [schematic_tests::table_edited twice_on_ports {^cell\s+booster_p\s} \
+        "cell  booster_p    out=g7 gate=MGB3.gate shift=s3 node=MLS3.source,MLS3.bulk well=MLS3.bulk ibias vdd vss"] copy number
+    schematic_tests::expect_table_refused $copy $copy:$number "MLS3.bulk of cell booster_p is on port node and on port well"
+}
+
 }

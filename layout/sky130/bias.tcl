@@ -68,10 +68,22 @@ via1 [expr {$x(MR) + 0.6}] $ibias_y
 R metal2 $left_edge [expr {$ibias_y - 0.25}] [expr {$x(MR) + 0.76}] [expr {$ibias_y + 0.25}]
 R metal2 [expr {[strip_x $x(MRP) $size(MRP,length) 1] - 0.25}] [expr {$vbp_y - 0.25}] $right_edge [expr {$vbp_y + 0.25}]
 
-port_label ibias metal2 [expr {$left_edge + 0.2}] $ibias_y 1
-port_label vbp metal2 [expr {$right_edge - 0.2}] $vbp_y 2
-port_label vdd metal1 [expr {([lindex $nring 0] + [lindex $nring 2]) / 2}] [expr {[lindex $nring 3] + 0.55}] 3
-port_label vss metal1 [expr {([lindex $pring 0] + [lindex $pring 2]) / 2}] [expr {[lindex $pring 1] - 0.55}] 4
+# every port out on metal3 at the top edge, the supplies from the rings' top straps
+set top_edge [expr {[lindex $nring 3] + 1.5}]
+set riser(ibias) [expr {$left_edge + 0.5}]
+set riser(vbp) [expr {$right_edge - 0.6}]
+set riser(vdd) [expr {([lindex $nring 0] + [lindex $nring 2]) / 2}]
+set riser(vss) [expr {([lindex $pring 0] + [lindex $pring 2]) / 2}]
+port_riser $riser(ibias) $ibias_y $top_edge
+port_riser $riser(vbp) $vbp_y $top_edge
+port_riser $riser(vdd) [expr {[lindex $nring 3] + 0.7}] $top_edge metal1
+port_riser $riser(vss) [expr {[lindex $pring 3] + 0.7}] $top_edge metal1
+
+set number 1
+foreach port {ibias vbp vdd vss} {
+    port_label $port metal3 $riser($port) [expr {$top_edge - 0.25}] $number
+    incr number
+}
 
 finish_cell bias
 quit -noprompt

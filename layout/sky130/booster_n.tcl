@@ -102,16 +102,29 @@ R metal1 0.1 [expr {$lower_top - 0.5}] [expr {$booster_right + 0.9}] [expr {$low
 tap_ring mvnsubdiff mvnsubdiffcont {*}$n_ring
 R nwell $well_left [expr {$n_ring_bottom - 1.0 - $well_margin}] $well_right $edge_top
 
+# every port out on metal3 at the top edge, the supplies from the top straps
+set strap_y [expr {$n_ring_top + 0.7}]
+set riser(out) $out_x
+set riser(gate) $gate_x
+set riser(shift) $shift_x
+set riser(node) 0.4
+set riser(tail) 1.2
+set riser(vbp) [expr {$edge_right - 0.6}]
+set riser(vdd) [expr {([lindex $n_ring 0] + [lindex $n_ring 2]) / 2.0}]
+set riser(vss) [expr {$booster_right - 0.4}]
+port_riser $riser(node) $node_y $edge_top
+port_riser $riser(tail) $tail_y $edge_top
+port_riser $riser(vbp) $vbp_y $edge_top
+port_riser $riser(vdd) $strap_y $edge_top metal1
+port_riser $riser(vss) $strap_y $edge_top metal1
+
 # Gate and shift stay apart in the cell, so that the tile's wire between them
 # belongs to one placement alone.
-port_label out metal3 $out_x [expr {$edge_top - 0.25}] 1
-port_label gate metal3 $gate_x [expr {$edge_top - 0.25}] 2
-port_label shift metal3 $shift_x [expr {$edge_top - 0.25}] 3
-port_label node metal2 0.2 $node_y 4
-port_label tail metal2 0.2 $tail_y 5
-port_label vbp metal2 [expr {$edge_right - 0.2}] $vbp_y 6
-port_label vdd metal1 [expr {([lindex $n_ring 0] + [lindex $n_ring 2]) / 2.0}] [expr {$n_ring_top + 0.55}] 7
-port_label vss metal1 [expr {$edge_right / 2.0}] [expr {[lindex $shifter_ring 1] - 0.55}] 8
+set number 1
+foreach port {out gate shift node tail vbp vdd vss} {
+    port_label $port metal3 $riser($port) [expr {$edge_top - 0.25}] $number
+    incr number
+}
 
 finish_cell booster_n
 quit -noprompt

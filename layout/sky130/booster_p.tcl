@@ -112,15 +112,28 @@ tap_ring mvnsubdiff mvnsubdiffcont {*}$node_ring
 R nwell 0 $well_bottom $vdd_well_right $edge_top
 R nwell $node_well_left $well_bottom $edge_right $edge_top
 
+# every port out on metal3 at the top edge: node from its ring strap, vdd
+# from the top strap of the vdd ring and vss from the top strap of the
+# substrate ring, in the gap between the shift and node risers
+set riser(out) $out_x
+set riser(gate) $gate_x
+set riser(shift) $shift_x
+set riser(node) $node_x
+set riser(ibias) [expr {($shift_x + $node_x) / 2.0 - 1.0}]
+set riser(vdd) [expr {$vdd_left - 0.3}]
+set riser(vss) [expr {($shift_x + $node_x) / 2.0 + 1.0}]
+port_riser $riser(node) $node_y $edge_top
+port_riser $riser(ibias) $ibias_y $edge_top
+port_riser $riser(vdd) [expr {$ring_top + 0.7}] $edge_top metal1
+port_riser $riser(vss) [expr {[lindex $p_ring 3] + 0.7}] $edge_top metal1
+
 # Gate and shift stay apart in the cell, so that the tile's wire between them
 # belongs to one placement alone.
-port_label out metal3 $out_x [expr {$edge_top - 0.25}] 1
-port_label gate metal3 $gate_x [expr {$edge_top - 0.25}] 2
-port_label shift metal3 $shift_x [expr {$edge_top - 0.25}] 3
-port_label node metal2 [expr {$edge_right - 0.2}] $node_y 4
-port_label ibias metal2 [expr {$edge_right - 0.2}] $ibias_y 5
-port_label vdd metal1 [expr {($vdd_left + $vdd_right) / 2.0}] [expr {$ring_top + 0.55}] 6
-port_label vss metal1 [expr {$edge_right / 2.0}] [expr {[lindex $p_ring 1] - 0.55}] 7
+set number 1
+foreach port {out gate shift node ibias vdd vss} {
+    port_label $port metal3 $riser($port) [expr {$edge_top - 0.25}] $number
+    incr number
+}
 
 finish_cell booster_p
 quit -noprompt

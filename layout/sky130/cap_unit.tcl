@@ -31,8 +31,9 @@ set bar_top 1.0
 R metal4 0 0 $width $bar_top
 R metal4 0.4 0.5 [expr {$side - 0.4}] [expr {$origin_y + 0.4}]
 
-port_label top metal4 [expr {$width / 2}] [expr {$bar_top / 2}] 1
-port_label bottom metal3 [expr {$width - 0.5}] [expr {$height - 0.3}] 2
+# both ports at the right end of the bar edge, where the tile reaches them
+port_label top metal4 [expr {$width - 1.5}] [expr {$bar_top / 2}] 1
+port_label bottom metal3 [expr {$width - 0.5}] [expr {$bar_top / 2}] 2
 
 finish_cell $mim_cell
 quit -noprompt

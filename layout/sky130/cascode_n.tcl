@@ -107,28 +107,21 @@ foreach net {g3 g4} {
 
 tap_ring mvpsubdiff mvpsubdiffcont $ring_x0 $ring_y0 $ring_x1 $ring_y1
 
-# metal3 trunks: sources out through the bottom of the ring, the rest through the top
+# metal3 trunks out through the top of the ring, and vss from its top strap
 set top [expr {$ring_y1 + 1.0}]
-set bottom [expr {$ring_y0 - 1.0}]
 foreach net {n4 n2 g3 g4 n1a n1} {
     via2 $trunk_x($net) $track($net)
-    if {$net in {n1a n1}} {
-        R metal3 [expr {$trunk_x($net) - 0.25}] $bottom [expr {$trunk_x($net) + 0.25}] [expr {$track($net) + 0.25}]
-        set label_y [expr {$bottom + 0.3}]
-    } else {
-        R metal3 [expr {$trunk_x($net) - 0.25}] [expr {$track($net) - 0.25}] [expr {$trunk_x($net) + 0.25}] $top
-        set label_y [expr {$top - 0.3}]
-    }
-    set port_y($net) $label_y
+    R metal3 [expr {$trunk_x($net) - 0.25}] [expr {$track($net) - 0.25}] [expr {$trunk_x($net) + 0.25}] $top
 }
+set trunk_x(vss) [expr {$ring_x0 + 0.4}]
+port_riser $trunk_x(vss) [expr {$top - 0.3}] $top metal1
 
 # ports
 set number 1
-foreach net {n4 n2 g3 g4 n1a n1} {
-    port_label $net metal3 $trunk_x($net) $port_y($net) $number
+foreach net {n4 n2 g3 g4 n1a n1 vss} {
+    port_label $net metal3 $trunk_x($net) [expr {$top - 0.1}] $number
     incr number
 }
-port_label vss metal1 [expr {$ring_x0 - 0.5}] [expr {$ring_y0 - 0.55}] $number
 
 finish_cell cascode_n
 quit -noprompt

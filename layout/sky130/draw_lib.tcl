@@ -289,3 +289,11 @@ proc finish_cell {name} {
     # cell does not depend on whether it ran
     if {[info exists ::env(DRAW_DRC)]} { drc_report }
 }
+
+# A port brought out on metal3 to a cell edge above it: a via2 from its
+# metal2, with a via1 under it when the port is a metal1 strap
+proc port_riser {x y edge {from metal2}} {
+    if {$from eq "metal1"} { via1 $x $y }
+    via2 $x $y
+    wire3 $x $y $edge
+}

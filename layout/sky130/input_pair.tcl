@@ -205,14 +205,18 @@ foreach net {n1a n1 inn inp tail} {
     R metal3 [expr {$trunk_x($net) - 0.25}] $trunk_bottom($net) [expr {$trunk_x($net) + 0.25}] $top
 }
 
+# ibias up the left side, vss from the ring's top strap
+set trunk_x(ibias) $bias_x
+set trunk_x(vss) [expr {$ring_x0 + 1.4}]
+port_riser $bias_x [lindex $bias_tracks end] $top
+port_riser $trunk_x(vss) [expr {$top - 0.3}] $top metal1
+
 # ports
 set number 1
-foreach net {n1a n1 inn inp tail} {
-    port_label $net metal3 $trunk_x($net) [expr {$top - 0.3}] $number
+foreach net {n1a n1 inn inp tail ibias vss} {
+    port_label $net metal3 $trunk_x($net) [expr {$top - 0.1}] $number
     incr number
 }
-port_label ibias metal2 $bias_x [lindex $bias_tracks 0] $number
-port_label vss metal1 $centre [expr {$ring_y0 - 0.55}] [incr number]
 
 finish_cell input_pair
 quit -noprompt

@@ -221,7 +221,10 @@ foreach net {n4 n2 g7 g8 n3a n3} {
     port_label $net metal3 $trunk($net) [expr {$cell_top - 0.3}] $n
     incr n
 }
-port_label vdd metal1 0 [expr {$ring_y0 - 0.55}] $n
+# vdd from the ring's top strap, clear of the trunks
+set vdd_x [on_grid [expr {$link(n4) - 3.0}]]
+port_riser $vdd_x [expr {$ring_y1 + 0.8}] $cell_top metal1
+port_label vdd metal3 $vdd_x [expr {$cell_top - 0.3}] $n
 
 finish_cell mirror
 quit -noprompt

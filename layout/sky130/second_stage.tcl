@@ -121,11 +121,32 @@ R metal2 [expr {$out_trunk - 0.5}] $bottom_edge [expr {$out_trunk + 0.5}] [expr 
 R metal2 [expr {$ibias_trunk - 0.25}] $bottom_edge [expr {$ibias_trunk + 0.25}] \
     [expr {($rows - 1) * $row_pitch + $w9 + 0.7}]
 
-port_label out metal2 $out_trunk [expr {$bottom_edge + 0.3}] 1
-port_label n2 metal2 $n2_x [expr {$top_edge - 0.3}] 2
-port_label ibias metal2 $ibias_trunk [expr {$bottom_edge + 0.3}] 3
-port_label vdd metal1 [expr {($nx0 + $nx1) / 2}] [expr {$ny1 + 0.5}] 4
-port_label vss metal1 [expr {($px0 + $px1) / 2}] [expr {$py0 - 0.5}] 5
+# Every port out on metal3 at the top edge. The out trunk runs on up past
+# M10, and each supply, which carries the stage's current, rises through two
+# via stacks from its ring's top rail.
+R metal2 [expr {$out_trunk - 0.5}] [expr {$drain_y + 0.5}] [expr {$out_trunk + 0.5}] $top_edge
+set riser(out) $out_trunk
+set riser(n2) $n2_x
+set riser(ibias) $ibias_trunk
+set riser(vdd) [expr {($n2_x + $out_trunk) / 2.0}]
+set riser(vss) [expr {$px0 + 3.0}]
+foreach y [list [expr {$top_edge - 1.1}] [expr {$top_edge - 0.5}]] {
+    port_riser $riser(out) $y $top_edge
+}
+port_riser $riser(n2) [expr {$top_edge - 0.5}] $top_edge
+port_riser $riser(ibias) [expr {($rows - 1) * $row_pitch + $w9 + 0.45}] $top_edge
+foreach port {vdd vss} rail_y [list [expr {$ny1 + 0.5}] [expr {$py1 + 0.5}]] {
+    foreach offset {-0.3 0.3} {
+        port_riser [expr {$riser($port) + $offset}] $rail_y $top_edge metal1
+    }
+    R metal3 [expr {$riser($port) - 0.55}] [expr {$rail_y - 0.25}] [expr {$riser($port) + 0.55}] $top_edge
+}
+
+set number 1
+foreach port {out n2 ibias vdd vss} {
+    port_label $port metal3 $riser($port) [expr {$top_edge - 0.25}] $number
+    incr number
+}
 
 finish_cell second_stage
 quit -noprompt

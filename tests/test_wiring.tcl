@@ -257,7 +257,48 @@ test wiring_unknown_kit {
 test wiring_odd_arguments {
     wiring_tests::expect_refused [wiring_tests::check] "usage: *"
     wiring_tests::expect_refused [wiring_tests::check tests/cases/wiring/within.spice] "usage: *"
-    wiring_tests::expect_refused [wiring_tests::check tests/cases/wiring/within.spice sky130 extra] "usage: *"
+    wiring_tests::expect_refused [wiring_tests::check tests/cases/wiring/within.spice sky130 sizer/boosted_opamp.topology extra] "usage: *"
+}
+
+# Cw1 of 100 fF runs from n1 to out, the two nets of CC1, and Cw3 of 60 fF
+# from n3 to out, those of CC2: each lies in parallel with its Cc and counts
+# against no allowance, so n1 keeps 40 fF, n3 45 fF and out 30 fF, and the
+# two are printed apart. Cw4 of 20 fF from n1 to n3 joins no capacitor of
+# the table and counts for both.
+test wiring_coupling_across_a_capacitor_counts_apart {
+    set result [wiring_tests::case across_cc]
+    wiring_tests::expect_status $result 0
+    wiring_tests::expect_row $result n1 40 50 pass
+    wiring_tests::expect_row $result n3 45 50 pass
+    wiring_tests::expect_row $result out 30 100 pass
+    set text [dict get $result stdout]
+    assert {[regexp {across CC1 \(n1, out\): 100\.000 fF} $text]} "no CC1 line in\n$text"
+    assert {[regexp {across CC2 \(n3, out\): 60\.000 fF} $text]} "no CC2 line in\n$text"
+}
+
+# The same netlist against a table whose CC1 joins n1 to vss instead: the
+# 100 fF from n1 to out is then wiring and the 20 fF from n1 to vss lies
+# across CC1, so n1 reads 100 + 20 (to n3) = 120 fF and out 100 + 30 = 130 fF
+# and both fail
+test wiring_across_follows_the_table {
+    file mkdir build/tests/wiring
+    set table [read_text sizer/boosted_opamp.topology]
+    set moved [regsub -line {^(capacitor CC1\s+compensation\s+n1\s+)out} $table {\1vss}]
+    set moved [regsub -line {^(cell\s+cap_unit\s+top=n1\s+bottom=)out} $moved {\1vss}]
+    assert {[llength [regexp -all -inline -line {=vss|n1\s+vss} $moved]] >= 2} "the CC1 and cap_unit lines were not found in the table"
+    set path build/tests/wiring/cc1_to_vss.topology
+    set channel [open $path w]
+    puts -nonewline $channel $moved
+    close $channel
+    set result [wiring_tests::check tests/cases/wiring/across_cc.spice sky130 $path]
+    wiring_tests::expect_status $result 1
+    wiring_tests::expect_row $result n1 120 50 FAIL
+    wiring_tests::expect_row $result out 130 100 FAIL
+}
+
+test wiring_missing_table {
+    wiring_tests::expect_refused [wiring_tests::check tests/cases/wiring/within.spice sky130 build/tests/wiring/absent.topology] \
+        "*absent.topology*"
 }
 
 }

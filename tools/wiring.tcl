@@ -2,7 +2,7 @@
 package require Tcl 8.6
 
 namespace eval wiring {
-    variable usage "usage: tclsh tools/wiring.tcl NETLIST.spice KIT (sums on each wired node every C line of two nodes and a bare value in farads, Cw as signoff writes them; a C line that names a model is a device and does not count, nor do X devices such as the MIM, nor junction capacitance)"
+    variable usage "usage: tclsh tools/wiring.tcl NETLIST.spice KIT \[TABLE\] (sums on each wired node every C line of two nodes and a bare value in farads, Cw as signoff writes them; a C line that names a model is a device and does not count, nor do X devices such as the MIM, nor junction capacitance; a C line between the two nets of a capacitor of the topology TABLE, sizer/boosted_opamp.topology by default, lies in parallel with that capacitor and is printed apart from the allowance)"
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # A sum in doubles can land a few 1e-15 fF past an allowance that it
@@ -16,6 +16,7 @@ namespace eval wiring {
 
 source [file join $wiring::root sizer errors.tcl]
 source [file join $wiring::root sizer kit.tcl]
+source [file join $wiring::root sizer topology.tcl]
 
 proc wiring::refuse {message} {
     return -code error -errorcode {WIRING INPUT} $message
@@ -163,13 +164,38 @@ proc wiring::read_netlist {path wired} {
     return [dict create name $name nodes $nodes capacitors $capacitors]
 }
 
-# Wiring of each listed node in fF, with a capacitor between two listed nodes counted for both
-proc wiring::sums {netlist wired} {
+# The pairs of nets that a capacitor of the topology table joins:
+# dict "A B" (sorted) -> capacitor name
+proc wiring::capacitor_pairs {table} {
+    set pairs [dict create]
+    dict for {name capacitor} [dict get $table capacitors] {
+        set pair [lsort [list [dict get $capacitor plus] [dict get $capacitor minus]]]
+        dict set pairs $pair $name
+    }
+    return $pairs
+}
+
+# Wiring of each listed node in fF, with a capacitor between two listed
+# nodes counted for both. A capacitor between the two nets of a capacitor of
+# the table lies in parallel with it: it adds to that capacitor, not to the
+# node's load, so it goes into across (NAME -> fF) and not into the total.
+proc wiring::sums {netlist wired pairs} {
     set total [dict create]
+    set across [dict create]
     set touched [dict create]
     foreach node $wired { dict set total $node 0.0 }
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor - a b farads
+        set pair [lsort [list $a $b]]
+        if {[dict exists $pairs $pair]} {
+            set name [dict get $pairs $pair]
+            if {![dict exists $across $name]} { dict set across $name 0.0 }
+            dict set across $name [expr {[dict get $across $name] + $farads * 1e15}]
+            foreach node [list $a $b] {
+                if {$node in $wired} { dict set touched $node 1 }
+            }
+            continue
+        }
         foreach node [list $a $b] {
             if {$node in $wired} {
                 dict set total $node [expr {[dict get $total $node] + $farads * 1e15}]
@@ -177,20 +203,22 @@ proc wiring::sums {netlist wired} {
             }
         }
     }
-    return [list $total $touched]
+    return [list $total $across $touched]
 }
 
 proc wiring::main {arguments} {
     variable usage
     variable tolerance_fF
 
-    if {[llength $arguments] != 2} { refuse $usage }
-    lassign $arguments path kit_name
+    if {[llength $arguments] ni {2 3}} { refuse $usage }
+    lassign $arguments path kit_name table_path
     set allowances [dict get [crubs::kit::load $kit_name] wiring]
     set wired [dict keys $allowances]
+    set table [crubs::topology::read $table_path]
+    set pairs [capacitor_pairs $table]
 
     set netlist [read_netlist $path $wired]
-    lassign [sums $netlist $wired] total touched
+    lassign [sums $netlist $wired $pairs] total across touched
 
     # A renamed net, or one left off, must never read as zero.
     set problems {}
@@ -222,6 +250,13 @@ proc wiring::main {arguments} {
             set worst $node
             set worst_margin $margin
         }
+    }
+
+    # wiring in parallel with a capacitor of the table, which adds to it
+    dict for {pair name} $pairs {
+        if {![dict exists $across $name]} continue
+        puts [format "across %s (%s): %.3f fF in parallel with the capacitor, not counted against an allowance" \
+            $name [join $pair ", "] [dict get $across $name]]
     }
 
     set count [llength $wired]

@@ -3,6 +3,8 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 TCLSH ?= tclsh
 MAGIC_SKY130 := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# a Python with KLayout's module, for the floorplan picture
+PYTHON_EXE ?= python3
 
 # the leaf cells of the sky130 op-amp, each drawn alone from the sizes file
 SKY130_LEAVES := input_pair cascode_n mirror booster_n booster_p second_stage bias cap_unit cgb_n cgb_p
@@ -42,6 +44,9 @@ layout:
 	    || { echo "layout: tile.tcl failed, see build/layout/sky130/$$cell.log"; exit 1; }; \
 	  test -s $(LAYOUT_BUILD)/$$cell.mag || { grep -h "^layout error:" $(LAYOUT_BUILD)/$$cell.log; \
 	    echo "layout: $$cell.mag was not written, see build/layout/sky130/$$cell.log"; exit 1; }; \
+	  echo "layout: sky130 $$cell floorplan into build/layout/sky130"; \
+	  $(PYTHON_EXE) tools/floorplan.py $(LAYOUT_BUILD)/$$cell.mag $(LAYOUT_BUILD)/$${cell}_floorplan.svg \
+	    || { echo "layout: tools/floorplan.py failed on $$cell.mag"; exit 1; }; \
 	done
 
 build:

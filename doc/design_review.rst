@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings of the design reviews of the CRUBS plan, one row each. A finding is covered by the test or run in the last column. Where that test or run does not exist yet, the column says "not yet built" and the part that will carry it stands in signoff/pending.
 
-DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). DR16 to DR19 come from a simulated probe of the plan, and DR20 to DR23 from a reading of the changed plan. DR24 to DR28 come from a reading of the plan after the tool was given the choice of Cc, the schematic was to be written from the sizes and the faults were to move to the layout. The figures in the failing cases are the reviews' own. Those of DR1, DR2 and DR10 are evaluated again by the `equations` tests in tests/test_equations.tcl, and DR15 was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). Figures quoted below from the sizing come from `make sizing` (`tclsh sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec`), whose report is *Sizing of boosted_opamp on sky130*. Figures from the transistor-level schematic come from the sign-off run of this change (`signoff run signoff/boosted_opamp_sky130.toml`) and the probes in benches/probes/ on the same schematic, and *boosted_opamp on sky130: schematic results* gives them per corner with the run that made each. No layout of the op-amp exists yet, so none of them is extracted.
+DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). DR16 to DR19 come from a simulated probe of the plan, and DR20 to DR23 from a reading of the changed plan. DR24 to DR28 come from a reading of the plan after the tool was given the choice of Cc, the schematic was to be written from the sizes and the faults were to move to the layout. The figures in the failing cases are the reviews' own. Those of DR1, DR2 and DR10 are evaluated again by the `equations` tests in tests/test_equations.tcl, and DR15 was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). Figures quoted below from the sizing come from `make sizing` (`tclsh sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec`), whose report is *Sizing of boosted_opamp on sky130*. Figures from the transistor-level schematic come from the sign-off run of this change (`signoff run signoff/boosted_opamp_sky130.toml`) and the probes in benches/probes/ on the same schematic, and *boosted_opamp on sky130: schematic results* gives them per corner with the run that made each. Figures from the extracted op-amp come from the sign-off run of the tile change on its layout, and *boosted_opamp on sky130: layout* gives them per corner with the run that made each, beside the schematic's.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The 100 µs start-up ramp with a 1 ns step takes about 25 minutes per kit.
      - medium
      - Cap the step at 20 ns and run the short form at tt and the two extreme corners.
-     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the sign-off run of this change took 34 s for its spec check and 135 s for its faults check on 8 cores. The CI time of `make test` on two cores is measured with each change that adds to CI.
+     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the sign-off run of this change took 34 s for its spec check and 135 s for its faults check on 8 cores. The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README's CI section.
    * - DR13
      - The per-size sky130 models are micro-binned and refuse off-bin sizes.
      - low
@@ -93,7 +93,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The dominant pole lies below 1 Hz, so a gain read at 1 Hz is not the DC gain, and with MGB2 tied the gain stays above 100 dB where the operating point holds.
      - high
      - Read `gain_db` on the plateau at 1 µHz. Keep the `booster_tied` fault as the specification names it, record per corner whether the operating point holds, and list it where the gain row does not fail. The design is not made weaker.
-     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault runs on the schematic at all seven corners in the sign-off run. The operating point holds at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low with 125.6 dB to 132.2 dB, where the gain row does not fail and the phase margin falls under 55° at four of them (row crubs:fault:booster_tied). It collapses at ss_cold_low and sf_cold_low, where the gain row fails.
+     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault runs on the schematic at all seven corners in the sign-off run. The operating point holds at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low with 125.6 dB to 132.2 dB, where the gain row does not fail and the phase margin falls under 55° at four of them (row crubs:fault:booster_tied). It collapses at ss_cold_low and sf_cold_low, where the gain row fails. On the layout the fault leaves 125.6 dB to 132.2 dB where the operating point holds and collapses at the same two corners, so the gain row sees it there alone. Our own row `boosted_gain` sees it at all seven corners. Its minimum of 137 dB lies 4.7 dB under the least extracted gain of the working op-amp (141.7 dB at ss_hot_low; 141.7 to 156.0 dB over the corners) and 4.8 dB over the highest gain that one lost booster leaves (132.2 dB, booster_tied on the layout at ff_cold_high, and MGB1 or MGB2 lost on the schematic at the same corner in the lost-booster probe of build/study/lost_booster, which ran with signoff's simulator start-up). The extracted gain equals the schematic's to 0.1 dB at every corner, so wiring does not move it. The `booster_tied` and `booster_tied_boosted_gain` entries both catch the fault in the sign-off run of the tile change.
    * - DR17
      - The starting second stage is too weak for 55° over corners, M10's gate is most of C2, and the booster loops cross over below the node-1 pole.
      - high
@@ -108,7 +108,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The ac bench reads a passing margin while a booster loop oscillates, so only the settling row catches a missing Cgb.
      - high
      - A settling measure that gives no number when the output never stays in the band, and a `cgb_removed` fault that must fail spec:settling_1pct.
-     - The oscillating macromodel case, on which the step bench prints no `settle_ns` and both `overshoot_pct` (tests/test_benches.tcl), and the `cgb_removed` `[[fault]]` (tests/faults/cgb_removed.patch). With the sizes of this change the fault is no longer caught. Without Cgb the schematic's follower still settles at every corner in the sign-off run, in 88 ns to 187 ns with up to 93 % overshoot (ff_cold_high, falling edge), so the fault stands as a listed miss in signoff/pending (row boosted_opamp_sky130:faults:cgb_removed). The earlier sizes were caught at ff_cold_high. The design is not made weaker to catch it.
+     - The oscillating macromodel case, on which the step bench prints no `settle_ns` and both `overshoot_pct` (tests/test_benches.tcl), and the `cgb_removed` `[[fault]]` (tests/faults/cgb_removed.patch). With the sizes of this change the fault is no longer caught. Without Cgb the schematic's follower still settles at every corner in the sign-off run, in 88 ns to 187 ns with up to 93 % overshoot (ff_cold_high, falling edge), so the fault stands as a listed miss in signoff/pending (row boosted_opamp_sky130:faults:cgb_removed). The earlier sizes were caught at ff_cold_high. On the layout the follower settles in 107.0 ns to 170.3 ns without any Cgb, still under 200 ns, while the phase margin falls to 50.5° at ff_cold_high and under 55° at four corners, so a second entry, `cgb_removed_phase_margin`, catches it there. The design is not made weaker to catch it.
    * - DR20
      - A measure with no number voids the run, so the new faults read as crashes, and a rising edge's record never ends before the falling edge.
      - high
@@ -133,24 +133,24 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The Cc choice accepts a count on the tool's own margin, which ran 5° high at ff_cold_high, where the margin is tightest (61.6° predicted, 56.6° on the schematic of the earlier sizes). A count that meets every row on the tool's figures can then fall under 55° on the schematic. Extraction adds wiring on nodes 1, 2 and 3, the mirror gate and out, about 1° to 2° more, and the count was judged before the fingers were rounded.
      - high
      - Judge each count on its final sizes, after the rounding and the headroom check, and accept it only where the predicted worst-corner margin clears the row by the kit's measured error (5.0° on sky130). The kit file gives a wiring allowance per node (n1, n2, n3, n4 and out), which the model and the small-signal netlist carry. Cc is an even count of 0.459 pF units.
-     - `size_count_margin_against_error` (59.99° passed over and 60.01° accepted, with a row of 55° and an error of 5.0°), `size_count_choice_both_orders`, `size_override_of_the_chosen_count_writes_equal_sizes`, `size_override_that_misses_a_row` (four units exit 3 naming the phase margin and its corner) and `size_wiring_allowance_in_model_and_netlist`, all in tests/test_size.tcl. The sizing report's table of the counts tried, and the sign-off run of this change, with 57.2° at ff_cold_high against 61.0° predicted. The test that holds each node's extracted capacitance inside its allowance is not yet built and comes with the tile (row crubs:layout:boosted_opamp_sky130).
+     - `size_count_margin_against_error` (59.99° passed over and 60.01° accepted, with a row of 55° and an error of 5.0°), `size_count_choice_both_orders`, `size_override_of_the_chosen_count_writes_equal_sizes`, `size_override_that_misses_a_row` (four units exit 3 naming the phase margin and its corner) and `size_wiring_allowance_in_model_and_netlist`, all in tests/test_size.tcl. The sizing report's table of the counts tried, and the sign-off run of the tile change on the extracted netlist, with 55.67° at ff_cold_high against 60.4° predicted; the kit's measured error is now 4.8°, taken from that run, and the count of six units still clears it. tools/wiring.tcl holds each node's extracted capacitance inside its allowance, with its cases in tests/test_wiring.tcl (a node just past and just inside, both orders of two nodes over, a capacitor in parallel with a Cc counted apart, and missing, garbled or cut netlists), and `wiring_extracted_tile_within_allowances` runs it on the built tile. The allowances of nodes 1 to 4 were raised to the extracted figures, on which `make sizing` writes the same sizes. The output's 188.5 fF stays over its 100 fF, a listed miss (row crubs:layout:wiring_out), because 190 fF makes the sizing's linear step exceed M9's current budget (DR21).
    * - DR25
      - About a quarter of the op-amp's area is MIM capacitor with no diffusion or poly under it, and the routing uses two or three metals, so the kits' minimum densities fail on the first drc run of the finished tile. The tile script only places, arrays, routes and labels.
      - high
      - `make layout` adds fill to the top cell with the kit's own fill generator before extraction, kept off nodes 1 to 3, the booster outputs and the capacitor arrays. The extracted netlist holds the fill's coupling, and the wiring allowances of DR24 include it. Leaf cells keep density off.
-     - The leaf cells keep density off: each of the ten passes drc alone in the sign-off run of the leaf-cell change, with no fill drawn. The fill and a drc run of the top cell with density on come with the tile (row crubs:layout:boosted_opamp_sky130).
+     - drc of the tile with `density = true` in the sign-off run of the tile change, which passes every density rule with no fill drawn; the leaf cells keep density off. The finding does not hold on sky130: its deck has no global minimum density of the kind the failing case names, and the twelve Cc units arrayed in the tile pass the MIM-area density that the cap_unit cell alone misses, so `make layout` draws no fill there. The fill stays to be judged on SG13G2, whose minimum densities the failing case names (row crubs:layout:boosted_opamp_sg13g2).
    * - DR26
      - Once the schematic is written from the sizes, a fault patch that changes what the tool reads needs a build that runs the sizer again. With Cc halved the tool then sizes the copy back near the original Cc and nothing fails. With the booster tied it sizes a circuit whose MGB2 has no shifter, the headroom check exits 3 and the build fails, which is a crash and not a catch.
      - high
      - The schematic writer reads the committed sizes file, and `make schematic` writes the schematic from it and the topology table without the sizer. A fault patch changes the sizes file, the topology table or a layout script in the copy, and its build runs `make schematic` and the layout targets, never `make sizing`. No switch for faults goes into the product.
-     - The three `[[fault]]` entries with build "make schematic" in the sign-off run of this change, where `cc_halved` and `booster_tied` are caught and `cgb_removed` is a listed miss (DR19). tests/test_schematic.tcl, with `schematic_committed_is_written` and the writer's refusals, and tests/test_fault_patches.tcl, which applies each patch to a copy and writes its schematic (it failed on the cgb_removed patch of the leaf-cell change, whose context predated the cell lines, until the patch was made again).
+     - The `[[fault]]` entries with build "make schematic layout" in the sign-off run of the tile change, each judged on its patched copy's extracted netlist, where every entry but `cgb_removed` against settling is caught (DR19). tests/test_schematic.tcl, with `schematic_committed_is_written` and the writer's refusals, and tests/test_fault_patches.tcl, which applies each patch to a copy and writes its schematic (it failed on the cgb_removed patch of the leaf-cell change, whose context predated the cell lines, until the patch was made again).
    * - DR27
      - `cap_unit` is one cell arrayed for both Cc, so halving the cell halves both (which is `cc_halved` again), and with three units per Cc leaving units out gives two thirds or one third, never a half. A single Cc at two thirds could escape every row. `booster_n` is one cell placed twice with MGB's gate node inside it, so a patch to it ties or lifts both boosters and collapses the operating point at every corner, which is another fault than the one the specification names.
      - medium
      - Each Cc is an even count of small units, so the tile makes a half by leaving out every other unit. A booster cell brings MGB's gate and MLS's source out as ports that the tile wires, so a fault moves the wire of one placement. A single fault becomes a `[[fault]]` entry only once a run shows a row that sees it. One that no row sees stands in signoff/pending as a row of our own with its figures.
-     - Each Cc is six units, and an odd override is refused (`spec_refuses_odd_units` in tests/test_spec.tcl, `size_override_refused_values` in tests/test_size.tcl). The booster cells bring `gate` and `node` out as ports apart from the shifter's `shift` (`leaf_cell_booster_ports_split_the_gate` in tests/test_schematic.tcl), and `leaf_cell_placement_follows_a_moved_wire` shows that the booster_tied edit of the table moves only the second placement's nets. The cap_unit cell is one unit, arrayed six times per Cc. The tile that wires the ports and the single-fault entries are not yet built (row crubs:layout:boosted_opamp_sky130).
+     - Each Cc is six units, and an odd override is refused (`spec_refuses_odd_units` in tests/test_spec.tcl, `size_override_refused_values` in tests/test_size.tcl). The booster cells bring `gate` and `node` out as ports apart from the shifter's `shift` (`leaf_cell_booster_ports_split_the_gate` in tests/test_schematic.tcl), and `leaf_cell_placement_follows_a_moved_wire` shows that the booster_tied edit of the table moves only the second placement's nets. The cap_unit cell is one unit, arrayed six times per Cc by layout/sky130/tile.tcl, which wires each booster's ports per placement. The six single faults ran once on the layout: CC2 halved alone and Cgb removed from MGB2 or MGB4 alone fail the phase margin and are `[[fault]]` entries; CC1 halved alone and Cgb removed from MGB1 or MGB3 alone turn no row and stand in signoff/pending as crubs:fault:cc1_halved, crubs:fault:cgb1_removed and crubs:fault:cgb3_removed with their figures.
    * - DR28
      - CI took about 46 CPU-minutes for one kit at schematic level with three faults. The plan adds the SG13G2 benches, DRC, LVS and extraction of about a dozen cells per kit, every bench on extracted netlists, and up to ten fault entries per kit, each a copy with a build, an extraction and its row's bench at seven corners. Across both kits that is about 140 fault runs and 20 builds, which adds 40 to 50 minutes on two cores.
      - medium
      - A fault's build remakes only what its patch touches. Single faults that are caught carry `release = true` where CI time needs it, while the specification's two faults and `cgb_removed` run on every landing. The tool takes the widest characterised finger that a role's matching allows, which cuts the instance count. The budget table follows a timed run on two cores.
-     - `size_fingers_widest_within_factor` and `size_fingers_whole_multiples_of_the_role` in tests/test_size.tcl, and the schematic of this change with 414 instances instead of 769 (M1 as 36 fingers of 5 µm, M9 as 115). The CI time of `make test` on two cores is measured with each change that adds to CI.
+     - `size_fingers_widest_within_factor` and `size_fingers_whole_multiples_of_the_role` in tests/test_size.tcl, and the schematic of this change with 414 instances instead of 769 (M1 as 36 fingers of 5 µm, M9 as 115). The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README's CI section.

@@ -4,7 +4,27 @@ source tests/helpers.tcl
 namespace eval wiring_tests {
     variable cases tests/cases/wiring
     variable folder build/tests/wiring
+    # The cases are written around these allowances in fF, the first
+    # estimates of DR24, so that they stay just past or just inside them
+    # whatever the sky130 kit file allows after a measurement: each runs on a
+    # copy of that kit file with only its wiring_allowance line replaced.
+    variable case_allowances {n1 50 n2 30 n3 50 n4 50 out 100}
+    variable case_kit build/tests/wiring/case_kit.tcl
 }
+
+proc wiring_tests::write_case_kit {} {
+    variable case_allowances
+    variable case_kit
+    variable folder
+    file mkdir $folder
+    set text [read_text sizer/kits/sky130.tcl]
+    set count [regsub -line {^wiring_allowance \{[^\n]*\}$} $text "wiring_allowance {$case_allowances}" text]
+    if {$count != 1} { error "sizer/kits/sky130.tcl: no single wiring_allowance line to replace" }
+    set channel [open $case_kit w]
+    puts -nonewline $channel $text
+    close $channel
+}
+wiring_tests::write_case_kit
 
 # The check on PATH for KIT: dict of status, stdout and stderr
 proc wiring_tests::check {args} {
@@ -21,8 +41,10 @@ proc wiring_tests::check {args} {
     return [dict create status $status stdout [read_text $output] stderr [read_text $errors]]
 }
 
-proc wiring_tests::case {name {kit sky130}} {
+proc wiring_tests::case {name {kit ""}} {
     variable cases
+    variable case_kit
+    if {$kit eq ""} { set kit $case_kit }
     return [check [file join $cases $name.spice] $kit]
 }
 
@@ -84,11 +106,10 @@ proc wiring_tests::expect_refused {result pattern} {
 
 namespace eval wiring_tests {
 
-# what the sky130 kit allows, in fF, read here as the check reads it
+# what the sky130 kit file allows, in fF, read here as the check reads it
 test wiring_allowances_of_sky130 {
-    set result [wiring_tests::case within]
-    wiring_tests::expect_status $result 0
-    foreach {node allowed} {n1 50 n2 30 n3 50 n4 50 out 100} {
+    set result [wiring_tests::case within sky130]
+    foreach {node allowed} {n1 110 n2 40 n3 85 n4 135 out 100} {
         set printed [lindex [dict get [wiring_tests::rows $result] $node] 1]
         assert {[wiring_tests::near $printed $allowed]} "$node allowance printed as $printed fF, the kit file has $allowed"
     }
@@ -196,7 +217,7 @@ test wiring_missing_netlist {
 }
 
 test wiring_netlist_is_a_folder {
-    wiring_tests::expect_refused [wiring_tests::check tests/cases/wiring sky130] \
+    wiring_tests::expect_refused [wiring_tests::check tests/cases/wiring $wiring_tests::case_kit] \
         "tests/cases/wiring: not a readable file"
 }
 
@@ -237,7 +258,7 @@ test wiring_no_subcircuit {
         "tests/cases/wiring/no_subckt.spice:2: element before any .subckt line*"
     set empty [file join $wiring_tests::folder empty.spice]
     write_text $empty "* nothing extracted\n"
-    wiring_tests::expect_refused [wiring_tests::check $empty sky130] "$empty: no .subckt line*"
+    wiring_tests::expect_refused [wiring_tests::check $empty $wiring_tests::case_kit] "$empty: no .subckt line*"
 }
 
 test wiring_cut_short {
@@ -290,15 +311,33 @@ test wiring_across_follows_the_table {
     set channel [open $path w]
     puts -nonewline $channel $moved
     close $channel
-    set result [wiring_tests::check tests/cases/wiring/across_cc.spice sky130 $path]
+    set result [wiring_tests::check tests/cases/wiring/across_cc.spice $wiring_tests::case_kit $path]
     wiring_tests::expect_status $result 1
     wiring_tests::expect_row $result n1 120 50 FAIL
     wiring_tests::expect_row $result out 130 100 FAIL
 }
 
 test wiring_missing_table {
-    wiring_tests::expect_refused [wiring_tests::check tests/cases/wiring/within.spice sky130 build/tests/wiring/absent.topology] \
+    wiring_tests::expect_refused [wiring_tests::check tests/cases/wiring/within.spice $wiring_tests::case_kit build/tests/wiring/absent.topology] \
         "*absent.topology*"
 }
 
+}
+
+# DR24: the op-amp's tile as make layout has just built it, extracted by
+# signoff extract (the netlist that signoff's benches run), held to the sky130
+# kit file's allowances. The output is over its allowance, a listed miss
+# (tests/misses.txt, signoff/pending crubs:layout:wiring_out).
+test wiring_extracted_tile_within_allowances {
+    set layout build/layout/sky130/boosted_opamp.mag
+    assert {[file exists $layout]} "$layout is not built; make layout draws it"
+    set netlist build/extracted/boosted_opamp.spice
+    file delete $netlist
+    set log build/tests/wiring/extract.log
+    if {[catch {exec signoff extract signoff/boosted_opamp_sky130.toml boosted_opamp >$log 2>@1} message]} {
+        error "signoff extract failed: $message\n[read_text $log]"
+    }
+    assert {[file exists $netlist]} "signoff extract wrote no $netlist:\n[read_text $log]"
+    set result [wiring_tests::check $netlist sky130]
+    wiring_tests::expect_status $result 0
 }

@@ -212,7 +212,10 @@ proc wiring::main {arguments} {
 
     if {[llength $arguments] ni {2 3}} { refuse $usage }
     lassign $arguments path kit_name table_path
-    set allowances [dict get [crubs::kit::load $kit_name] wiring]
+    set kit [crubs::kit::load $kit_name]
+    set allowances [dict get $kit wiring]
+    # a kit given by its file prints by the name that the file gives
+    set kit_name [dict get $kit name]
     set wired [dict keys $allowances]
     set table [crubs::topology::read $table_path]
     set pairs [capacitor_pairs $table]

@@ -229,9 +229,13 @@ rect 4434 38 4468 1014
 rect 4706 -186 4740 1306
 rect 3704 -220 4740 -186
 << metal1 >>
-rect -280 1340 3344 1360
+rect -280 1346 3344 1360
+rect -280 1340 1506 1346
+rect 1558 1340 3344 1346
 rect -280 -220 -260 1340
-rect -226 1280 3290 1306
+rect -226 1294 1506 1306
+rect 1558 1294 3290 1306
+rect -226 1280 3290 1294
 rect -226 -160 -200 1280
 rect 6 1116 3058 1122
 rect 6 1098 94 1116
@@ -288,9 +292,13 @@ rect 3264 -160 3290 1280
 rect -226 -186 3290 -160
 rect 3324 -220 3344 1340
 rect -280 -240 3344 -220
-rect 3684 1340 4760 1360
+rect 3684 1346 4760 1360
+rect 3684 1340 4196 1346
+rect 4248 1340 4760 1346
 rect 3684 -220 3704 1340
-rect 3738 1280 4706 1306
+rect 3738 1294 4196 1306
+rect 4248 1294 4706 1306
+rect 3738 1280 4706 1294
 rect 3738 -160 3764 1280
 rect 3970 1107 4474 1122
 rect 3970 1073 4038 1107
@@ -317,31 +325,81 @@ rect 3738 -186 4706 -160
 rect 4740 -220 4760 1340
 rect 3684 -240 4760 -220
 << via1 >>
+rect 1506 1340 1558 1346
+rect 1506 1306 1558 1340
+rect 1506 1294 1558 1306
 rect 94 1098 146 1116
 rect 94 1064 146 1098
 rect 3009 474 3018 526
 rect 3018 474 3052 526
 rect 3052 474 3061 526
+rect 4196 1340 4248 1346
+rect 4196 1306 4248 1340
+rect 4196 1294 4248 1306
 rect 4425 474 4434 526
 rect 4434 474 4468 526
 rect 4468 474 4477 526
 << metal2 >>
-rect -500 1116 152 1140
-rect -500 1064 94 1116
+rect 1492 1348 1572 1360
+rect 1492 1292 1504 1348
+rect 1560 1292 1572 1348
+rect 1492 1280 1572 1292
+rect 4182 1348 4262 1360
+rect 4182 1292 4194 1348
+rect 4250 1292 4262 1348
+rect 4182 1280 4262 1292
+rect -500 1118 152 1140
+rect -500 1062 -428 1118
+rect -372 1116 152 1118
+rect -372 1064 94 1116
 rect 146 1064 152 1116
-rect -500 1040 152 1064
-rect 2985 526 5080 550
+rect -372 1062 152 1064
+rect -500 1040 152 1062
+rect 2985 528 5080 550
+rect 2985 526 4932 528
 rect 2985 474 3009 526
 rect 3061 474 4425 526
-rect 4477 474 5080 526
-rect 2985 450 5080 474
+rect 4477 474 4932 526
+rect 2985 472 4932 474
+rect 4988 472 5080 528
+rect 2985 450 5080 472
+<< via2 >>
+rect 1504 1346 1560 1348
+rect 1504 1294 1506 1346
+rect 1506 1294 1558 1346
+rect 1558 1294 1560 1346
+rect 1504 1292 1560 1294
+rect 4194 1346 4250 1348
+rect 4194 1294 4196 1346
+rect 4196 1294 4248 1346
+rect 4248 1294 4250 1346
+rect 4194 1292 4250 1294
+rect -428 1062 -372 1118
+rect 4932 472 4988 528
+<< metal3 >>
+rect -450 1118 -350 1480
+rect 1482 1348 1582 1480
+rect 1482 1292 1504 1348
+rect 1560 1292 1582 1348
+rect 1482 1270 1582 1292
+rect 4172 1348 4272 1480
+rect 4172 1292 4194 1348
+rect 4250 1292 4272 1348
+rect 4172 1270 4272 1292
+rect -450 1062 -428 1118
+rect -372 1062 -350 1118
+rect -450 1040 -350 1062
+rect 4910 528 5010 1480
+rect 4910 472 4932 528
+rect 4988 472 5010 528
+rect 4910 450 5010 472
 << labels >>
-rlabel metal2 -460 1090 -460 1090 0 ibias
+rlabel metal3 -400 1430 -400 1430 0 ibias
 port 1 nsew
-rlabel metal2 5040 500 5040 500 0 vbp
+rlabel metal3 4960 1430 4960 1430 0 vbp
 port 2 nsew
-rlabel metal1 4222 1290 4222 1290 0 vdd
+rlabel metal3 4222 1430 4222 1430 0 vdd
 port 3 nsew
-rlabel metal1 1532 -170 1532 -170 0 vss
+rlabel metal3 1532 1430 1532 1430 0 vss
 port 4 nsew
 << end >>

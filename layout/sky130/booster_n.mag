@@ -518,9 +518,13 @@ rect 4296 38 4330 1014
 rect 4568 -226 4602 1348
 rect 40 -260 4602 -226
 << metal1 >>
-rect 20 3324 1096 3344
+rect 20 3330 1096 3344
+rect 20 3324 810 3330
+rect 862 3324 1096 3330
 rect 20 1462 40 3324
-rect 74 3264 1042 3290
+rect 74 3278 810 3290
+rect 862 3278 1042 3290
+rect 74 3264 1042 3278
 rect 74 1522 100 3264
 rect 362 3058 754 3064
 rect 362 3040 532 3058
@@ -555,9 +559,13 @@ rect 764 2568 810 2580
 rect 1016 1522 1042 3264
 rect 74 1496 1042 1522
 rect 1076 1462 1096 3324
-rect 1356 3324 4522 3344
+rect 1356 3330 4522 3344
+rect 1356 3324 2913 3330
+rect 2965 3324 4522 3330
 rect 1356 1682 1376 3324
-rect 1410 3264 4468 3290
+rect 1410 3278 2913 3290
+rect 2965 3278 4468 3290
+rect 1410 3264 4468 3278
 rect 1410 1742 1436 3264
 rect 1698 3058 4180 3064
 rect 1698 3049 4122 3058
@@ -783,6 +791,9 @@ rect 74 -226 4568 -200
 rect 4602 -260 4622 1382
 rect 20 -280 4622 -260
 << via1 >>
+rect 810 3324 862 3330
+rect 810 3290 862 3324
+rect 810 3278 862 3290
 rect 532 3040 584 3058
 rect 532 3006 584 3040
 rect 761 2862 770 2914
@@ -791,6 +802,9 @@ rect 804 2862 813 2914
 rect 303 2622 312 2674
 rect 312 2622 346 2674
 rect 346 2622 355 2674
+rect 2913 3324 2965 3330
+rect 2913 3290 2965 3324
+rect 2913 3278 2965 3290
 rect 4122 3049 4174 3058
 rect 4122 3015 4168 3049
 rect 4168 3015 4174 3049
@@ -831,15 +845,26 @@ rect 4029 80 4038 132
 rect 4038 80 4072 132
 rect 4072 80 4081 132
 << metal2 >>
+rect 796 3332 876 3344
+rect 796 3276 808 3332
+rect 864 3276 876 3332
+rect 796 3264 876 3276
+rect 2899 3332 2979 3344
+rect 2899 3276 2911 3332
+rect 2967 3276 2979 3332
+rect 2899 3264 2979 3276
 rect 518 3060 598 3072
 rect 4148 3064 4642 3072
 rect 518 3004 530 3060
 rect 586 3004 598 3060
 rect 518 2992 598 3004
-rect 4116 3058 4642 3064
+rect 4116 3060 4642 3064
+rect 4116 3058 4494 3060
 rect 4116 3006 4122 3058
-rect 4174 3006 4642 3058
-rect 4116 3000 4642 3006
+rect 4174 3006 4494 3058
+rect 4116 3004 4494 3006
+rect 4550 3004 4642 3060
+rect 4116 3000 4642 3004
 rect 4148 2992 4642 3000
 rect 787 2920 3039 2928
 rect 755 2916 3071 2920
@@ -858,18 +883,23 @@ rect 4241 2860 4253 2916
 rect 787 2848 3039 2856
 rect 4173 2848 4253 2860
 rect 0 2680 329 2688
-rect 0 2674 361 2680
-rect 0 2622 303 2674
+rect 0 2676 361 2680
+rect 0 2620 212 2676
+rect 268 2674 361 2676
+rect 268 2622 303 2674
 rect 355 2622 361 2674
-rect 0 2616 361 2622
+rect 268 2620 361 2622
+rect 0 2616 361 2620
 rect 0 2608 329 2616
 rect 4173 1118 4253 1130
 rect 4173 1062 4185 1118
 rect 4241 1062 4253 1118
 rect 4173 1050 4253 1062
 rect 0 138 4055 146
-rect 0 132 4087 138
-rect 0 80 417 132
+rect 0 134 4087 138
+rect 0 78 52 134
+rect 108 132 4087 134
+rect 108 80 417 132
 rect 469 80 933 132
 rect 985 80 1449 132
 rect 1501 80 1965 132
@@ -878,14 +908,26 @@ rect 2533 80 2997 132
 rect 3049 80 3513 132
 rect 3565 80 4029 132
 rect 4081 80 4087 132
-rect 0 74 4087 80
+rect 108 78 4087 80
+rect 0 74 4087 78
 rect 0 66 4055 74
 << via2 >>
+rect 808 3330 864 3332
+rect 808 3278 810 3330
+rect 810 3278 862 3330
+rect 862 3278 864 3330
+rect 808 3276 864 3278
+rect 2911 3330 2967 3332
+rect 2911 3278 2913 3330
+rect 2913 3278 2965 3330
+rect 2965 3278 2967 3330
+rect 2911 3276 2967 3278
 rect 530 3058 586 3060
 rect 530 3006 532 3058
 rect 532 3006 584 3058
 rect 584 3006 586 3058
 rect 530 3004 586 3006
+rect 4494 3004 4550 3060
 rect 2095 2914 2151 2916
 rect 2095 2862 2097 2914
 rect 2097 2862 2149 2914
@@ -896,27 +938,49 @@ rect 4185 2862 4187 2914
 rect 4187 2862 4239 2914
 rect 4239 2862 4241 2914
 rect 4185 2860 4241 2862
+rect 212 2620 268 2676
 rect 4185 1116 4241 1118
 rect 4185 1064 4187 1116
 rect 4187 1064 4239 1116
 rect 4239 1064 4241 1116
 rect 4185 1062 4241 1064
+rect 52 78 108 134
 << metal3 >>
+rect 30 134 130 3464
+rect 190 2676 290 3464
 rect 508 3060 608 3464
+rect 786 3332 886 3464
+rect 786 3276 808 3332
+rect 864 3276 886 3332
+rect 786 3254 886 3276
 rect 508 3004 530 3060
 rect 586 3004 608 3060
 rect 508 2982 608 3004
 rect 2073 2916 2173 3464
+rect 2889 3332 2989 3464
+rect 2889 3276 2911 3332
+rect 2967 3276 2989 3332
+rect 2889 3254 2989 3276
 rect 2073 2860 2095 2916
 rect 2151 2860 2173 2916
 rect 2073 2838 2173 2860
 rect 4163 2916 4263 3464
+rect 4472 3060 4572 3464
+rect 4472 3004 4494 3060
+rect 4550 3004 4572 3060
+rect 4472 2982 4572 3004
 rect 4163 2860 4185 2916
 rect 4241 2860 4263 2916
+rect 190 2620 212 2676
+rect 268 2620 290 2676
+rect 190 2598 290 2620
 rect 4163 1118 4263 2860
 rect 4163 1062 4185 1118
 rect 4241 1062 4263 1118
 rect 4163 1040 4263 1062
+rect 30 78 52 134
+rect 108 78 130 134
+rect 30 56 130 78
 << labels >>
 rlabel metal3 2123 3414 2123 3414 0 out
 port 1 nsew
@@ -924,14 +988,14 @@ rlabel metal3 558 3414 558 3414 0 gate
 port 2 nsew
 rlabel metal3 4213 3414 4213 3414 0 shift
 port 3 nsew
-rlabel metal2 40 106 40 106 0 node
+rlabel metal3 80 3414 80 3414 0 node
 port 4 nsew
-rlabel metal2 40 2648 40 2648 0 tail
+rlabel metal3 240 3414 240 3414 0 tail
 port 5 nsew
-rlabel metal2 4602 3032 4602 3032 0 vbp
+rlabel metal3 4522 3414 4522 3414 0 vbp
 port 6 nsew
-rlabel metal1 2939 3274 2939 3274 0 vdd
+rlabel metal3 2939 3414 2939 3414 0 vdd
 port 7 nsew
-rlabel metal1 2321 -210 2321 -210 0 vss
+rlabel metal3 836 3414 836 3414 0 vss
 port 8 nsew
 << end >>

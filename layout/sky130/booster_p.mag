@@ -392,9 +392,13 @@ rect 2860 38 2894 1014
 rect 4564 -226 4598 1348
 rect 40 -260 4598 -226
 << metal1 >>
-rect 120 3324 1196 3344
+rect 120 3330 1196 3344
+rect 120 3324 214 3330
+rect 266 3324 1196 3330
 rect 120 1682 140 3324
-rect 174 3264 1142 3290
+rect 174 3278 214 3290
+rect 266 3278 1142 3290
+rect 174 3264 1142 3278
 rect 174 1742 200 3264
 rect 462 3058 854 3064
 rect 462 3049 632 3058
@@ -487,9 +491,13 @@ rect 4438 1742 4464 2477
 rect 1890 1716 4464 1742
 rect 4498 1682 4518 2477
 rect 1836 1662 4518 1682
-rect 20 1382 4618 1402
+rect 20 1388 4618 1402
+rect 20 1382 3852 1388
+rect 3904 1382 4618 1388
 rect 20 -260 40 1382
-rect 74 1322 4564 1348
+rect 74 1336 3852 1348
+rect 3904 1336 4564 1348
+rect 74 1322 4564 1336
 rect 74 -200 100 1322
 rect 362 1116 2844 1122
 rect 362 1098 2786 1116
@@ -557,6 +565,9 @@ rect 74 -226 4564 -200
 rect 4598 -260 4618 1382
 rect 20 -280 4618 -260
 << via1 >>
+rect 214 3324 266 3330
+rect 214 3290 266 3324
+rect 214 3278 266 3290
 rect 632 3049 684 3058
 rect 632 3015 684 3049
 rect 632 3006 684 3015
@@ -570,6 +581,9 @@ rect 2851 3006 2903 3015
 rect 4452 2477 4464 2529
 rect 4464 2477 4498 2529
 rect 4498 2477 4504 2529
+rect 3852 1382 3904 1388
+rect 3852 1348 3904 1382
+rect 3852 1336 3904 1348
 rect 2786 1098 2838 1116
 rect 2786 1064 2832 1098
 rect 2832 1064 2838 1098
@@ -583,6 +597,10 @@ rect 2851 920 2860 972
 rect 2860 920 2894 972
 rect 2894 920 2903 972
 << metal2 >>
+rect 200 3332 280 3344
+rect 200 3276 212 3332
+rect 268 3276 280 3332
+rect 200 3264 280 3276
 rect 618 3060 698 3072
 rect 618 3004 630 3060
 rect 686 3004 698 3060
@@ -595,17 +613,22 @@ rect 847 2916 927 2928
 rect 847 2860 859 2916
 rect 915 2860 927 2916
 rect 847 2848 927 2860
-rect 4478 2535 4638 2543
-rect 4446 2529 4638 2535
-rect 4446 2477 4452 2529
-rect 4504 2477 4638 2529
-rect 4446 2471 4638 2477
-rect 4478 2463 4638 2471
+rect 4438 2531 4638 2543
+rect 4438 2475 4450 2531
+rect 4506 2475 4638 2531
+rect 4438 2463 4638 2475
+rect 3838 1390 3918 1402
+rect 3838 1334 3850 1390
+rect 3906 1334 3918 1390
+rect 3838 1322 3918 1334
 rect 2812 1122 4638 1130
-rect 2780 1116 4638 1122
+rect 2780 1118 4638 1122
+rect 2780 1116 3450 1118
 rect 2780 1064 2786 1116
-rect 2838 1064 4638 1116
-rect 2780 1058 4638 1064
+rect 2838 1064 3450 1116
+rect 2780 1062 3450 1064
+rect 3506 1062 4638 1118
+rect 2780 1058 4638 1062
 rect 2812 1050 4638 1058
 rect 787 978 1703 986
 rect 755 974 1735 978
@@ -624,6 +647,11 @@ rect 2905 918 2917 974
 rect 787 906 1703 914
 rect 2837 906 2917 918
 << via2 >>
+rect 212 3330 268 3332
+rect 212 3278 214 3330
+rect 214 3278 266 3330
+rect 266 3278 268 3330
+rect 212 3276 268 3278
 rect 630 3058 686 3060
 rect 630 3006 632 3058
 rect 632 3006 684 3058
@@ -639,6 +667,17 @@ rect 859 2862 861 2914
 rect 861 2862 913 2914
 rect 913 2862 915 2914
 rect 859 2860 915 2862
+rect 4450 2529 4506 2531
+rect 4450 2477 4452 2529
+rect 4452 2477 4504 2529
+rect 4504 2477 4506 2529
+rect 4450 2475 4506 2477
+rect 3850 1388 3906 1390
+rect 3850 1336 3852 1388
+rect 3852 1336 3904 1388
+rect 3904 1336 3906 1388
+rect 3850 1334 3906 1336
+rect 3450 1062 3506 1118
 rect 859 918 915 974
 rect 2849 972 2905 974
 rect 2849 920 2851 972
@@ -646,6 +685,10 @@ rect 2851 920 2903 972
 rect 2903 920 2905 972
 rect 2849 918 2905 920
 << metal3 >>
+rect 190 3332 290 3464
+rect 190 3276 212 3332
+rect 268 3276 290 3332
+rect 190 3254 290 3276
 rect 608 3060 708 3464
 rect 608 3004 630 3060
 rect 686 3004 708 3060
@@ -661,6 +704,18 @@ rect 2827 3060 2927 3464
 rect 2827 3004 2849 3060
 rect 2905 3004 2927 3060
 rect 2827 974 2927 3004
+rect 3428 1118 3528 3464
+rect 3828 1390 3928 3464
+rect 4428 2531 4528 3464
+rect 4428 2475 4450 2531
+rect 4506 2475 4528 2531
+rect 4428 2453 4528 2475
+rect 3828 1334 3850 1390
+rect 3906 1334 3928 1390
+rect 3828 1312 3928 1334
+rect 3428 1062 3450 1118
+rect 3506 1062 3528 1118
+rect 3428 1040 3528 1062
 rect 2827 918 2849 974
 rect 2905 918 2927 974
 rect 2827 896 2927 918
@@ -671,12 +726,12 @@ rlabel metal3 658 3414 658 3414 0 gate
 port 2 nsew
 rlabel metal3 2877 3414 2877 3414 0 shift
 port 3 nsew
-rlabel metal2 4598 2503 4598 2503 0 node
+rlabel metal3 4478 3414 4478 3414 0 node
 port 4 nsew
-rlabel metal2 4598 1090 4598 1090 0 ibias
+rlabel metal3 3478 3414 3478 3414 0 ibias
 port 5 nsew
-rlabel metal1 658 3274 658 3274 0 vdd
+rlabel metal3 240 3414 240 3414 0 vdd
 port 6 nsew
-rlabel metal1 2319 -210 2319 -210 0 vss
+rlabel metal3 3878 3414 3878 3414 0 vss
 port 7 nsew
 << end >>

@@ -30,8 +30,8 @@ rect 3352 308 3368 3332
 rect 3272 292 3368 308
 rect 0 0 3400 200
 << labels >>
-rlabel metal4 1700 100 1700 100 0 top
+rlabel metal4 3100 100 3100 100 0 top
 port 1 nsew
-rlabel metal3 3300 3388 3300 3388 0 bottom
+rlabel metal3 3300 100 3300 100 0 bottom
 port 2 nsew
 << end >>

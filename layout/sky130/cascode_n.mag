@@ -482,9 +482,13 @@ rect 6234 118 6268 1094
 rect 6486 -126 6520 1406
 rect -240 -160 6520 -126
 << metal1 >>
-rect -260 1440 6540 1460
+rect -260 1446 6540 1460
+rect -260 1440 -26 1446
+rect 26 1440 6540 1446
 rect -260 -160 -240 1440
-rect -206 1380 6486 1406
+rect -206 1394 -26 1406
+rect 26 1394 6486 1406
+rect -206 1380 6486 1394
 rect -206 546 -180 1380
 rect 1523 1316 1587 1322
 rect 1523 1264 1529 1316
@@ -887,6 +891,9 @@ rect -206 -126 6486 -100
 rect 6520 -160 6540 1440
 rect -260 -180 6540 -160
 << via1 >>
+rect -26 1440 26 1446
+rect -26 1406 26 1440
+rect -26 1394 26 1406
 rect 1529 1264 1581 1316
 rect 2163 1264 2215 1316
 rect 4065 1264 4117 1316
@@ -968,6 +975,10 @@ rect 5591 205 5600 257
 rect 5600 205 5634 257
 rect 5634 205 5643 257
 << metal2 >>
+rect -40 1448 40 1460
+rect -40 1392 -28 1448
+rect 28 1392 40 1448
+rect -40 1380 40 1392
 rect 631 1318 5649 1330
 rect 631 1316 3612 1318
 rect 631 1264 1529 1316
@@ -1047,6 +1058,11 @@ rect 631 203 3012 205
 rect 3068 203 5649 205
 rect 631 171 5649 203
 << via2 >>
+rect -28 1446 28 1448
+rect -28 1394 -26 1446
+rect -26 1394 26 1446
+rect 26 1394 28 1446
+rect -28 1392 28 1394
 rect 3612 1262 3668 1318
 rect 2612 1142 2668 1198
 rect 3412 953 3468 1009
@@ -1060,11 +1076,20 @@ rect 3012 205 3055 257
 rect 3055 205 3068 257
 rect 3012 203 3068 205
 << metal3 >>
+rect -50 1448 50 1480
+rect -50 1392 -28 1448
+rect 28 1392 50 1448
+rect -50 1370 50 1392
 rect 2590 1198 2690 1480
 rect 2590 1142 2612 1198
 rect 2668 1142 2690 1198
 rect 2590 1120 2690 1142
 rect 2790 759 2890 1480
+rect 2790 703 2812 759
+rect 2868 703 2890 759
+rect 2790 681 2890 703
+rect 2990 259 3090 1480
+rect 3190 509 3290 1480
 rect 3390 1009 3490 1480
 rect 3590 1318 3690 1480
 rect 3590 1262 3612 1318
@@ -1073,17 +1098,12 @@ rect 3590 1240 3690 1262
 rect 3390 953 3412 1009
 rect 3468 953 3490 1009
 rect 3390 931 3490 953
-rect 2790 703 2812 759
-rect 2868 703 2890 759
-rect 2790 681 2890 703
-rect 3190 509 3290 531
 rect 3190 453 3212 509
 rect 3268 453 3290 509
-rect 2990 259 3090 281
+rect 3190 431 3290 453
 rect 2990 203 3012 259
 rect 3068 203 3090 259
-rect 2990 -200 3090 203
-rect 3190 -200 3290 453
+rect 2990 181 3090 203
 << comment >>
 rect 782 596 802 616
 rect 1040 596 1060 616
@@ -1118,18 +1138,18 @@ rlabel comment 4596 606 4596 606 0 M4
 rlabel comment 4854 606 4854 606 0 M4
 rlabel comment 5230 606 5230 606 0 M3
 rlabel comment 5488 606 5488 606 0 M3
-rlabel metal3 2840 1420 2840 1420 0 n4
+rlabel metal3 2840 1460 2840 1460 0 n4
 port 1 nsew
-rlabel metal3 3440 1420 3440 1420 0 n2
+rlabel metal3 3440 1460 3440 1460 0 n2
 port 2 nsew
-rlabel metal3 2640 1420 2640 1420 0 g3
+rlabel metal3 2640 1460 2640 1460 0 g3
 port 3 nsew
-rlabel metal3 3640 1420 3640 1420 0 g4
+rlabel metal3 3640 1460 3640 1460 0 g4
 port 4 nsew
-rlabel metal3 3040 -140 3040 -140 0 n1a
+rlabel metal3 3040 1460 3040 1460 0 n1a
 port 5 nsew
-rlabel metal3 3240 -140 3240 -140 0 n1
+rlabel metal3 3240 1460 3240 1460 0 n1
 port 6 nsew
-rlabel metal1 -180 -110 -180 -110 0 vss
+rlabel metal3 0 1460 0 1460 0 vss
 port 7 nsew
 << end >>

@@ -30,8 +30,8 @@ rect 3786 308 3802 3766
 rect 3706 292 3802 308
 rect 0 0 3834 200
 << labels >>
-rlabel metal4 1917 100 1917 100 0 top
+rlabel metal4 3534 100 3534 100 0 top
 port 1 nsew
-rlabel metal3 3734 3822 3734 3822 0 bottom
+rlabel metal3 3734 100 3734 100 0 bottom
 port 2 nsew
 << end >>

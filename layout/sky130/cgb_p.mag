@@ -30,8 +30,8 @@ rect 4322 308 4338 4302
 rect 4242 292 4338 308
 rect 0 0 4370 200
 << labels >>
-rlabel metal4 2185 100 2185 100 0 top
+rlabel metal4 4070 100 4070 100 0 top
 port 1 nsew
-rlabel metal3 4270 4358 4270 4358 0 bottom
+rlabel metal3 4270 100 4270 100 0 bottom
 port 2 nsew
 << end >>

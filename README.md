@@ -2,7 +2,7 @@
 
 CRUBS is a gm/ID sizing tool in plain Tcl for gain-boosted two-stage op-amps with indirect compensation, after "High Gain Amplifier with Enhanced Cascoded Compensation". The first stage is a telescopic amplifier whose cascodes are regulated by single-transistor boosters, and the compensation capacitors return through the low-impedance cascode nodes. We prove the tool on one op-amp (`boosted_opamp`, 3.3 V, CL = 10 pF), sized, laid out and signed off on sky130 and on SG13G2.
 
-What exists today is the sizing tool without its `compare` command (kit files, the gm/ID tables it sweeps in ngspice, their look-up, the design equations of the reference, the sizing of the op-amp on sky130 at every locked corner with its choice of Cc, and the schematic writer), the sky130 transistor-level schematic written from the sizes, with the five benches that `signoff` runs on it at every corner, the three planted faults, every sky130 leaf cell drawn from the sizes and signed off on its own, and the sign-off configurations of both kits. signoff/pending lists every part and every row of the specification that is not built or not met.
+What exists today is the sizing tool without its `compare` command (kit files, the gm/ID tables it sweeps in ngspice, their look-up, the design equations of the reference, the sizing of the op-amp on sky130 at every locked corner with its choice of Cc, and the schematic writer), the sky130 transistor-level schematic written from the sizes, with the five benches that `signoff` runs on it at every corner, every sky130 leaf cell drawn from the sizes and signed off on its own, the sky130 op-amp's tile placed and wired from them and judged on its extracted netlist at every corner, the planted faults on that layout, and the sign-off configurations of both kits. signoff/pending lists every part and every row of the specification that is not built or not met.
 
 ## Required tools
 
@@ -11,7 +11,7 @@ What exists today is the sizing tool without its `compare` command (kit files, t
 | ngspice | characterisation, benches and the small-signal checks |
 | Magic | drawing the leaf cells (`make layout`), extraction inside `signoff` |
 | Netgen | LVS inside `signoff` |
-| KLayout | the kits' DRC decks inside `signoff` |
+| KLayout | the kits' DRC decks inside `signoff`, and its Python module (under $PYTHON_EXE, or python3) for the floorplan picture |
 | tclsh 8.6 with tcllib | the sizing tool and our own tests |
 | `signoff` | the project's sign-off |
 | GNU make, bash | the build, and the sizer's parallel ngspice runs |
@@ -25,9 +25,9 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds the sky130 leaf-cell layouts from their scripts into build/layout/sky130, characterises sky130 if its tables are missing, sizes the default op-amp into build/sizing/sky130 and prints the summary of its report, then signoff/pending |
-| `make test` | what CI runs: the leaf-cell layouts, the sizing (with the tables first), the schematic, our own tests, then `signoff run` whole on both configurations |
-| `make layout` | only the leaf-cell layouts, into build/layout/sky130 |
+| `make` | the main job: builds the sky130 layouts from their scripts into build/layout/sky130, characterises sky130 if its tables are missing, sizes the default op-amp into build/sizing/sky130 and prints the summary of its report, then signoff/pending |
+| `make test` | what CI runs: the layouts, the sizing (with the tables first), the schematic, our own tests, then `signoff run` whole on both configurations |
+| `make layout` | only the sky130 layouts: the leaf cells, then the op-amp's tile and its floorplan picture, into build/layout/sky130 |
 | `make tables` | the sky130 gm/ID tables at every locked corner, into build/tables/sky130 (`JOBS=N` ngspice runs at once) |
 | `make sizing` | only the sizing of the default sky130 op-amp (spec/boosted_opamp.spec), characterising first if no finished characterise run is in build/ |
 | `make schematic` | only the transistor-level schematic, written into build/schematic/sky130 from the committed sizes file and the topology table, without the sizer |
@@ -140,16 +140,18 @@ The areas are the figures CELL.area_um2 of the sign-off run of this change (`sig
 
 Each cell's schematic in design/sky130/cells/ is written by `make schematic` from the devices of the cell's first placement, with every terminal on the cell's port or inner net (a capacitor cell holds one unit), and held equal by `[[rebuilt]]`. Every finger of a matched device carries a mark on Magic's comment layer with the device's name, which is neither extracted nor written to GDS. tools/centroid.tcl reads those marks and the gates in a built .mag (`tclsh tools/centroid.tcl FILE.mag A B [A B ...]`) and passes a pair whose centroids coincide within 0.01 µm on both axes; tests/test_centroid.tcl runs it on input_pair (M1, M2), cascode_n (M3, M4) and mirror (M5, M6 and M7, M8), and on small cases written for it in tests/cases/centroid. tests/test_layout_sizes.tcl runs `make layout` on copies of the sizes file: with one more multiple of M1 and M2, without MB, and with counts that the pair, the cascodes and the mirror can't divide into their patterns.
 
+layout/sky130/tile.tcl places the leaf cells in two rows on one routing channel, arrays six cap_unit cells for each Cc from the unit count of the sizes file, wires every net of the topology table's place lines on metal2 tracks with metal3 stubs, runs VDD and VSS as rails, and labels the six pins and every node that a bench probes in the top cell. Every leaf cell brings its ports out on metal3 at the edge that faces the channel. The tile is 418.75 µm × 95.62 µm (40,196 µm²), and `make layout` draws the ten cells and the tile in 7.6 s (`time make layout` on an 8-core machine of the workplace). The sign-off configuration judges it with `density = true`, which passes with no fill, and every bench runs on its extracted netlist. tools/floorplan.py renders the floorplan picture doc/layout_sky130_floorplan.svg from the built tile, and tools/wiring.tcl holds the extracted capacitance of nodes 1 to 4 and the output to the kit file's wiring allowances (`tclsh tools/wiring.tcl NETLIST.spice KIT`, after `signoff extract signoff/boosted_opamp_sky130.toml boosted_opamp`). *boosted_opamp on sky130: layout* gives the floorplan, the wiring, the rows per corner after extraction beside the schematic's, and the faults on the layout.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | design/K/ | schematics per kit |
-| layout/K/ | leaf-cell scripts and layouts per kit |
+| layout/K/ | leaf-cell and tile scripts and their layouts per kit |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | spec/ | the specification that the size command reads |
 | sizer/ | the sizing tool, with the topology table, its kit files in sizer/kits/ and the generated small-signal netlist in sizer/model/ |
 | benches/ | the ngspice benches, the startup bench's post script and the probes |
-| tools/ | our own netlist checks, the common-centroid check and the bench runner |
+| tools/ | our own netlist checks, the common-centroid and wiring checks, the floorplan renderer and the bench runner |
 | tests/ | our own tests (`tclsh tests/run.tcl`), test inputs we wrote in tests/cases/, inputs taken from elsewhere in tests/fixtures/, planted bugs in tests/planted/ |
-| doc/ | the design review table, the sizing report and the design notes |
+| doc/ | the design review table, the sizing report, the schematic and layout results with the floorplan picture, and the design notes |

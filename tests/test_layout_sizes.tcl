@@ -13,15 +13,16 @@ proc layout_sizes_tests::copy {name lines} {
     set copy [file join $folder $name]
     file delete -force $copy
     file mkdir $copy
-    foreach part {Makefile layout sizer design} { file copy $part $copy }
+    foreach part {Makefile layout sizer design tools} { file copy $part $copy }
     write_text [file join $copy design sky130 boosted_opamp.sizes] [join $lines \n]
     return $copy
 }
 
-# make layout of one cell in a copy: {status output}
-proc layout_sizes_tests::make_cell {copy cell} {
+# make layout of one cell in a copy, or of every cell and the tile: {status output}
+proc layout_sizes_tests::make_cell {copy {cell ""}} {
     set status 0
-    if {[catch {exec make -C $copy --no-print-directory layout SKY130_CELLS=$cell 2>@1} output options]} {
+    set cells [expr {$cell eq "" ? {} : [list SKY130_CELLS=$cell]}]
+    if {[catch {exec make -C $copy --no-print-directory layout {*}$cells 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] end]
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} { error "make did not run: $output" }
     }
@@ -117,6 +118,49 @@ test layout_cell_scripts_refuse_counts_their_patterns_cannot_divide {
         lassign [layout_sizes_tests::make_cell $copy $cell] status output
         assert {$status != 0 && [regexp "layout error: $cell: $device has \[0-9\]+ fingers, which do not divide into $pattern" $output]} \
             "make layout of $cell did not refuse $device:\n$output"
+    }
+}
+
+# The tile labels the six pins as its ports in the schematic's order and
+# every node that a bench probes, each on metal
+test layout_tile_labels_pins_and_probes {
+    set path layout/sky130/boosted_opamp.mag
+    set ports [layout_sizes_tests::ports $path]
+    assert {[lmap port $ports {lindex $port 0}] eq {inp inn out ibias vdd vss}} "$path has the ports $ports"
+    set labels [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^[rf]label\s+(\S+)\s.*\s(\S+)$} $line -> layer name]} { dict set labels $name $layer }
+    }
+    set problems {}
+    foreach node {tail n1 n1a n2 n3 n3a n4 g3 g4 g7 g8} {
+        if {![dict exists $labels $node]} {
+            lappend problems "$path does not label $node"
+        } elseif {[dict get $labels $node] ni {metal1 metal2 metal3 metal4 metal5}} {
+            lappend problems "$path labels $node on [dict get $labels $node]"
+        }
+    }
+    assert {[llength $problems] == 0} [join $problems \n]
+}
+
+# The tile arrays each Cc's units from the sizes file: a copy whose CC1 has
+# four units and CC2 six draws four and six cap_unit cells
+proc ::layout_sizes_tests::units_of {path capacitor} {
+    llength [regexp -all -inline -line "^use cap_unit\\s+cap_unit_${capacitor}_\\d+\$" [read_text $path]]
+}
+
+test layout_tile_arrays_the_units_of_the_sizes {
+    set lines [layout_sizes_tests::sizes_lines]
+    set at [lsearch -regexp $lines {^capacitor\s+CC1\s}]
+    assert {$at >= 0} "design/sky130/boosted_opamp.sizes has no line for CC1"
+    lset lines $at [regsub {(\sunits\s+)[0-9]+} [lindex $lines $at] {\14}]
+    set copy [layout_sizes_tests::copy four_units $lines]
+    lassign [layout_sizes_tests::make_cell $copy] status output
+    assert {$status == 0} "make layout on the copy exited $status:\n$output"
+    set built [file join $copy build layout sky130 boosted_opamp.mag]
+    set committed layout/sky130/boosted_opamp.mag
+    foreach {path capacitor units} [list $committed CC1 6 $committed CC2 6 $built CC1 4 $built CC2 6] {
+        set count [layout_sizes_tests::units_of $path $capacitor]
+        assert {$count == $units} "$path places $count units of $capacitor, the sizes give $units"
     }
 }
 

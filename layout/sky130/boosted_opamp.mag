@@ -774,15 +774,15 @@ rlabel metal2 -42236 2120 -42236 2120 0 vdd
 port 5 nsew
 rlabel metal2 -42236 1200 -42236 1200 0 vss
 port 6 nsew
-rlabel metal2 -12940 720 -12940 720 0 tail
-rlabel metal2 -11098 400 -11098 400 0 n1
-rlabel metal2 -10960 2880 -10960 2880 0 n1a
-rlabel metal2 2570 720 2570 720 0 n2
-rlabel metal2 11137 3920 11137 3920 0 n3
+rlabel metal2 -10627 720 -10627 720 0 tail
+rlabel metal2 -12760 400 -12760 400 0 n1
+rlabel metal2 -8467 2880 -8467 2880 0 n1a
+rlabel metal2 3670 720 3670 720 0 n2
+rlabel metal2 7983 3920 7983 3920 0 n3
 rlabel metal2 9869 3280 9869 3280 0 n3a
-rlabel via2 -595 720 -595 720 0 n4
-rlabel metal2 -19607 2480 -19607 2480 0 g3
-rlabel metal2 -16890 2680 -16890 2680 0 g4
-rlabel metal2 16217 400 16217 400 0 g7
-rlabel metal2 13932 1560 13932 1560 0 g8
+rlabel metal2 -670 720 -670 720 0 n4
+rlabel metal2 -28495 2480 -28495 2480 0 g3
+rlabel metal2 -20212 2680 -20212 2680 0 g4
+rlabel metal2 12838 400 12838 400 0 g7
+rlabel metal2 10420 1560 10420 1560 0 g8
 << end >>

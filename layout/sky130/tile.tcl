@@ -267,6 +267,9 @@ dict for {net list} $by_net {
 foreach net $pins {
     if {![dict exists $by_net $net]} { layout_error $top_cell "pin $net reaches no port of any placed cell" }
 }
+foreach net $probes {
+    if {![dict exists $by_net $net]} { layout_error $top_cell "probed node $net reaches no port of any placed cell" }
+}
 
 # track spans
 set all_x [lmap access $accesses {lindex $access 2}]
@@ -442,17 +445,28 @@ foreach first $extents {
     }
 }
 
-# pins at the left end of their tracks, in the schematic's order, and the
-# probed nodes in the middle of theirs
+# pins at the left end of their tracks, in the schematic's order, and each
+# probed node in the widest gap between its stubs, clear of their vias, so
+# that the label sits on the track's metal2 and not on a via
 set number 1
 foreach net $pins {
     port_label $net metal2 [expr {[lindex $span($net) 0] + 0.3}] $track_y($net) $number
     incr number
 }
 foreach net $probes {
-    if {$net ni $routed} continue
+    set xs [lsort -real -unique [lmap access [dict get $by_net $net] {lindex $access 2}]]
     lassign $span($net) x0 x1
-    box [expr {($x0 + $x1) / 2}]um $track_y($net)um [expr {($x0 + $x1) / 2}]um $track_y($net)um
+    set label_x [expr {($x0 + $x1) / 2}]
+    set widest 0.0
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right - $left > $widest} {
+            set widest [expr {$right - $left}]
+            set label_x [grid [expr {($left + $right) / 2}]]
+        }
+    }
+    # stubs side by side leave no gap: the track's left end, past the via
+    if {$widest < 1.0} { set label_x [grid [expr {$x0 + 0.15}]] }
+    box ${label_x}um $track_y($net)um ${label_x}um $track_y($net)um
     label $net c metal2
 }
 

@@ -16,7 +16,7 @@ SIGNOFF_CONFIGS := signoff/boosted_opamp_sky130.toml signoff/boosted_opamp_sg13g
 # the sizer's ngspice runs at once, one thread each
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all layout test unit signoff pending lock tables sizing tables-present schematic
+.PHONY: all layout tile test unit signoff pending lock tables sizing tables-present schematic
 
 all: layout sizing schematic pending
 
@@ -37,7 +37,17 @@ layout:
 	  test -s $(LAYOUT_BUILD)/$$cell.mag || { grep -h "^layout error:" $(LAYOUT_BUILD)/$$cell.log; \
 	    echo "layout: $$cell.mag was not written, see build/layout/sky130/$$cell.log"; exit 1; }; \
 	done
-	@for cell in $(SKY130_TILE); do \
+	$(call draw_tile,$(SKY130_TILE))
+
+# only the tile, from the leaf cells that make layout has built: the build of
+# a fault that changes the tile's placements or wiring and no leaf cell
+tile:
+	$(call draw_tile,boosted_opamp)
+
+# the tile of the leaf cells already built in build/layout/sky130, and its
+# floorplan picture
+define draw_tile
+	@for cell in $(1); do \
 	  echo "layout: sky130 $$cell tile into build/layout/sky130"; \
 	  rm -f $(LAYOUT_BUILD)/$$cell.mag; \
 	  (cd $(LAYOUT_BUILD) && $(MAGIC_SKY130) $(LAYOUT_SCRIPTS)/tile.tcl > $$cell.log 2>&1 < /dev/null) \
@@ -48,6 +58,7 @@ layout:
 	  $(PYTHON_EXE) tools/floorplan.py $(LAYOUT_BUILD)/$$cell.mag $(LAYOUT_BUILD)/$${cell}_floorplan.svg \
 	    || { echo "layout: tools/floorplan.py failed on $$cell.mag"; exit 1; }; \
 	done
+endef
 
 build:
 	@mkdir -p build

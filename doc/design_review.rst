@@ -73,7 +73,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The 100 µs start-up ramp with a 1 ns step takes about 25 minutes per kit.
      - medium
      - Cap the step at 20 ns and run the short form at tt and the two extreme corners.
-     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the sign-off run of this change took 34 s for its spec check and 135 s for its faults check on 8 cores. The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README's CI section.
+     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the sign-off run of the schematic change took 34 s for its spec check and 135 s for its faults check on 8 cores. The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README's CI section.
    * - DR13
      - The per-size sky130 models are micro-binned and refuse off-bin sizes.
      - low
@@ -88,17 +88,17 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - With the cascode gm finite (0.67 mS, from the 40 MHz cascode-source pole) the second pole is a complex pair, 1 + s·C2(CL + 2Cc)/(2·gm10·Cc) + s²·C2·CL/(2·gm10·gmc). At gm10 = 1 mS, Cc = 2.65 pF, C2 = 0.25 pF and CL = 10 pF that is 116 MHz with Q near 1.9, not a real pole at 220 MHz.
      - high
      - The sizer's model carries the cascodes' finite gm and source capacitance, and the report gives its pair beside the closed quadratic with the cascode gm from the tables. A test checks the pair's frequency and Q against the device-level netlist.
-     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89), `equations_dr15_cascode_pair`, and `size_pair_against_netlist_poles`, in which the model's pair at tt (165.1 MHz, Q 2.87) lies within 10 % of the netlist's (164.7 MHz, Q 2.90). The closed quadratic alone gives 180.9 MHz with Q 3.52, and its test stays in as a listed miss.
+     - tests/test_second_pole_case.tcl, whose ngspice poles of tests/cases/second_pole/cascode_quadratic.spice agree with the quadratic (116.5 MHz, Q 1.89), `equations_dr15_cascode_pair`, and `size_pair_against_netlist_poles`, in which the model's pair at tt (157.0 MHz, Q 2.84, `make sizing` with the measured wiring allowances) lies within 10 % of the netlist's (156.7 MHz, Q 2.87). The closed quadratic alone gives 174.1 MHz with Q 3.39, and its test stays in as a listed miss.
    * - DR16
      - The dominant pole lies below 1 Hz, so a gain read at 1 Hz is not the DC gain, and with MGB2 tied the gain stays above 100 dB where the operating point holds.
      - high
      - Read `gain_db` on the plateau at 1 µHz. Keep the `booster_tied` fault as the specification names it, record per corner whether the operating point holds, and list it where the gain row does not fail. The design is not made weaker.
-     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault runs on the schematic at all seven corners in the sign-off run. The operating point holds at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low with 125.6 dB to 132.2 dB, where the gain row does not fail and the phase margin falls under 55° at four of them (row crubs:fault:booster_tied). It collapses at ss_cold_low and sf_cold_low, where the gain row fails. On the layout the fault leaves 125.6 dB to 132.2 dB where the operating point holds and collapses at the same two corners, so the gain row sees it there alone. Our own row `boosted_gain` sees it at all seven corners. Its minimum of 137 dB lies 4.7 dB under the least extracted gain of the working op-amp (141.7 dB at ss_hot_low; 141.7 to 156.0 dB over the corners) and 4.8 dB over the highest gain that one lost booster leaves (132.2 dB, booster_tied on the layout at ff_cold_high, and MGB1 or MGB2 lost on the schematic at the same corner in the lost-booster probe of build/study/lost_booster, which ran with signoff's simulator start-up). The extracted gain equals the schematic's to 0.1 dB at every corner, so wiring does not move it. The `booster_tied` and `booster_tied_boosted_gain` entries both catch the fault in the sign-off run of the tile change.
+     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault runs on the schematic at all seven corners in the sign-off run. The operating point holds at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low with 125.6 dB to 132.2 dB, where the gain row does not fail and the phase margin falls under 55° at four of them (row crubs:fault:booster_tied). It collapses at ss_cold_low and sf_cold_low, where the gain row fails. On the layout the fault leaves 125.6 dB to 132.2 dB where the operating point holds and collapses at the same two corners, so the gain row sees it there alone. Our own row `boosted_gain` sees it at all seven corners. Its minimum of 137 dB lies 4.7 dB under the least extracted gain of the working op-amp (141.7 dB at ss_hot_low; 141.7 to 156.0 dB over the corners) and 4.8 dB over the highest gain that one lost booster leaves (132.2 dB, booster_tied on the layout at ff_cold_high, and MGB1 or MGB2 lost on the schematic at the same corner in the lost-booster probe of build/study/lost_booster, which ran with signoff's simulator start-up). The extracted gain equals the schematic's to 0.1 dB at every corner, so wiring does not move it. The floor holds for the simulator start-up that signoff's runs use: with that of tools/bench.tcl, which lacks ngbehavior=hsa, the same probe read the working op-amp at 137.45 dB at ff_hot_high, only 0.45 dB over it (row crubs:sizer:simulator_start_up). The `booster_tied` and `booster_tied_boosted_gain` entries both catch the fault in the sign-off run of the tile change.
    * - DR17
      - The starting second stage is too weak for 55° over corners, M10's gate is most of C2, and the booster loops cross over below the node-1 pole.
      - high
      - Size gm10 and M10's length together with C2 from M10's own capacitance, for 65° at the worst corner, and model each booster loop where it crosses over.
-     - The sizing searches M10's length and M9's current with C2 from the tables, within the current budget. Its model gives 61.0° to 68.7°, and the schematic's ac runs in the sign-off run give 57.2° to 67.0° at the seven corners (schematic results, Rows of the specification), so the 55° row holds and the 65° target does not (row crubs:sizer:margin_target). The booster loops' crossovers are in the report and in the probe of DR3.
+     - The sizing searches M10's length and M9's current with C2 from the tables, within the current budget. Its model gives 60.4° to 68.0° with the measured wiring allowances, the schematic's ac runs gave 57.2° to 67.0° at the seven corners (schematic results, Rows of the specification) and the extracted tile gives 55.7° to 65.9° (layout, Rows per corner after extraction), so the 55° row holds and the 65° target does not (row crubs:sizer:margin_target). The booster loops' crossovers are in the report and in the probe of DR3.
    * - DR18
      - Boosters at gm/ID 6 with diodes at gm/ID 20 leave too little headroom, VDSAT flatters the margin, and a diode at gm/ID 20 does not exist at 125 °C.
      - high
@@ -118,7 +118,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - On the falling edge M9 sinks CL and both Cc, and a linear 100 mV step at 18 to 25 MHz needs more current than the second stage carries.
      - medium
      - Report the current that a linear step needs beside I9 at each corner, and size I9 to it within 20 % of margin to 500 µA, or make M9 a class-AB sink.
-     - `size_slew_current_hand_calculation` and the report's slew table, in which M9 carries 230 µA at the nominal reference and 253 µA at ff_cold_high, against the 251 µA that the linear step needs there. On the schematic benches/probes/slew_current.tcl finds M10's least current on the falling edge at 19 µA to 85 µA, so M10 never turns off, and no booster output comes within 590 mV of a rail. The class-AB sink is not built (row crubs:sizer:class_ab_sink), and the default specification exits 3 for it from CL = 10.25 pF.
+     - `size_slew_current_hand_calculation` and the report's slew table, in which M9 carries 230 µA at the nominal reference and 253 µA at ff_cold_high, against the 248 µA that the linear step needs there (`make sizing` with the measured wiring allowances). On the schematic benches/probes/slew_current.tcl finds M10's least current on the falling edge at 19 µA to 85 µA, so M10 never turns off, and no booster output comes within 590 mV of a rail. The class-AB sink is not built (row crubs:sizer:class_ab_sink), and the default specification exited 3 for it from CL = 10.25 pF with the earlier allowances. The extracted output's 188.5 fF of wiring is held at an allowance of 100 fF for the same reason (DR24).
    * - DR22
      - At 1 µHz the servo loop is closed, so a gain referred to the source reads 76 dB whatever the amplifier's gain.
      - medium
@@ -132,7 +132,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
    * - DR24
      - The Cc choice accepts a count on the tool's own margin, which ran 5° high at ff_cold_high, where the margin is tightest (61.6° predicted, 56.6° on the schematic of the earlier sizes). A count that meets every row on the tool's figures can then fall under 55° on the schematic. Extraction adds wiring on nodes 1, 2 and 3, the mirror gate and out, about 1° to 2° more, and the count was judged before the fingers were rounded.
      - high
-     - Judge each count on its final sizes, after the rounding and the headroom check, and accept it only where the predicted worst-corner margin clears the row by the kit's measured error (5.0° on sky130). The kit file gives a wiring allowance per node (n1, n2, n3, n4 and out), which the model and the small-signal netlist carry. Cc is an even count of 0.459 pF units.
+     - Judge each count on its final sizes, after the rounding and the headroom check, and accept it only where the predicted worst-corner margin clears the row by the kit's measured error (5.0° on the sky130 schematic, 4.8° on its extracted tile). The kit file gives a wiring allowance per node (n1, n2, n3, n4 and out), which the model and the small-signal netlist carry. Cc is an even count of 0.459 pF units.
      - `size_count_margin_against_error` (59.99° passed over and 60.01° accepted, with a row of 55° and an error of 5.0°), `size_count_choice_both_orders`, `size_override_of_the_chosen_count_writes_equal_sizes`, `size_override_that_misses_a_row` (four units exit 3 naming the phase margin and its corner) and `size_wiring_allowance_in_model_and_netlist`, all in tests/test_size.tcl. The sizing report's table of the counts tried, and the sign-off run of the tile change on the extracted netlist, with 55.67° at ff_cold_high against 60.4° predicted; the kit's measured error is now 4.8°, taken from that run, and the count of six units still clears it. tools/wiring.tcl holds each node's extracted capacitance inside its allowance, with its cases in tests/test_wiring.tcl (a node just past and just inside, both orders of two nodes over, a capacitor in parallel with a Cc counted apart, and missing, garbled or cut netlists), and `wiring_extracted_tile_within_allowances` runs it on the built tile. The allowances of nodes 1 to 4 were raised to the extracted figures, on which `make sizing` writes the same sizes. The output's 188.5 fF stays over its 100 fF, a listed miss (row crubs:layout:wiring_out), because 190 fF makes the sizing's linear step exceed M9's current budget (DR21).
    * - DR25
      - About a quarter of the op-amp's area is MIM capacitor with no diffusion or poly under it, and the routing uses two or three metals, so the kits' minimum densities fail on the first drc run of the finished tile. The tile script only places, arrays, routes and labels.

@@ -1,5 +1,6 @@
-# Every planted fault applies to a copy and its build writes the schematic,
-# so that a fault run can't end in a patch error that reads as a miss
+# Every planted fault applies to a copy and its build writes the schematic
+# and the tile, so that a fault run can't end in a patch error that reads as
+# a miss
 source tests/helpers.tcl
 
 namespace eval fault_patch_tests {
@@ -12,7 +13,7 @@ proc fault_patch_tests::apply {patch} {
     set copy [file join $folder [file rootname [file tail $patch]]]
     file delete -force $copy
     file mkdir $copy
-    foreach part {sizer design} { file copy $part $copy }
+    foreach part {Makefile sizer design layout tools} { file copy $part $copy }
     set status 0
     if {[catch {exec patch -p1 -d $copy -i [file normalize $patch] 2>@1} output options]} {
         set status 1
@@ -41,6 +42,17 @@ test fault_patches_apply_and_build {
             --out [file join $copy build boosted_opamp.spice]]]
         if {[dict get $result status] != 0} {
             lappend problems "$patch: the netlist command exited [dict get $result status]: [string trim [dict get $result stderr]]"
+        }
+        # the fault entries' make tile, on the leaf cells that make layout built
+        set built [file join $copy build layout sky130]
+        file mkdir $built
+        foreach leaf [glob build/layout/sky130/*.mag] {
+            if {[file tail $leaf] ne "boosted_opamp.mag"} { file copy $leaf $built }
+        }
+        if {[catch {exec make -C $copy --no-print-directory tile 2>@1} output]} {
+            lappend problems "$patch: make tile failed: $output"
+        } elseif {![file exists [file join $built boosted_opamp.mag]]} {
+            lappend problems "$patch: make tile wrote no boosted_opamp.mag"
         }
     }
     assert {[llength $problems] == 0} [join $problems \n]

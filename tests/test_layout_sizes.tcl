@@ -121,8 +121,9 @@ test layout_cell_scripts_refuse_counts_their_patterns_cannot_divide {
     }
 }
 
-# The tile labels the six pins as its ports in the schematic's order and
-# every node that a bench probes, each on metal
+# The tile labels the six pins as its ports in the schematic's order on
+# metal, and every node that a bench probes on its track's metal2, where a
+# label is never taken onto a via
 test layout_tile_labels_pins_and_probes {
     set path layout/sky130/boosted_opamp.mag
     set ports [layout_sizes_tests::ports $path]
@@ -135,7 +136,7 @@ test layout_tile_labels_pins_and_probes {
     foreach node {tail n1 n1a n2 n3 n3a n4 g3 g4 g7 g8} {
         if {![dict exists $labels $node]} {
             lappend problems "$path does not label $node"
-        } elseif {[dict get $labels $node] ni {metal1 metal2 metal3 metal4 metal5}} {
+        } elseif {[dict get $labels $node] ne "metal2"} {
             lappend problems "$path labels $node on [dict get $labels $node]"
         }
     }
@@ -162,6 +163,27 @@ test layout_tile_arrays_the_units_of_the_sizes {
         set count [layout_sizes_tests::units_of $path $capacitor]
         assert {$count == $units} "$path places $count units of $capacitor, the sizes give $units"
     }
+}
+
+# A probed node that no placed cell reaches stops the tile script: a copy
+# of tile.tcl whose probe list names n9, which the table does not have
+test layout_tile_refuses_a_probe_that_reaches_no_port {
+    set copy [layout_sizes_tests::copy probe_n9 [layout_sizes_tests::sizes_lines]]
+    set script [file join $copy layout sky130 tile.tcl]
+    set text [read_text $script]
+    set changed [string map {"set probes \{tail " "set probes \{n9 tail "} $text]
+    assert {$changed ne $text} "tile.tcl has no probe list to change"
+    write_text $script $changed
+    set built [file join $copy build layout sky130]
+    file mkdir $built
+    foreach leaf [glob build/layout/sky130/*.mag] {
+        if {[file tail $leaf] ne "boosted_opamp.mag"} { file copy $leaf $built }
+    }
+    set status 0
+    if {[catch {exec make -C $copy --no-print-directory tile 2>@1} output]} { set status 1 }
+    assert {$status != 0 && [regexp {layout error: boosted_opamp: probed node n9 reaches no port} $output]} \
+        "make tile did not refuse n9:\n$output"
+    assert {![file exists [file join $built boosted_opamp.mag]]} "a refused boosted_opamp.mag was left"
 }
 
 }

@@ -150,6 +150,22 @@ test wiring_just_past_fails {
     assert {$last eq "wiring: FAIL, 1 of 5 nodes over their allowances, worst n2 by 0.100 fF"} "last line '$last'"
 }
 
+# 20.000001 + 10 fF is 1e-5 fF past the 30 fF of n2, ten times the check's
+# tolerance of 1e-6 fF, and fails with the margin in more digits than 0.000;
+# 20.0000001 + 10 fF is 1e-7 fF past, inside that tolerance, and passes
+test wiring_a_hair_past_fails {
+    set result [wiring_tests::case hair_past]
+    wiring_tests::expect_status $result 1
+    set last [wiring_tests::last_line $result]
+    assert {$last eq "wiring: FAIL, 1 of 5 nodes over their allowances, worst n2 by 1e-05 fF"} "last line '$last'"
+}
+
+test wiring_a_hair_inside_the_tolerance_passes {
+    set result [wiring_tests::case hair_inside]
+    wiring_tests::expect_status $result 0
+    wiring_tests::expect_row $result n2 30 30 pass
+}
+
 test wiring_just_inside_passes {
     set result [wiring_tests::case just_inside]
     wiring_tests::expect_status $result 0
@@ -317,6 +333,30 @@ test wiring_across_follows_the_table {
     wiring_tests::expect_row $result out 130 100 FAIL
 }
 
+# Cw0 of 100 fF from n1 to out lies across CC1 and is n1's only capacitor:
+# n1 then has no wiring of its own, which never reads as zero
+test wiring_node_with_only_coupling_across_a_capacitor {
+    wiring_tests::expect_refused [wiring_tests::case across_only] \
+        "tests/cases/wiring/across_only.spice:*: node n1 is on no wiring capacitor, and a wired node never reads as zero"
+}
+
+# A table whose CC2 joins n1 to out as CC1 does: the 100 fF across them is
+# printed once under both names, and node 3 loses nothing to either
+test wiring_two_capacitors_on_one_pair {
+    file mkdir build/tests/wiring
+    set table [read_text sizer/boosted_opamp.topology]
+    set moved [regsub -line {^(capacitor CC2\s+compensation\s+)n3(\s)} $table {\1n1\2}]
+    assert {$moved ne $table} "the CC2 line was not found in the table"
+    set path build/tests/wiring/cc2_on_n1.topology
+    set channel [open $path w]
+    puts -nonewline $channel $moved
+    close $channel
+    set result [wiring_tests::check tests/cases/wiring/across_cc.spice $wiring_tests::case_kit $path]
+    set text [dict get $result stdout]
+    assert {[regexp {across CC1 and CC2 \(n1, out\): 100\.000 fF} $text]} "no joined line in\n$text\n[dict get $result stderr]"
+    wiring_tests::expect_row $result n3 105 50 FAIL
+}
+
 test wiring_missing_table {
     wiring_tests::expect_refused [wiring_tests::check tests/cases/wiring/within.spice $wiring_tests::case_kit build/tests/wiring/absent.topology] \
         "*absent.topology*"
@@ -340,4 +380,22 @@ test wiring_extracted_tile_within_allowances {
     assert {[file exists $netlist]} "signoff extract wrote no $netlist:\n[read_text $log]"
     set result [wiring_tests::check $netlist sky130]
     wiring_tests::expect_status $result 0
+}
+
+# The nodes that the benches probe keep their names through extraction, as
+# the startup bench and a fault on the layout read them in the top cell
+test wiring_extracted_tile_names_the_probed_nodes {
+    set netlist build/extracted/boosted_opamp.spice
+    assert {[file exists $netlist]} "$netlist is not extracted (wiring_extracted_tile_within_allowances runs signoff extract)"
+    set words [dict create]
+    foreach line [split [read_text $netlist] \n] {
+        if {[string match "X*" $line] || [string match "C*" $line]} {
+            foreach word [lrange [split [string tolower $line]] 1 end] { dict set words $word 1 }
+        }
+    }
+    set missing {}
+    foreach node {tail n1 n1a n2 n3 n3a n4 g3 g4 g7 g8} {
+        if {![dict exists $words $node]} { lappend missing $node }
+    }
+    assert {[llength $missing] == 0} "$netlist names no net [join $missing {, }]"
 }

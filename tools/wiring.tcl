@@ -164,12 +164,14 @@ proc wiring::read_netlist {path wired} {
     return [dict create name $name nodes $nodes capacitors $capacitors]
 }
 
-# The pairs of nets that a capacitor of the topology table joins:
-# dict "A B" (sorted) -> capacitor name
+# The pairs of nets that a capacitor of the topology table joins, in the
+# netlist's lower case: dict "A B" (sorted) -> capacitor names, joined by
+# "and" where two capacitors of the table join the same two nets
 proc wiring::capacitor_pairs {table} {
     set pairs [dict create]
     dict for {name capacitor} [dict get $table capacitors] {
-        set pair [lsort [list [dict get $capacitor plus] [dict get $capacitor minus]]]
+        set pair [lsort [string tolower [list [dict get $capacitor plus] [dict get $capacitor minus]]]]
+        if {[dict exists $pairs $pair]} { set name "[dict get $pairs $pair] and $name" }
         dict set pairs $pair $name
     }
     return $pairs
@@ -177,8 +179,11 @@ proc wiring::capacitor_pairs {table} {
 
 # Wiring of each listed node in fF, with a capacitor between two listed
 # nodes counted for both. A capacitor between the two nets of a capacitor of
-# the table lies in parallel with it: it adds to that capacitor, not to the
-# node's load, so it goes into across (NAME -> fF) and not into the total.
+# the table lies in parallel with it and adds to that capacitor's value,
+# which the model takes from the sizes file, so it goes into across
+# (NAME -> fF) and not into the node's wiring. Only wiring that counts marks
+# a node as touched, so a node with nothing but such a capacitor still
+# never reads as zero.
 proc wiring::sums {netlist wired pairs} {
     set total [dict create]
     set across [dict create]
@@ -191,9 +196,6 @@ proc wiring::sums {netlist wired pairs} {
             set name [dict get $pairs $pair]
             if {![dict exists $across $name]} { dict set across $name 0.0 }
             dict set across $name [expr {[dict get $across $name] + $farads * 1e15}]
-            foreach node [list $a $b] {
-                if {$node in $wired} { dict set touched $node 1 }
-            }
             continue
         }
         foreach node [list $a $b] {
@@ -264,8 +266,11 @@ proc wiring::main {arguments} {
 
     set count [llength $wired]
     if {[llength $over] > 0} {
-        puts [format "wiring: FAIL, %d of %d nodes over their allowances, worst %s by %.3f fF" \
-            [llength $over] $count $worst [expr {-$worst_margin}]]
+        # a node just past its allowance prints by more digits than 0.000
+        set by [format %.3f [expr {-$worst_margin}]]
+        if {-$worst_margin < 0.001} { set by [format %.3g [expr {-$worst_margin}]] }
+        puts [format "wiring: FAIL, %d of %d nodes over their allowances, worst %s by %s fF" \
+            [llength $over] $count $worst $by]
         return 1
     }
     puts "wiring: pass, $count nodes within their allowances"

@@ -94,8 +94,10 @@ capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26
 # file gives the measured figures); no SG13G2 layout exists to measure
 wiring_allowance {n1 50 n2 30 n3 50 n4 50 out 100}
 
-# No SG13G2 schematic has been run, so the tool's error is sky130's
-phase_margin_error 4.8 {sky130's figure, signoff run signoff/boosted_opamp_sky130.toml --only spec on the extracted sky130 tile of commit a749d24; no SG13G2 schematic has been run}
+# No SG13G2 schematic has been run, so the tool's error is sky130's: the
+# larger of its two measurements (4.8 deg on its extracted tile took the
+# measured sky130 allowances into the model, which this file does not have)
+phase_margin_error 5.0 {sky130's figure on its schematic, signoff run signoff/boosted_opamp_sky130.toml on commit f762bee; no SG13G2 schematic has been run}
 
 sweep vgs {0 2.7 0.025}
 sweep vds {0.025 1.0 0.025} {1.1 3.6 0.1}

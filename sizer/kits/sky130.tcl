@@ -90,20 +90,14 @@ capacitor {model sky130_fd_pr__cap_mim_m3_1 density 2e-15 side_extension 0.15 un
     instance {{name} {plus} {minus} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}}
     low {density 1.78e-15 side_extension 0.055} high {density 2.23e-15 side_extension 0.245}}
 
-# Capacitance in fF that the layout may add to each node that it wires over a
-# distance, to every net but the far plate of a capacitor of the topology
-# table, which lies in parallel with that capacitor (tools/wiring.tcl). The
-# model and the small-signal netlist carry it, and the extracted netlist is
-# held inside it. The first figures (n1 50, n2 30, n3 50, n4 50, out 100) were
-# estimates (DR24); the extracted tile of commit a749d24 (signoff extract
-# signoff/boosted_opamp_sky130.toml boosted_opamp, then tools/wiring.tcl)
-# measured n1 107.9, n2 39.2, n3 83.8, n4 134.1 and out 188.5 fF, most of it
-# inside the leaf cells (the drain strips beside the gates of the input pair,
-# M5 and M6's gate line over their sources). Nodes 1 to 4 take the measured
-# figures rounded up to 5 fF, on which make sizing writes the same sizes. The
-# output keeps 100 fF: with 190 fF the sizing's linear step needs 234 uA of M9
-# against the 230 uA that the current budget leaves, and exits 3 (the class-AB
-# sink of DR21, signoff/pending).
+# Capacitance in fF that the layout may add to each node that it wires, to
+# every net but the far plate of a capacitor of the topology table
+# (tools/wiring.tcl). The model and the small-signal netlist carry it, and
+# the extracted netlist is held inside it. Nodes 1 to 4 take what the
+# extracted tile of commit a749d24 measured, rounded up to 5 fF; the output
+# keeps 100 fF against its 188.5 fF until M9 is the class-AB sink, because
+# more makes the sizing exit 3 (boosted_opamp on sky130: layout, Wiring
+# capacitance).
 wiring_allowance {n1 110 n2 40 n3 85 n4 135 out 100}
 
 # The tool's phase margin minus the extracted netlist's where the two differ

@@ -78,9 +78,9 @@ The tests use small tables that the tool wrote (tests/cases/tables/K/), and the 
 
 `size` reads a specification (spec/boosted_opamp.spec is the project's): one `key value unit` a line, with the supply and temperature ranges, the load, the rows of the specification, the design targets (65° of phase margin, 18 MHz, 60° on every booster loop, 100 mV of headroom at tt and 50 mV at every corner) and the reference, booster and shifter currents. A line `compensation_units N units` fixes the count of capacitor units per Cc (an even number from 2 to 40), which the tool otherwise chooses. `role NAME gmid G S/A` and `role NAME length L um` lines override the kit file's defaults for a role (input_pair, cascode_n, mirror, cascode_p, booster_n, booster_p, shifter_n, shifter_p, bias_n, bias_p, second_stage). A key it does not know, a wrong unit or a value out of range exits 2 with the file and line.
 
-The tool sizes the op-amp once for every even count of capacitor units per Cc, from two up to the count at which M9's current budget no longer covers the linear step of the falling edge (DR21). Each count is judged on its final sizes, after the rounding of the fingers and the headroom check. It is accepted where every row is predicted met and the worst-corner phase margin clears the 55° row by the tool's measured error on the kit, which the kit file gives with the run that measured it (5.0° of model minus schematic on sky130, from the sign-off run of f762bee). Of the accepted counts the tool takes the one nearest the design targets, the worst-corner phase margin and the unity-gain frequency at tt, each relative to its target, and the least supply current between counts equally near. The report's table lists every count tried with its worst-corner phase margin, least unity-gain frequency and highest supply current, and why it was taken or passed over. In `make sizing` on sky130 at CL = 10 pF the tool takes six units of 0.459 pF (15 µm square), 2.754 pF per Cc: two units give no second stage with 55°, four clear the row by only 2.2°, and eight need 252 µA of M9 where the budget leaves 202 µA. That leaves M9 2 µA over the linear step's need at the worst corner. Size runs of the default specification with only the load changed sized at 10.1 pF and exited 3 at 10.25 pF for the class-AB sink of DR21, which is not built (row crubs:sizer:class_ab_sink).
+The tool sizes the op-amp once for every even count of capacitor units per Cc, from two up to the count at which M9's current budget no longer covers the linear step of the falling edge (DR21). Each count is judged on its final sizes, after the rounding of the fingers and the headroom check. It is accepted where every row is predicted met and the worst-corner phase margin clears the 55° row by the tool's measured error on the kit, which the kit file gives with the run that measured it (4.8° of model minus extracted netlist on sky130, from the sign-off run of the extracted tile). Of the accepted counts the tool takes the one nearest the design targets, the worst-corner phase margin and the unity-gain frequency at tt, each relative to its target, and the least supply current between counts equally near. The report's table lists every count tried with its worst-corner phase margin, least unity-gain frequency and highest supply current, and why it was taken or passed over. In `make sizing` on sky130 at CL = 10 pF the tool takes six units of 0.459 pF (15 µm square), 2.754 pF per Cc: two units give no second stage with 55°, four clear the row by only 1.5°, and eight need 250 µA of M9 where the budget leaves 202 µA. That leaves M9 5 µA over the linear step's need at the worst corner (253 µA against 248 µA at ff_cold_high). Size runs of the default specification with only the load changed sized at 10.1 pF and exited 3 at 10.25 pF for the class-AB sink of DR21, which is not built (row crubs:sizer:class_ab_sink).
 
-Every sized device gets its fingers at the widest of its role's finger widths (kit file) at which it stays within a factor of 1.5 of the width that its gm/ID asks, because every finger is an instance in every simulation, and in whole multiples of the role's pattern: four for the common-centroid pair, two for the matched halves of the cascodes and the mirror, one elsewhere. The mirrored devices are whole units of the shifter current on one finger width, so a mirror and its reference match. The kit file also gives a wiring allowance on nodes 1, 2 and 3, n4 and out (50, 30, 50, 50 and 100 fF on sky130), which the model and the small-signal netlist carry and which the extracted netlist must stay within.
+Every sized device gets its fingers at the widest of its role's finger widths (kit file) at which it stays within a factor of 1.5 of the width that its gm/ID asks, because every finger is an instance in every simulation, and in whole multiples of the role's pattern: four for the common-centroid pair, two for the matched halves of the cascodes and the mirror, one elsewhere. The mirrored devices are whole units of the shifter current on one finger width, so a mirror and its reference match. The kit file also gives a wiring allowance on nodes 1, 2 and 3, n4 and out (110, 40, 85, 135 and 100 fF on sky130, the first four measured on the extracted tile), which the model and the small-signal netlist carry and which the extracted netlist must stay within.
 
 For each count the steps run in this order, every step on every corner's own tables:
 
@@ -140,7 +140,7 @@ The areas are the figures CELL.area_um2 of the sign-off run of this change (`sig
 
 Each cell's schematic in design/sky130/cells/ is written by `make schematic` from the devices of the cell's first placement, with every terminal on the cell's port or inner net (a capacitor cell holds one unit), and held equal by `[[rebuilt]]`. Every finger of a matched device carries a mark on Magic's comment layer with the device's name, which is neither extracted nor written to GDS. tools/centroid.tcl reads those marks and the gates in a built .mag (`tclsh tools/centroid.tcl FILE.mag A B [A B ...]`) and passes a pair whose centroids coincide within 0.01 µm on both axes; tests/test_centroid.tcl runs it on input_pair (M1, M2), cascode_n (M3, M4) and mirror (M5, M6 and M7, M8), and on small cases written for it in tests/cases/centroid. tests/test_layout_sizes.tcl runs `make layout` on copies of the sizes file: with one more multiple of M1 and M2, without MB, and with counts that the pair, the cascodes and the mirror can't divide into their patterns.
 
-layout/sky130/tile.tcl places the leaf cells in two rows on one routing channel, arrays six cap_unit cells for each Cc from the unit count of the sizes file, wires every net of the topology table's place lines on metal2 tracks with metal3 stubs, runs VDD and VSS as rails, and labels the six pins and every node that a bench probes in the top cell. Every leaf cell brings its ports out on metal3 at the edge that faces the channel. The tile is 418.75 µm × 95.62 µm (40,196 µm²), and `make layout` draws the ten cells and the tile in 7.6 s (`time make layout` on an 8-core machine of the workplace). The sign-off configuration judges it with `density = true`, which passes with no fill, and every bench runs on its extracted netlist. tools/floorplan.py renders the floorplan picture doc/layout_sky130_floorplan.svg from the built tile, and tools/wiring.tcl holds the extracted capacitance of nodes 1 to 4 and the output to the kit file's wiring allowances (`tclsh tools/wiring.tcl NETLIST.spice KIT`, after `signoff extract signoff/boosted_opamp_sky130.toml boosted_opamp`). *boosted_opamp on sky130: layout* gives the floorplan, the wiring, the rows per corner after extraction beside the schematic's, and the faults on the layout.
+layout/sky130/tile.tcl places the leaf cells in two rows on one routing channel, arrays six cap_unit cells for each Cc from the unit count of the sizes file, wires every net of the topology table's place lines on metal2 tracks with metal3 stubs, runs VDD and VSS as rails, and labels the six pins and every node that a bench probes in the top cell. Every leaf cell brings its ports out on metal3 (a MIM top plate on metal4) at the edge that faces the channel. The tile is 418.75 µm × 95.99 µm as written to GDS (40,196 µm², the area row's box), and `make layout` draws the ten cells and the tile in 7.6 s (`time make layout` on an 8-core machine). `make tile` draws the tile alone from leaf cells already built, which is the build of every planted fault. The sign-off configuration judges it with `density = true`, which passes with no fill, and every bench runs on its extracted netlist. tools/floorplan.py renders the floorplan picture doc/layout_sky130_floorplan.svg from the built tile, and tools/wiring.tcl holds the extracted capacitance of nodes 1 to 4 and the output to the kit file's wiring allowances (`tclsh tools/wiring.tcl NETLIST.spice KIT`, after `signoff extract signoff/boosted_opamp_sky130.toml boosted_opamp`). *boosted_opamp on sky130: layout* gives the floorplan, the wiring, the rows per corner after extraction beside the schematic's, and the faults on the layout.
 
 ## Repository
 

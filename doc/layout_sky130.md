@@ -8,7 +8,7 @@ Runs quoted here:
 |---|---|---|
 | sign-off | `signoff run signoff/boosted_opamp_sky130.toml` on the working tree of this change (drc 18 s, lvs 4 s, pex 4 s, spec 48 s, faults 407 s on 8 cores) | build/signoff/boosted_opamp_sky130/ |
 | extraction | `signoff extract signoff/boosted_opamp_sky130.toml boosted_opamp`, then `tclsh tools/wiring.tcl build/extracted/boosted_opamp.spice sky130` | build/extracted/ |
-| fault runs | each patch of tests/faults/ applied to a copy of the working tree of commit a749d24, `make schematic layout`, `signoff run ... --only drc,lvs`, then `signoff sim` of the ac and step benches at every corner on the extracted copy | build/study/faults/ |
+| fault runs | each patch of tests/faults/ applied to a copy of the working tree that became commit a749d24, `make schematic layout`, `signoff run ... --only drc,lvs`, then `signoff sim` of the ac and step benches at every corner on the copy's extracted netlist | build/study/faults/ |
 | schematic | the sign-off run of the leaf-cell change, *boosted_opamp on sky130: schematic results* | |
 
 ## Floorplan
@@ -24,15 +24,15 @@ The tile has two rows of cells facing one routing channel. Each row is packed ou
 | top | CC1 (6 cap_unit), booster_n MGB1 mirrored, mirror, CC2 (6 cap_unit) mirrored |
 | bottom | cgb_n CGB1, cgb_n CGB2, input_pair, booster_n MGB2 mirrored, cascode_n, second_stage mirrored, booster_p MGB4 and MGB3 mirrored, cgb_p CGB4 and CGB3 mirrored, bias mirrored |
 
-Every leaf cell brings its ports out on metal3 at the edge that faces the channel. A net with two ports or more, a pin or a probed node gets a metal2 track in the channel, and each port reaches its track by a metal3 stub; a MIM top plate leaves on metal4 past its plate. VDD and VSS run as 2 µm rails the length of the channel. The five nodes with a wiring allowance keep 1.2 µm from the tracks beside them instead of 0.6 µm, and sit at the channel's edge nearer most of their ports. The pins inp, inn, ibias, vdd and vss are labelled on metal2 at the channel's left edge, and out on its own track near the CC arrays, which keeps the output short. The nodes that the benches probe (tail, n1, n1a, n2, n3, n3a, n4 and the booster outputs g3, g4, g7 and g8) are labelled in the top cell, so that they survive extraction.
+Every leaf cell brings its ports out on metal3 (a MIM top plate on metal4) at the edge that faces the channel. A net with two ports or more, a pin or a probed node gets a metal2 track in the channel, and each port reaches its track by a metal3 stub; a MIM top plate leaves on metal4 past its plate. VDD and VSS run as 2 µm rails the length of the channel. The five nodes with a wiring allowance keep 1.2 µm from the tracks beside them instead of 0.6 µm, and sit at the channel's edge nearer most of their ports. The pins inp, inn, ibias, vdd and vss are labelled on metal2 at the channel's left edge, and out on its own track near the CC arrays, which keeps the output short. The nodes that the benches probe (tail, n1, n1a, n2, n3, n3a, n4 and the booster outputs g3, g4, g7 and g8) are labelled in the top cell, so that they survive extraction.
 
-The tile is 418.75 µm by 95.62 µm, 40,196 µm² (figure boosted_opamp.area_um2 of the sign-off run) against the 50,000 µm² of the area row. The leaf cells over their placements take about 15,900 µm²; the rest is the channel and the gaps of 3 µm between cells.
+The tile is 418.75 µm by 95.99 µm as Magic writes it to GDS, where the implants and wells grow past the drawn layers (95.62 µm high in the picture), and its area is 40,196 µm² (figure boosted_opamp.area_um2 of the sign-off run) against the 50,000 µm² of the area row. The leaf cells over their placements take about 15,900 µm²; the rest is the channel and the gaps of 3 µm between cells.
 
 ## Sign-off of the tile
 
 In the sign-off run the tile passes drc with `density = true` (the KLayout deck and Magic's full rules, zero errors), lvs against the written schematic with pins and sizes (netgen matches 43 devices on each side once the parallel fingers are merged), and pex. Every bench then runs on the extracted netlist.
 
-No fill is drawn. The density rules that the deck runs on the finished tile pass with none: The cap_unit cell alone, run once with density on in a prototype configuration, misses m3.pd.1d and m4.pd.1d ("0.4 min m3 ca pattern density", metal4 at 0.15), while the tile with its twelve units and four Cgb passes every density rule. A fill prototype on an earlier tile passed drc as well and cut its extracted wiring from 2210 fF to 1943 fF, but as the density rules do not need it, `make layout` has no fill step on sky130 (DR25).
+No fill is drawn, because the density rules that the deck runs on the finished tile pass without it. The deck has no global minimum density. Its metal3 and metal4 rules m3.pd.1d and m4.pd.1d ask for at least 40 % of the area clear of the metal, so they bound the density from above, and fill could only make them worse. The cap_unit cell alone, run once with density on in a prototype configuration, misses both (15 % clear on metal4), while the tile, whose channel and transistor cells dilute the plates, passes. A fill prototype on an earlier tile passed drc as well and cut its extracted wiring from 2210 fF to 1943 fF, but the rules don't need it, so `make layout` has no fill step on sky130 (DR25).
 
 ## Wiring capacitance
 
@@ -46,7 +46,7 @@ tools/wiring.tcl sums, on each node with an allowance in the kit file, every cap
 | n4 | 134.1 | | 135 |
 | out | 188.5 | 145.8 across CC1, 149.4 across CC2 | 100 |
 
-Most of the wiring lies inside the leaf cells. On node 1 the input pair's drain strips run beside its gates and its tail (18.7 fF to inp, 13.2 fF to inn, 24.6 fF to tail); on node 4 the mirror's gate line lies over M5's and M6's sources (64.2 fF to vdd); on the output M9's 115 drain strips lie beside its gates (57.7 fF to ibias) and the Cc arrays' bottom plates lie over the substrate (110.9 fF to vss in all). The 145.8 fF and 149.4 fF across the Cc arrays are mostly the MIM generator's plate fringe, about 21 fF a unit, which makes each extracted Cc about 5 % larger than the kit model's 2.754 pF.
+Most of the wiring lies inside the leaf cells. On node 1 the input pair's drain strips run beside its gates and its tail (19.0 fF to inp, 13.2 fF to inn, 24.6 fF to tail); on node 4 the mirror's gate line lies over M5's and M6's sources (64.2 fF to vdd); on the output M9's 115 drain strips lie beside its gates (57.7 fF to ibias) and the Cc arrays' bottom plates lie over the substrate (110.9 fF to vss in all). The 145.8 fF and 149.4 fF across the Cc arrays are mostly the MIM generator's plate fringe, about 21 fF a unit, which makes each extracted Cc about 5 % larger than the kit model's 2.754 pF. Nothing bounds that part yet, and the sizing does not carry it (row crubs:sizer:plate_fringe).
 
 The allowances began as estimates of 50, 30, 50, 50 and 100 fF (DR24). Nodes 1 to 4 now take the measured figures rounded up to 5 fF, and `make sizing` on them writes the same sizes and window; its predicted phase margin drops by 0.6° to 0.7° at every corner. The output keeps 100 fF: with 190 fF the sizing's linear step needs 234 µA of M9 against the 230 µA that the current budget leaves, and it exits 3 (`make sizing` on a copy of the kit file, build/study/allowance). The output is therefore a listed miss of the test wiring_extracted_tile_within_allowances and a pending row (crubs:layout:wiring_out) until M9 becomes the class-AB sink of DR21. The extracted output still settles at every corner (below).
 
@@ -71,7 +71,7 @@ Our own row boosted_gain (at least 137 dB, reasoned under DR16 in the design rev
 
 ## Faults on the layout
 
-Each patch changes the committed sizes file or the topology table, and its build, `make schematic layout`, writes the schematic and the layout again without the sizer; every patched copy's tile passed drc and lvs in the fault runs (in the cgb_removed copy the cgb_n and cgb_p cells, which the patch takes out of the table, are not drawn, and signoff reported their missing files). Phase margin in degrees per corner, from the fault runs; the sign-off run's faults check gave the same worst figures.
+Each patch changes the committed sizes file or the topology table and no leaf cell, so its entry's build, `make schematic tile`, writes the schematic and the tile again from the leaf cells already built, without the sizer. Every patched copy's tile passed drc and lvs in the fault runs. In the cgb_removed copy the cgb_n and cgb_p cells, which the patch takes out of the table, were not drawn, so those two checks ended in an error for their missing files. Phase margin in degrees per corner, from the fault runs. The sign-off run's faults check gave the same worst figure for every entry.
 
 | Fault | tt | ss_hot_low | ss_cold_low | ff_cold_high | ff_hot_high | sf_cold_low | fs_cold_low | Seen by |
 |---|---|---|---|---|---|---|---|---|
@@ -84,6 +84,6 @@ Each patch changes the committed sizes file or the topology table, and its build
 | cgb3_removed | 60.5 | 65.5 | 61.5 | 55.6 | 59.1 | 58.8 | 58.6 | no row |
 | cgb4_removed | 60.7 | 67.5 | 62.6 | 52.9 | 59.2 | 58.1 | 59.2 | phase margin, ff_cold_high |
 
-booster_tied leaves 131.4, 125.6, 132.2, 130.1 and 128.7 dB at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low, where its operating point holds, and collapses at ss_cold_low and sf_cold_low (−128.0 and −130.2 dB, no unity-gain frequency). The gain row sees it at the two collapsed corners, and boosted_gain at all seven.
+booster_tied leaves 131.45, 125.58, 132.18, 130.05 and 128.74 dB at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low, where its operating point holds, and collapses at ss_cold_low and sf_cold_low (−127.98 and −130.18 dB, no unity-gain frequency). The gain row sees it at the two collapsed corners, and boosted_gain at all seven.
 
-Without any Cgb the extracted follower still settles, at most 121.6, 120.4, 107.0, 170.3, 115.0, 116.3 and 109.5 ns at the seven corners in the order above, so the settling row does not see cgb_removed (DR19); it stays as an entry against that row and a listed miss in signoff/pending, with a second entry against the phase margin, which sees it. cc1_halved, cgb1_removed and cgb3_removed turn no row and stand in signoff/pending as rows crubs:fault:NAME with their figures (DR27). Settling with cgb2_removed, the slowest single fault, is 110.2 to 130.1 ns.
+Without any Cgb the extracted follower still settles, at most 121.6, 120.4, 107.0, 170.3, 115.0, 116.3 and 109.5 ns at the seven corners in the order above, so the settling row does not see cgb_removed (DR19). It stays as an entry against that row and a listed miss in signoff/pending, and a second entry against the phase margin sees it. cc1_halved, cgb1_removed and cgb3_removed turn no row and stand in signoff/pending as rows crubs:fault:NAME with their figures (DR27). Settling with cgb2_removed, the slowest single fault, is at most 110.2 to 130.1 ns per corner.

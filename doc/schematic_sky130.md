@@ -1,6 +1,6 @@
 # boosted_opamp on sky130: schematic results
 
-These are the figures of the transistor-level schematic design/sky130/boosted_opamp.spice at every locked corner, with the sizes that `make sizing` chose for this change (six MIM units per Cc, M9 at 230 µA at the nominal reference). They are schematic figures. No layout of the op-amp exists yet, so none of them is signed off. Each table names the run that made it, and every run leaves its decks and logs under build/.
+These are the figures of the transistor-level schematic design/sky130/boosted_opamp.spice at every locked corner, with the sizes that `make sizing` chose for this change (six MIM units per Cc, M9 at 230 µA at the nominal reference). They are schematic figures. The op-amp's layout came in a later change, and the rows after extraction, which are the ones signed off, are in *boosted_opamp on sky130: layout* beside these. Each table names the run that made it, and every run leaves its decks and logs under build/.
 
 The schematic is a generated file. `make schematic` (the `netlist` command of crubs) writes it from the committed sizes file design/sky130/boosted_opamp.sizes and the topology table sizer/boosted_opamp.topology without running the sizer, and the sizing's small-signal netlist is written from the same table. It now has 414 instances against 769 for the earlier sizes (counted in the two files), because every sized device takes the widest of its role's finger widths at which it stays within a factor of 1.5 of the width its gm/ID asks (M1 as 36 fingers of 5 µm, MB as 50 and M9 as 115). The start-up diode MD7 keeps its fixed size.
 
@@ -77,7 +77,7 @@ The phase margin at every corner, from the sizing without wiring, the sizing, it
 | sf_cold_low | 64.4 | 63.6 | 61.7 | 60.3 | +4.1 |
 | fs_cold_low | 64.4 | 63.7 | 61.6 | 60.1 | +4.3 |
 
-The schematic has no wiring, so the model's own error is the run without the allowance. It lies 2.3° to 4.6° above the schematic, most at ff_cold_high, and that is inside the kit's 5.0°, which stays as it is. With the allowance the model lies 1.7° to 3.8° above the schematic and the netlist 0.4° to 1.8°. The model idealises the tail, and both take each source junction equal to the device's drain junction, because the tables hold no source junction.
+The schematic has no wiring, so the model's own error is the run without the allowance. It lies 2.3° to 4.6° above the schematic, most at ff_cold_high, and that is inside the kit's 5.0°, which this change kept. The tile change later measured 4.8° against the extracted netlist and took that. With the allowance the model lies 1.7° to 3.8° above the schematic and the netlist 0.4° to 1.8°. The model idealises the tail, and both take each source junction equal to the device's drain junction, because the tables hold no source junction.
 
 Two larger errors belong to the earlier sizes (three units of 21 µm per Cc). Their first schematic run found that the long input pair and mirror delay their drain current through a transcapacitance of about 4 fF per finger, which cost about 7° at tt, and that the sizer had taken the MIM capacitors nominal where the limits load their ±12 % corners. Both were mended in the sizer then, and the model and the netlist that sized this change carry them.
 

@@ -35,6 +35,10 @@ On a fresh machine:
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which is how both configurations end today. `make test` fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR, or when one of our own tests fails that is not a listed miss in tests/misses.txt.
 
+### CI time
+
+`.ci/run` must end within 60 minutes on two cores. On commit 203558e, a clean clone with an empty HOME under `taskset -c 0,1` took 31 min 37 s, of which `make test` took 1893 s: characterising sky130 from nothing 672 s, and the sky130 sign-off run drc 24.5 s, lvs 7.5 s, pex 7.2 s, spec 175.5 s (every bench at every corner on the extracted netlist, with the 30 mismatch samples) and faults 464.1 s (eight entries, each a patched copy built by `make schematic layout`, extracted and simulated at every corner; the entries now build with `make schematic tile`, which skips the leaf cells). The sizing, the layouts and our own tests took most of the rest.
+
 ## Sizing tool
 
 The tool is plain Tcl 8.6 with tcllib, run as `tclsh sizer/crubs.tcl COMMAND`.

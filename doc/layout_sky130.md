@@ -6,7 +6,7 @@ Runs quoted here:
 
 | Run | Command | Where it leaves its logs |
 |---|---|---|
-| sign-off | `signoff run signoff/boosted_opamp_sky130.toml` on the working tree of this change (drc 18 s, lvs 4 s, pex 4 s, spec 48 s, faults 407 s on 8 cores) | build/signoff/boosted_opamp_sky130/ |
+| sign-off | `signoff run signoff/boosted_opamp_sky130.toml` on commit 4e2ba72 under `taskset -c 2-7` (drc 22 s, lvs 4 s, pex 4 s, spec 75 s, faults 426 s on six cores) | build/signoff/boosted_opamp_sky130/, kept as build/study/signoff_final/ |
 | extraction | `signoff extract signoff/boosted_opamp_sky130.toml boosted_opamp`, then `tclsh tools/wiring.tcl build/extracted/boosted_opamp.spice sky130` | build/extracted/ |
 | fault runs | each patch of tests/faults/ applied to a copy of the working tree that became commit a749d24, `make schematic layout`, `signoff run ... --only drc,lvs`, then `signoff sim` of the ac and step benches at every corner on the copy's extracted netlist | build/study/faults/ |
 | schematic | the sign-off run of the leaf-cell change, *boosted_opamp on sky130: schematic results* | |

@@ -63,22 +63,39 @@ endef
 build:
 	@mkdir -p build
 
-# gm/ID tables of sky130 at every locked corner, into build/tables/sky130
+# the kits that make tables characterises, and those that make sizing and
+# make schematic serve: SG13G2 joins them once its sizing meets the
+# specification (signoff/pending, crubs:sizer:sg13g2)
+KITS := sky130 sg13g2
+SIZED_KITS := sky130
+
+# gm/ID tables of each kit at every locked corner, into build/tables/KIT
 tables:
-	$(TCLSH) sizer/crubs.tcl characterise --kit sky130 --jobs $(JOBS)
+	@for kit in $(KITS); do \
+	  $(TCLSH) sizer/crubs.tcl characterise --kit $$kit --jobs $(JOBS) || exit 1; \
+	done
 
-# characterise first when the run that writes the tables has not finished
+# characterise a sized kit first when the run that writes its tables has not finished
 tables-present:
-	@test -s build/characterise/sky130/summary.txt || $(MAKE) --no-print-directory tables
+	@for kit in $(SIZED_KITS); do \
+	  test -s build/characterise/$$kit/summary.txt \
+	    || $(TCLSH) sizer/crubs.tcl characterise --kit $$kit --jobs $(JOBS) || exit 1; \
+	done
 
-# the default sky130 op-amp, into build/sizing/sky130, with the report's summary
+# the default op-amp of each sized kit, into build/sizing/KIT, with the report's summary
 sizing: tables-present
-	$(TCLSH) sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec
+	@for kit in $(SIZED_KITS); do \
+	  echo "sizing: $$kit"; \
+	  $(TCLSH) sizer/crubs.tcl size --kit $$kit --spec spec/boosted_opamp.spec || exit 1; \
+	done
 
-# the sky130 schematic and the leaf cells' schematics from the committed sizes
-# and the topology table, into build/schematic/sky130; it never runs the sizer
+# each sized kit's schematic and leaf cells' schematics from the committed
+# sizes and the topology table, into build/schematic/KIT; it never runs the
+# sizer
 schematic:
-	$(TCLSH) sizer/crubs.tcl netlist --kit sky130
+	@for kit in $(SIZED_KITS); do \
+	  $(TCLSH) sizer/crubs.tcl netlist --kit $$kit || exit 1; \
+	done
 
 # own tests first, then the whole sign-off of both kits; either failing fails the target
 test: layout sizing schematic | build

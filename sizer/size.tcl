@@ -17,6 +17,8 @@ namespace eval crubs::size {
     # a role takes its widest finger at which a device lies within this
     # factor of the width that its gm/ID asks
     variable width_factor 1.5
+    # the steps of one count, in order, by the names that a stop gives
+    variable steps {offset {second stage} shifters {booster capacitors} {second stage with the final Cgb} evaluation}
 }
 
 proc crubs::size::command {arguments} {
@@ -59,8 +61,9 @@ proc crubs::size::command {arguments} {
     set accepted [expr {$chosen ne ""}]
     if {!$accepted} { set chosen [closest_count $candidates] }
     if {$chosen eq ""} {
+        set report [write_stopped $tried $candidates $out $command]
         crubs::unmeetable "size: no count of units per Cc can be sized:\n  [join [lmap candidate $candidates {
-            string cat "[dict get $candidate units] units: " [dict get $candidate reason]}] "\n  "]"
+            string cat "[dict get $candidate units] units: " [dict get $candidate reason]}] "\n  "]\nreport: $report"
     }
 
     set state [lindex $tried [lsearch -exact [lmap trial $tried { dict get $trial units }] $chosen]]
@@ -84,18 +87,26 @@ proc crubs::size::command {arguments} {
 # the reason in failure and no results; budget_out is set where M9's current
 # budget no longer covers the count, so that a larger count can't do better.
 proc crubs::size::size_count {kit spec tables units} {
+    variable steps
     set state [start $kit $spec $tables $units]
     dict set state budget_out 0
     dict set state failure ""
+    dict set state failure_step ""
+    set step [lindex $steps 0]
     try {
         set state [size_offset $state]
+        set step [lindex $steps 1]
         set state [size_second_stage $state 0]
+        set step [lindex $steps 2]
         set state [size_shifters $state]
+        set step [lindex $steps 3]
         set state [size_booster_capacitors $state]
 
         # M9 and M10 again with the final Cgb, which moves the margin, then M9
         # up to the linear step's need with every figure of the final sizes
+        set step [lindex $steps 4]
         set state [size_second_stage $state]
+        set step [lindex $steps 5]
         set state [evaluate $state]
         for {set pass 0} {$pass < 3} {incr pass} {
             set raised [slew_raise $state]
@@ -107,7 +118,8 @@ proc crubs::size::size_count {kit spec tables units} {
             set state [evaluate $state]
         }
     } trap {CRUBS UNMET} {message options} {
-        dict set state failure $message
+        dict set state failure "in the $step step: [regsub {^size: } $message {}]"
+        dict set state failure_step $step
         if {[lindex [dict get $options -errorcode] 2] eq "BUDGET"} { dict set state budget_out 1 }
         return $state
     }
@@ -1112,6 +1124,50 @@ proc crubs::size::write_outputs {state} {
     write_file [file join $out sizing_$name.md] [report_text $state]
     write_file [file join $out figures.txt] [figures_text $state]
     write_file [file join $out boosted_opamp.window] [window_text $state]
+}
+
+# The stopped count that came furthest through the steps, the first of those
+# that stopped in the same step
+proc crubs::size::furthest_trial {tried} {
+    variable steps
+    set furthest ""
+    foreach trial $tried {
+        set reached [lsearch -exact $steps [dict get $trial failure_step]]
+        if {$reached < 0} { error "count [dict get $trial units] stopped in no known step: '[dict get $trial failure_step]'" }
+        if {$furthest eq "" || $reached > [lindex $furthest 0]} { set furthest [list $reached $trial] }
+    }
+    return [lindex $furthest 1]
+}
+
+# Where no count can be sized to the end, the report so far: what was asked,
+# each count with the step it stopped in, and the count that came furthest,
+# whose figure is the best reached. The outputs of an earlier sizing in the
+# same folder no longer hold and are removed. Returns the report's path.
+proc crubs::size::write_stopped {tried candidates out command} {
+    variable steps
+    set first [lindex $tried 0]
+    set name [dict get $first kit name]
+    foreach stale {boosted_opamp.sizes boosted_opamp.window figures.txt small_signal.sp} {
+        file delete [file join $out $stale]
+    }
+    set best [furthest_trial $tried]
+
+    set text "# Sizing of boosted_opamp on $name, stopped\n\n"
+    append text "This report was written by `$command`, which stopped before any count of capacitor units per Cc was sized to the end, so it gives no sizes, no window and no small-signal netlist. "
+    append text "Each count runs the steps [join [lmap step $steps {string cat "*" $step "*"}] {, }] in that order. "
+    append text "The count that came furthest is [dict get $best units] units, which stopped in the [dict get $best failure_step] step: [regsub {^in the [^:]*: } [dict get $best failure] {}]. That is the best figure reached.\n\n"
+    append text "| Units per Cc | Cc (pF) | Stopped in | Reason |\n|---|---|---|---|\n"
+    foreach trial $tried candidate $candidates {
+        append text [format "| %d | %.3f | %s | %s |\n" [dict get $trial units] [expr {[dict get $trial cc] * 1e12}] \
+            [dict get $trial failure_step] [regsub {^in the [^:]*: } [dict get $candidate reason] {}]]
+    }
+    append text "\nThe roles as sized, from the kit file and the specification:\n\n| Role | Device | gm/ID (S/A) | Length (um) |\n|---|---|---|---|\n"
+    dict for {role values} [dict get $first roles] {
+        append text "| $role | [dict get $values device] | [dict get $values gmid] | [dict get $values length] |\n"
+    }
+    set path [file join $out sizing_$name.md]
+    write_file $path $text
+    return $path
 }
 
 # The start-up window: each protected node and protected VDS at VDD/2, give

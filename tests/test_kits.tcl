@@ -134,6 +134,41 @@ test kits_sky130_capacitance_corners_against_ngspice {
     assert {abs([crubs::kit::capacitance_at $kit ff_cold_high $nominal 3] / $nominal - 0.879) < 0.002} "the low corner is not 12.1 % under nominal"
 }
 
+# The same on SG13G2: cap_cmim at cap_typ, cap_wcs and cap_bcs, which the
+# locked limits take at tt, on the slow corners and on the fast ones, and
+# which the kit file's corners give as nominal, high and low
+test kits_sg13g2_capacitance_corners_against_ngspice {
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not on the path" }
+    set kit [crubs::kit::load sg13g2]
+    set nominal [expr {3 * [kit_tests::unit_picofarads sg13g2] * 1e-12}]
+    set side [dict get $kit capacitor unit_side]
+    set library $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib
+    foreach {corner cap section set} {tt nominal cap_typ nominal ss_hot_low wcs cap_wcs high ff_cold_high bcs cap_bcs low} {
+        # the corner's cap in the locked limits, read from its [[corner]] table
+        set taken nominal
+        foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} [read_text signoff/boosted_opamp_sg13g2.limits.toml]] \x01] 1 end] {
+            if {[regexp -line "^name = \"$corner\"" $block]} { regexp -line {^cap = "([^"]*)"} $block -> taken }
+        }
+        assert {$taken eq $cap} "$corner: the limits take cap '$taken', the test '$cap'"
+        set given [expr {[dict exists $kit corners $corner capacitance] ? [dict get $kit corners $corner capacitance] : "nominal"}]
+        assert {$given eq $set} "$corner: the kit file takes capacitance $given, the limits $set"
+        set predicted [crubs::kit::capacitance_at $kit $corner $nominal 3]
+        set deck build/tests/cap_cmim_$corner.spice
+        write_text $deck [join [list "cap_cmim at $corner" ".lib $library $section" "vtest top 0 dc 0 ac 1" \
+            "xunit1 top 0 cap_cmim w=${side}u l=${side}u" "xunit2 top 0 cap_cmim w=${side}u l=${side}u" \
+            "xunit3 top 0 cap_cmim w=${side}u l=${side}u" ".control" "ac lin 1 1e6 1e6" \
+            "let capacitance = -imag(i(vtest)) / (2 * pi * 1e6)" "print capacitance" ".endc" ".end"] \n]\n
+        set log build/tests/cap_cmim_$corner.log
+        if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { error "ngspice failed on $deck ($message), see $log" }
+        if {![regexp -line {^capacitance\s*=\s*(\S+)$} [read_text $log] -> farads] || ![string is double -strict $farads]} {
+            error "$log: no capacitance printed"
+        }
+        assert {abs($predicted / $farads - 1) < 1e-3} \
+            "$corner: the kit gives [format %.4f [expr {$predicted * 1e12}]] pF, ngspice [format %.4f [expr {$farads * 1e12}]] pF"
+    }
+    assert {abs([crubs::kit::capacitance_at $kit ss_hot_low $nominal 3] / $nominal - 1.1) < 0.002} "the high corner is not 10 % over nominal"
+}
+
 # the sky130 kit file with its capacitor's corner sets taken out, while its
 # corners still take the capacitance corners
 test kits_capacitance_without_set {

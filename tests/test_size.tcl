@@ -123,10 +123,36 @@ test size_reference_current_follows_the_limits {
 # DR1: a second stage pinned near the equation-16 point (M9 at 14 uA, M10
 # long) leaves too little margin, and size refuses it
 test size_refuses_the_equation_16_point {
-    set result [run_crubs sizer size {--kit sky130 --spec tests/cases/spec/equation_16_point.spec --out build/tests/size/equation_16_point}]
+    set out build/tests/size/equation_16_point
+    file mkdir $out
+    write_text [file join $out boosted_opamp.sizes] "an earlier sizing's file, which no longer holds\n"
+    set result [run_crubs sizer size [list --kit sky130 --spec tests/cases/spec/equation_16_point.spec --out $out]]
     assert {[dict get $result status] == 3} "exit [dict get $result status]: [dict get $result stderr]"
-    assert {[string match "size: no count of units per Cc can be sized:\n  2 units: no second stage within the current budget gives the phase margin of 55.0 deg*" \
-        [dict get $result stderr]]} [dict get $result stderr]
+    assert {[string match "size: no count of units per Cc can be sized:\n  2 units: in the second stage with the final Cgb step: no second stage within the current budget gives the phase margin of 55.0 deg*\nreport: $out/sizing_sky130.md" \
+        [string trim [dict get $result stderr]]]} [dict get $result stderr]
+
+    # the report so far names the step and the best figure, and the earlier
+    # sizes are gone
+    set report [read_text [file join $out sizing_sky130.md]]
+    assert {[string match "# Sizing of boosted_opamp on sky130, stopped*" $report]} "report begins '[string range $report 0 60]'"
+    assert {[regexp {The count that came furthest is 2 units, which stopped in the second stage with the final Cgb step: no second stage [^\n]*gives -?[0-9.]+ deg\. That is the best figure reached\.} $report]} $report
+    assert {[regexp {\| 2 \| 0\.918 \| second stage with the final Cgb \| } $report]} $report
+    assert {![file exists [file join $out boosted_opamp.sizes]]} "the earlier sizes file was left in $out"
+}
+
+# the stopped count that came furthest, in both orders, and the first of two
+# that stopped in the same step
+test size_furthest_stopped_count_both_orders {
+    set early [dict create units 2 failure_step offset]
+    set late [dict create units 4 failure_step shifters]
+    set other [dict create units 6 failure_step shifters]
+    foreach {tried expected} [list [list $early $late] 4 [list $late $early] 4 [list $late $other] 4 [list $other $late] 6] {
+        set units [dict get [crubs::size::furthest_trial $tried] units]
+        assert {$units == $expected} "[lmap trial $tried {dict get $trial units}] gave $units, expected $expected"
+    }
+    expect_error {count 8 stopped in no known step*} {
+        crubs::size::furthest_trial [list [dict create units 8 failure_step nowhere]]
+    }
 }
 
 # DR13: every device of the committed sizes has a characterised finger width

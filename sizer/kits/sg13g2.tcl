@@ -68,36 +68,45 @@ device pmos {
 
 # default gm/ID (S/A) and length (um) of each role; a specification can
 # override them. multiple is the number of fingers that the role's leaf-cell
-# pattern repeats, as on sky130.
+# pattern repeats, as on sky130. Chosen for this kit by size runs of
+# spec/boosted_opamp.spec with role lines (build/study/sg13g2): the second
+# stage at gm/ID 10 left M8 17 mV at ff_hot_high and stopped every count
+# (DR23); with the cascodes at 10 and 6, M10 at gm/ID 4 and L = 0.4 um and
+# both boosters at L = 2 um (which lifts node 1a for M1, whose booster is one
+# finger already) two units per Cc give 60.3 deg at ff_cold_high.
 role input_pair   {device nmos gmid 15  length 2 multiple 4 finger_widths {2 5}}
-role cascode_n    {device nmos gmid 12  length 1 multiple 2 finger_widths {2 5}}
+role cascode_n    {device nmos gmid 10  length 1 multiple 2 finger_widths {2 5}}
 role mirror       {device pmos gmid 5   length 4 multiple 2 finger_widths {2 5}}
-role cascode_p    {device pmos gmid 10  length 1 multiple 2 finger_widths {2 5}}
-role booster_n    {device nmos gmid 4.5 length 1 multiple 1 finger_widths {2 5}}
-role booster_p    {device pmos gmid 4.5 length 1 multiple 1 finger_widths {2 5}}
+role cascode_p    {device pmos gmid 6   length 1 multiple 2 finger_widths {2 5}}
+role booster_n    {device nmos gmid 4.5 length 2 multiple 1 finger_widths {2 5}}
+role booster_p    {device pmos gmid 4.5 length 2 multiple 1 finger_widths {2 5}}
 role shifter_n    {device nmos gmid 16  length 1 multiple 1 finger_widths {2 5}}
 role shifter_p    {device pmos gmid 16  length 1 multiple 1 finger_widths {2 5}}
 role bias_n       {device nmos gmid 10  length 2 multiple 1 finger_widths {2 5}}
 role bias_p       {device pmos gmid 10  length 2 multiple 1 finger_widths {2 5}}
-role second_stage {device pmos gmid 10  length 0.5 multiple 1 finger_widths {2 5}}
+role second_stage {device pmos gmid 4   length 0.4 multiple 1 finger_widths {2 5}}
 
 # MIM unit of the compensation capacitors. The density is cap_carea of
-# models/cornerCAP.lib at cap_typ (10 % less at cap_wcs, 10 % more at
-# cap_bcs). The side extension stands for the sidewall term CJSW = 40e-18 F/um
-# of model cmim_core in models/capacitors_mod.lib, as 2 CJSW / cap_carea, so a
-# 26 um unit is 1.018 pF, the figure ngspice gives for cap_cmim at cap_typ.
+# models/cornerCAP.lib at cap_typ, 10 % more at cap_wcs (the slow corners'
+# high set) and 10 % less at cap_bcs (the fast corners' low set). The side
+# extension stands for the sidewall term CJSW = 40e-18 F/um of model
+# cmim_core in models/capacitors_mod.lib, which no corner moves, as
+# 2 CJSW / cap_carea, so a 26 um unit is 1.018 pF, the figure ngspice gives
+# for cap_cmim at cap_typ.
 capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26
-    instance {{name} {plus} {minus} cap_cmim w={side}u l={side}u}}
+    instance {{name} {plus} {minus} cap_cmim w={side}u l={side}u}
+    low {density 1.35e-15 side_extension 0.0593} high {density 1.65e-15 side_extension 0.0485}}
 
 # capacitance in fF that the layout may add to each wired node: the first
 # estimates of DR24, which sky130's extracted tile has since exceeded (its kit
 # file gives the measured figures); no SG13G2 layout exists to measure
 wiring_allowance {n1 50 n2 30 n3 50 n4 50 out 100}
 
-# No SG13G2 schematic has been run, so the tool's error is sky130's: the
-# larger of its two measurements (4.8 deg on its extracted tile took the
-# measured sky130 allowances into the model, which this file does not have)
-phase_margin_error 5.0 {sky130's figure on its schematic, signoff run signoff/boosted_opamp_sky130.toml on commit f762bee; no SG13G2 schematic has been run}
+# The tool's phase margin minus the schematic's where the two differ most,
+# from the first SG13G2 schematic run: the sizes that these roles gave with
+# sky130's 5.0 deg, written to a schematic and run through the ac bench at
+# every corner, of which four found their operating point (signoff/pending)
+phase_margin_error 6.7 {signoff sim signoff/boosted_opamp_sg13g2.toml ac --schematic on the sizes of these roles sized with 5.0 deg (build/study/sg13g2/sch2), ff_hot_high: 60.8 deg from the tool, 54.1 deg on the schematic; tt, ff_cold_high and fs_cold_low found no operating point}
 
 sweep vgs {0 2.7 0.025}
 sweep vds {0.025 1.0 0.025} {1.1 3.6 0.1}
@@ -106,10 +115,11 @@ supply_max 3.6
 
 floor 1e-12
 
+# the locked limits' corners, slow with cap_wcs and fast with cap_bcs
 corner tt           process tt temperature 27  vdd 3.3
-corner ss_hot_low   process ss temperature 125 vdd 2.7
-corner ss_cold_low  process ss temperature -40 vdd 2.7
-corner ff_cold_high process ff temperature -40 vdd 3.6
-corner ff_hot_high  process ff temperature 125 vdd 3.6
+corner ss_hot_low   process ss temperature 125 vdd 2.7 capacitance high
+corner ss_cold_low  process ss temperature -40 vdd 2.7 capacitance high
+corner ff_cold_high process ff temperature -40 vdd 3.6 capacitance low
+corner ff_hot_high  process ff temperature 125 vdd 3.6 capacitance low
 corner sf_cold_low  process sf temperature -40 vdd 2.7
 corner fs_cold_low  process fs temperature -40 vdd 2.7

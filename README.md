@@ -28,8 +28,8 @@ On a fresh machine:
 | `make` | the main job: builds the sky130 layouts from their scripts into build/layout/sky130, characterises sky130 if its tables are missing, sizes the default op-amp into build/sizing/sky130 and prints the summary of its report, then signoff/pending |
 | `make test` | what CI runs: the layouts, the sizing (with the tables first), the schematic, our own tests, then `signoff run` whole on both configurations |
 | `make layout` | only the sky130 layouts: the leaf cells, then the op-amp's tile and its floorplan picture, into build/layout/sky130 |
-| `make tables` | the sky130 gm/ID tables at every locked corner, into build/tables/sky130 (`JOBS=N` ngspice runs at once) |
-| `make sizing` | only the sizing of the default sky130 op-amp (spec/boosted_opamp.spec), characterising first if no finished characterise run is in build/ |
+| `make tables` | the gm/ID tables of sky130 and SG13G2 at every locked corner, into build/tables/KIT (`JOBS=N` ngspice runs at once) |
+| `make sizing` | only the sizing of the default op-amp (spec/boosted_opamp.spec) on each sized kit, characterising first if no finished characterise run is in build/; that is sky130 alone until the SG13G2 sizing meets the specification (signoff/pending, crubs:sizer:sg13g2), and `make sizing SIZED_KITS=sg13g2` runs it |
 | `make schematic` | only the transistor-level schematic, written into build/schematic/sky130 from the committed sizes file and the topology table, without the sizer |
 | `make lock` | copies the locked limits into signoff/ after the lock changes (for a developer, never run by CI) |
 
@@ -95,7 +95,7 @@ For each count the steps run in this order, every step on every corner's own tab
 5. Cgb, the least that gives every booster loop its margin, raised until the op-amp's own margin reaches its target.
 6. Every figure again with the final sizes, and the small-signal netlist with its runs.
 
-The tool predicts with the node equations of the whole signal path, every device as its gm, gmb, gds, capacitances and transcapacitance at its operating point, and every MIM capacitor at the density of the corner's capacitance model, with only the tail idealised. The second simulation is ngspice on the written small-signal netlist (sizer/model/small_signal.sp, tail included): its AC response with the drive on inn, its follower step, and its poles, which are the eigenvalues of the netlist's own matrices because ngspice's `pz` stalls on it. The report gives both side by side with the closed forms of the reference. A device margin under the headroom targets, a row of the specification that the prediction misses, or a right-half-plane pole of the follower exits 3 after the outputs are written, and lists each.
+The tool predicts with the node equations of the whole signal path, every device as its gm, gmb, gds, capacitances and transcapacitance at its operating point, and every MIM capacitor at the density of the corner's capacitance model, with only the tail idealised. The second simulation is ngspice on the written small-signal netlist (sizer/model/small_signal.sp, tail included): its AC response with the drive on inn, its follower step, and its poles, which are the eigenvalues of the netlist's own matrices because ngspice's `pz` stalls on it. The report gives both side by side with the closed forms of the reference. A device margin under the headroom targets, a row of the specification that the prediction misses, or a right-half-plane pole of the follower exits 3 after the outputs are written, and lists each. Where no count can be sized to the end (a device with no headroom left, say, or no second stage that reaches 55°), the tool exits 3 with each count's step and reason and writes the report so far instead: the step that each count stopped in, the count that came furthest with its figure, and the roles as sized; the sizes, window and netlist of an earlier run in the same folder are removed.
 
 | Output | Contents |
 |---|---|

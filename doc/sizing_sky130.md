@@ -37,7 +37,7 @@ The tool sized the op-amp for every even count of sky130_fd_pr__cap_mim_m3_1 uni
 
 | Units per Cc | Cc (pF) | Worst PM (deg) | Least UGF (MHz) | Highest supply current (uA) | Outcome |
 |---|---|---|---|---|---|
-| 2 | 0.918 | none | none | none | passed over: no second stage within the current budget gives the phase margin of 55.0 deg at every corner; the best, M9 at 280 uA with M10 at L = 0.5 um, gives 46.7 deg |
+| 2 | 0.918 | none | none | none | passed over: in the second stage with the final Cgb step: no second stage within the current budget gives the phase margin of 55.0 deg at every corner; the best, M9 at 280 uA with M10 at L = 0.5 um, gives 46.7 deg |
 | 4 | 1.836 | 56.5 at ff_cold_high | 10.50 at ss_hot_low | 389 | passed over: phase margin at ff_cold_high: 56.5 deg predicted, which clears the 55 deg row by 1.5 deg, less than the kit's measured error of 4.8 deg |
 | 6 | 2.754 | 60.4 at ff_cold_high | 10.58 at ss_hot_low | 398 | taken |
 | 8 | 3.672 | 59.9 at ff_cold_high | 10.67 at ss_hot_low | 398 | passed over: slew: M9 would need 250 uA for a linear step, and the current budget leaves 202 uA; M9 must become the class-AB sink of DR21, which is not built (and 4 more) |

@@ -84,21 +84,26 @@ test kits_sky130_capacitor_unit {
     assert {abs($value / 0.4590 - 1) < 1e-3} "sky130 unit is [format %.4f $value] pF, not 0.4590 pF"
 }
 
-test kits_sg13g2_capacitor_unit_matches_ngspice {
+# The capacitance from top to ground of a deck's capacitors in farads, by
+# ngspice's ac at 1 MHz: TITLE, model lines and instance lines on node top
+proc ::kit_tests::ngspice_capacitance {name title models instances} {
     if {[auto_execok ngspice] eq ""} { error "ngspice is not on the path" }
-    set library $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib
-    set deck build/tests/cap_cmim_ac.spice
-    write_text $deck [join [list "cap_cmim unit at cap_typ" ".lib $library cap_typ" \
-        "vtest top 0 dc 0 ac 1" "xunit top 0 cap_cmim w=26u l=26u" \
-        ".control" "ac lin 1 1e6 1e6" "let capacitance = -imag(i(vtest)) / (2 * pi * 1e6)" \
-        "print capacitance" ".endc" ".end"] \n]\n
-    set log build/tests/cap_cmim_ac.log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck ($message), see $log"
-    }
+    set deck build/tests/$name.spice
+    write_text $deck [join [concat [list $title] $models [list "vtest top 0 dc 0 ac 1"] $instances \
+        [list ".control" "ac lin 1 1e6 1e6" "let capacitance = -imag(i(vtest)) / (2 * pi * 1e6)" \
+        "print capacitance" ".endc" ".end"]] \n]\n
+    set log build/tests/$name.log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { error "ngspice failed on $deck ($message), see $log" }
     if {![regexp -line {^capacitance\s*=\s*(\S+)$} [read_text $log] -> farads] || ![string is double -strict $farads]} {
         error "$log: no capacitance printed"
     }
+    return $farads
+}
+
+test kits_sg13g2_capacitor_unit_matches_ngspice {
+    set library $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib
+    set farads [kit_tests::ngspice_capacitance cap_cmim_ac "cap_cmim unit at cap_typ" \
+        [list ".lib $library cap_typ"] [list "xunit top 0 cap_cmim w=26u l=26u"]]
     set value [kit_tests::unit_picofarads sg13g2]
     assert {abs($value / ($farads * 1e12) - 1) < 1e-3} \
         "sg13g2 unit is [format %.4f $value] pF from the kit, [format %.4f [expr {$farads * 1e12}]] pF in ngspice"
@@ -108,7 +113,6 @@ test kits_sg13g2_capacitor_unit_matches_ngspice {
 # units of the kit's side with the parameters signoff loads there, to 0.2 %;
 # the corners of the kit file take the capacitance of the locked limits
 test kits_sky130_capacitance_corners_against_ngspice {
-    if {[auto_execok ngspice] eq ""} { error "ngspice is not on the path" }
     source tools/bench.tcl
     set kit [crubs::kit::load sky130]
     set nominal [expr {3 * [kit_tests::unit_picofarads sky130] * 1e-12}]
@@ -117,17 +121,9 @@ test kits_sky130_capacitance_corners_against_ngspice {
         set limits [crubs::bench::corner signoff/boosted_opamp_sky130.limits.toml $corner]
         assert {[dict get $limits cap] eq $cap} "$corner: the limits take cap [dict get $limits cap], the test $cap"
         set predicted [crubs::kit::capacitance_at $kit $corner $nominal 3]
-        set deck build/tests/cap_mim_$corner.spice
-        write_text $deck [join [concat [list "cap_mim_m3_1 at $corner"] [crubs::bench::corner_models $limits] \
-            [list "vtest top 0 dc 0 ac 1" \
-            "xunit1 top 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" "xunit2 top 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" \
-            "xunit3 top 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" ".control" "ac lin 1 1e6 1e6" \
-            "let capacitance = -imag(i(vtest)) / (2 * pi * 1e6)" "print capacitance" ".endc" ".end"]] \n]\n
-        set log build/tests/cap_mim_$corner.log
-        if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { error "ngspice failed on $deck ($message), see $log" }
-        if {![regexp -line {^capacitance\s*=\s*(\S+)$} [read_text $log] -> farads] || ![string is double -strict $farads]} {
-            error "$log: no capacitance printed"
-        }
+        set farads [kit_tests::ngspice_capacitance cap_mim_$corner "cap_mim_m3_1 at $corner" \
+            [crubs::bench::corner_models $limits] \
+            [lmap unit {1 2 3} { string cat "xunit$unit top 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" }]]
         assert {abs($predicted / $farads - 1) < 2e-3} \
             "$corner: the kit gives [format %.4f [expr {$predicted * 1e12}]] pF, ngspice [format %.4f [expr {$farads * 1e12}]] pF"
     }
@@ -138,7 +134,6 @@ test kits_sky130_capacitance_corners_against_ngspice {
 # locked limits take at tt, on the slow corners and on the fast ones, and
 # which the kit file's corners give as nominal, high and low
 test kits_sg13g2_capacitance_corners_against_ngspice {
-    if {[auto_execok ngspice] eq ""} { error "ngspice is not on the path" }
     set kit [crubs::kit::load sg13g2]
     set nominal [expr {3 * [kit_tests::unit_picofarads sg13g2] * 1e-12}]
     set side [dict get $kit capacitor unit_side]
@@ -153,16 +148,8 @@ test kits_sg13g2_capacitance_corners_against_ngspice {
         set given [expr {[dict exists $kit corners $corner capacitance] ? [dict get $kit corners $corner capacitance] : "nominal"}]
         assert {$given eq $set} "$corner: the kit file takes capacitance $given, the limits $set"
         set predicted [crubs::kit::capacitance_at $kit $corner $nominal 3]
-        set deck build/tests/cap_cmim_$corner.spice
-        write_text $deck [join [list "cap_cmim at $corner" ".lib $library $section" "vtest top 0 dc 0 ac 1" \
-            "xunit1 top 0 cap_cmim w=${side}u l=${side}u" "xunit2 top 0 cap_cmim w=${side}u l=${side}u" \
-            "xunit3 top 0 cap_cmim w=${side}u l=${side}u" ".control" "ac lin 1 1e6 1e6" \
-            "let capacitance = -imag(i(vtest)) / (2 * pi * 1e6)" "print capacitance" ".endc" ".end"] \n]\n
-        set log build/tests/cap_cmim_$corner.log
-        if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { error "ngspice failed on $deck ($message), see $log" }
-        if {![regexp -line {^capacitance\s*=\s*(\S+)$} [read_text $log] -> farads] || ![string is double -strict $farads]} {
-            error "$log: no capacitance printed"
-        }
+        set farads [kit_tests::ngspice_capacitance cap_cmim_$corner "cap_cmim at $corner" [list ".lib $library $section"] \
+            [lmap unit {1 2 3} { string cat "xunit$unit top 0 cap_cmim w=${side}u l=${side}u" }]]
         assert {abs($predicted / $farads - 1) < 1e-3} \
             "$corner: the kit gives [format %.4f [expr {$predicted * 1e12}]] pF, ngspice [format %.4f [expr {$farads * 1e12}]] pF"
     }

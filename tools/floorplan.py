@@ -259,14 +259,17 @@ def render(tile_name, source_name, layout, top, placements, pins):
     # tile outline
     out.append(rect((left, bottom, right, upper), 'fill="#f7f7f7" stroke="#000000" stroke-width="1"'))
 
+    # one group of the merged outlines of some shapes
+    def merged_group(shapes, fill, opacity, title):
+        region = db.Region(shapes)
+        region.merge()
+        return ([f'<g fill="{fill}" fill-opacity="{opacity}"><title>{escape(title)}</title>']
+                + [path(points) for points in outlines(region)] + ["</g>"])
+
     # channel metal2 of the tile itself
     metal2 = layer_index(layout, "metal2")
     if metal2 is not None:
-        region = db.Region(top.shapes(metal2))
-        region.merge()
-        out.append(f'<g fill="{CHANNEL_FILL}" fill-opacity="0.45"><title>metal2 tracks</title>')
-        out.extend(path(points) for points in outlines(region))
-        out.append("</g>")
+        out.extend(merged_group(top.shapes(metal2), CHANNEL_FILL, "0.45", "metal2 tracks"))
 
     # placements
     for placement in placements:
@@ -297,11 +300,7 @@ def render(tile_name, source_name, layout, top, placements, pins):
     # MIM plates, drawn over the cells that hold them
     mimcap = layer_index(layout, "mimcap")
     if mimcap is not None:
-        region = db.Region(top.begin_shapes_rec(mimcap))
-        region.merge()
-        out.append(f'<g fill="{MIM_FILL}" fill-opacity="0.22"><title>MIM capacitor (mimcap)</title>')
-        out.extend(path(points) for points in outlines(region))
-        out.append("</g>")
+        out.extend(merged_group(top.begin_shapes_rec(mimcap), MIM_FILL, "0.22", "MIM capacitor (mimcap)"))
 
     # Pins near the left edge are a few tenths of a um apart, so their names
     # go in a column in the margin with leaders to the marks

@@ -64,10 +64,10 @@ build:
 	@mkdir -p build
 
 # the kits that make tables characterises, and those that make sizing and
-# make schematic serve: SG13G2 joins them once its sizing meets the
-# specification (signoff/pending, crubs:sizer:sg13g2)
+# make schematic serve; a fault's build may name one (make schematic
+# SIZED_KITS=sg13g2) when its patch leaves the other kit's views unbuildable
 KITS := sky130 sg13g2
-SIZED_KITS := sky130
+SIZED_KITS := sky130 sg13g2
 
 # gm/ID tables of each kit at every locked corner, into build/tables/KIT
 tables:

@@ -6,6 +6,12 @@
 * figure is v(out)/(v(inp) - v(inn)) at the op-amp's own pins, so the servo
 * never enters one (DR22), and the gain is read on the plateau at 1 uHz (DR16).
 *
+* benches/seeded.tcl runs it after a seed run whose servo is closed hard by
+* the lines below; the seed's node voltages are the .nodeset of this deck's
+* own run, whose servo is unchanged.
+* seed: alter Rservo 1
+* seed: alter Cservo 1e-12
+*
 * Prints gain_db, ugf_mhz and pm_deg. A response that never falls through
 * 0 dB leaves ugf_mhz and pm_deg without a number (may_fail).
 

@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings of the design reviews of the CRUBS plan, one row each. A finding is covered by the test or run in the last column. Where that test or run does not exist yet, the column says "not yet built" and the part that will carry it stands in signoff/pending.
 
-DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). DR16 to DR19 come from a simulated probe of the plan, and DR20 to DR23 from a reading of the changed plan. DR24 to DR28 come from a reading of the plan after the tool was given the choice of Cc, the schematic was to be written from the sizes and the faults were to move to the layout. The figures in the failing cases are the reviews' own. Those of DR1, DR2 and DR10 are evaluated again by the `equations` tests in tests/test_equations.tcl, and DR15 was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). Figures quoted below from the sizing come from `make sizing` (`tclsh sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec`), whose report is *Sizing of boosted_opamp on sky130*. Figures from the transistor-level schematic come from the sign-off run of this change (`signoff run signoff/boosted_opamp_sky130.toml`) and the probes in benches/probes/ on the same schematic, and *boosted_opamp on sky130: schematic results* gives them per corner with the run that made each. Figures from the extracted op-amp come from the sign-off run of the tile change on its layout, and *boosted_opamp on sky130: layout* gives them per corner with the run that made each, beside the schematic's.
+DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the second review (cases 1 and 2 of its list). DR16 to DR19 come from a simulated probe of the plan, and DR20 to DR23 from a reading of the changed plan. DR24 to DR28 come from a reading of the plan after the tool was given the choice of Cc, the schematic was to be written from the sizes and the faults were to move to the layout. The figures in the failing cases are the reviews' own. Those of DR1, DR2 and DR10 are evaluated again by the `equations` tests in tests/test_equations.tcl, and DR15 was checked with a small-signal ngspice model (tests/test_second_pole_case.tcl). Figures quoted below from the sizing come from `make sizing` (`tclsh sizer/crubs.tcl size --kit sky130 --spec spec/boosted_opamp.spec`), whose report is *Sizing of boosted_opamp on sky130*. Figures from the transistor-level schematic come from the sign-off run of this change (`signoff run signoff/boosted_opamp_sky130.toml`) and the probes in benches/probes/ on the same schematic, and *boosted_opamp on sky130: schematic results* gives them per corner with the run that made each. Figures from the extracted op-amp come from the sign-off run of the tile change on its layout, and *boosted_opamp on sky130: layout* gives them per corner with the run that made each, beside the schematic's. Figures from the SG13G2 schematic come from `signoff run signoff/boosted_opamp_sg13g2.toml` on the change that sized SG13G2, and *boosted_opamp on SG13G2: schematic results* gives them per corner.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The dominant pole lies below 1 Hz, so a gain read at 1 Hz is not the DC gain, and with MGB2 tied the gain stays above 100 dB where the operating point holds.
      - high
      - Read `gain_db` on the plateau at 1 µHz. Keep the `booster_tied` fault as the specification names it, record per corner whether the operating point holds, and list it where the gain row does not fail. The design is not made weaker.
-     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault runs on the schematic at all seven corners in the sign-off run. The operating point holds at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low with 125.6 dB to 132.2 dB, where the gain row does not fail and the phase margin falls under 55° at four of them (row crubs:fault:booster_tied). It collapses at ss_cold_low and sf_cold_low, where the gain row fails. On the layout the fault leaves 125.6 dB to 132.2 dB where the operating point holds and collapses at the same two corners, so the gain row sees it there alone. Our own row `boosted_gain` sees it at all seven corners. Its minimum of 137 dB lies 4.7 dB under the least extracted gain of the working op-amp (141.7 dB at ss_hot_low; 141.7 to 156.0 dB over the corners) and 4.8 dB over the highest gain that one lost booster leaves (132.2 dB, booster_tied on the layout at ff_cold_high, and MGB1 or MGB2 lost on the schematic at the same corner in the lost-booster probe of build/study/lost_booster, which ran with signoff's simulator start-up). The extracted gain equals the schematic's to 0.1 dB at every corner, so wiring does not move it. The floor holds for the simulator start-up that signoff's runs use: with that of tools/bench.tcl, which lacks ngbehavior=hsa, the same probe read the working op-amp at 137.45 dB at ff_hot_high, only 0.45 dB over it (row crubs:sizer:simulator_start_up). The `booster_tied` and `booster_tied_boosted_gain` entries both catch the fault in the sign-off run of the tile change.
+     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault runs on the schematic at all seven corners in the sign-off run. The operating point holds at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low with 125.6 dB to 132.2 dB, where the gain row does not fail and the phase margin falls under 55° at four of them (row crubs:fault:booster_tied). It collapses at ss_cold_low and sf_cold_low, where the gain row fails. On the layout the fault leaves 125.6 dB to 132.2 dB where the operating point holds and collapses at the same two corners, so the gain row sees it there alone. Our own row `boosted_gain` sees it at all seven corners. Its minimum of 137 dB lies 4.7 dB under the least extracted gain of the working op-amp (141.7 dB at ss_hot_low; 141.7 to 156.0 dB over the corners) and 4.8 dB over the highest gain that one lost booster leaves (132.2 dB, booster_tied on the layout at ff_cold_high, and MGB1 or MGB2 lost on the schematic at the same corner in the lost-booster probe of build/study/lost_booster, which ran with signoff's simulator start-up). The extracted gain equals the schematic's to 0.1 dB at every corner, so wiring does not move it. The floor holds for the simulator start-up that signoff's runs use: with that of tools/bench.tcl, which lacks ngbehavior=hsa, the same probe read the working op-amp at 137.45 dB at ff_hot_high, only 0.45 dB over it (row crubs:sizer:simulator_start_up). The `booster_tied` and `booster_tied_boosted_gain` entries both catch the fault in the sign-off run of the tile change. On SG13G2 the same minimum of 137 dB lies 17.2 dB under the least gain of the schematic (154.2 dB at ss_hot_low; 154.2 to 158.9 dB over the corners) and 18.5 dB over the highest gain that the tied booster leaves (118.5 dB at ff_hot_high, the fault's run in the SG13G2 sign-off run), so one floor serves both kits until the SG13G2 layout sets it again from extracted figures. There the tied booster leaves 113.5 dB to 118.5 dB at five corners and fails the gain row at ff_cold_high and sf_cold_low, where MGB2's output runs to a rail and turns M4 off; `boosted_gain` fails at all seven.
    * - DR17
      - The starting second stage is too weak for 55° over corners, M10's gate is most of C2, and the booster loops cross over below the node-1 pole.
      - high
@@ -123,7 +123,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - At 1 µHz the servo loop is closed, so a gain referred to the source reads 76 dB whatever the amplifier's gain.
      - medium
      - Take `gain_db` as v(out)/(v(inp) − v(inn)) at the op-amp's own pins.
-     - The ac bench takes v(out)/(v(inp) − v(inn)) at the op-amp's pins, and its plateau case fails a source-referred gain (76 dB against 150 dB, `bench_ac_plateau_source_read_misses`).
+     - The ac bench takes v(out)/(v(inp) − v(inn)) at the op-amp's pins, and its plateau case fails a source-referred gain (76 dB against 150 dB, `bench_ac_plateau_source_read_misses`). On the SG13G2 schematic ngspice found no DC point for the 1 GOhm servo at four corners, and its transient fallback held inn near 0 V through the 1 F, so the bench now runs through benches/seeded.tcl: a seed run with the servo closed hard (1 Ohm, 1 pF) gives every node's voltage as a .nodeset of the unchanged deck. tests/test_seeded.tcl holds it to the hand figures of the two-pole and plateau macromodels, to the plain deck within 1 ppm, and to its refusals (no seed line, a cut .control block, a missing deck, netlist or header, a seed run that ends in an error, a garbled or empty seed log). On the sky130 tile every figure of the spec check equals that of the plain deck to the printed digit but one (UGF at ff_hot_high, 15.38992 against 15.38993 MHz).
    * - DR23
      - Node 2 sits at VDD − VSG10 at M9's current, and the shifter's two gate-source voltages drift apart with temperature.
      - medium
@@ -133,7 +133,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The Cc choice accepts a count on the tool's own margin, which ran 5° high at ff_cold_high, where the margin is tightest (61.6° predicted, 56.6° on the schematic of the earlier sizes). A count that meets every row on the tool's figures can then fall under 55° on the schematic. Extraction adds wiring on nodes 1, 2 and 3, the mirror gate and out, about 1° to 2° more, and the count was judged before the fingers were rounded.
      - high
      - Judge each count on its final sizes, after the rounding and the headroom check, and accept it only where the predicted worst-corner margin clears the row by the kit's measured error (5.0° on the sky130 schematic, 4.8° on its extracted tile). The kit file gives a wiring allowance per node (n1, n2, n3, n4 and out), which the model and the small-signal netlist carry. Cc is an even count of 0.459 pF units.
-     - `size_count_margin_against_error` (59.99° passed over and 60.01° accepted, with a row of 55° and an error of 5.0°), `size_count_choice_both_orders`, `size_override_of_the_chosen_count_writes_equal_sizes`, `size_override_that_misses_a_row` (four units exit 3 naming the phase margin and its corner) and `size_wiring_allowance_in_model_and_netlist`, all in tests/test_size.tcl. The sizing report's table of the counts tried, and the sign-off run of the tile change on the extracted netlist, with 55.67° at ff_cold_high against 60.4° predicted; the kit's measured error is now 4.8°, taken from that run, and the count of six units still clears it. tools/wiring.tcl holds each node's extracted capacitance inside its allowance, with its cases in tests/test_wiring.tcl (a node just past and just inside, both orders of two nodes over, a capacitor in parallel with a Cc counted apart, and missing, garbled or cut netlists), and `wiring_extracted_tile_within_allowances` runs it on the built tile. The allowances of nodes 1 to 4 were raised to the extracted figures, on which `make sizing` writes the same sizes. The output's 188.5 fF stays over its 100 fF, a listed miss (row crubs:layout:wiring_out), because 190 fF makes the sizing's linear step exceed M9's current budget (DR21).
+     - `size_count_margin_against_error` (59.99° passed over and 60.01° accepted, with a row of 55° and an error of 5.0°), `size_count_choice_both_orders`, `size_override_of_the_chosen_count_writes_equal_sizes`, `size_override_that_misses_a_row` (four units exit 3 naming the phase margin and its corner) and `size_wiring_allowance_in_model_and_netlist`, all in tests/test_size.tcl. The sizing report's table of the counts tried, and the sign-off run of the tile change on the extracted netlist, with 55.67° at ff_cold_high against 60.4° predicted; the kit's measured error is now 4.8°, taken from that run, and the count of six units still clears it. tools/wiring.tcl holds each node's extracted capacitance inside its allowance, with its cases in tests/test_wiring.tcl (a node just past and just inside, both orders of two nodes over, a capacitor in parallel with a Cc counted apart, and missing, garbled or cut netlists), and `wiring_extracted_tile_within_allowances` runs it on the built tile. The allowances of nodes 1 to 4 were raised to the extracted figures, on which `make sizing` writes the same sizes. The output's 188.5 fF stays over its 100 fF, a listed miss (row crubs:layout:wiring_out), because 190 fF makes the sizing's linear step exceed M9's current budget (DR21). On SG13G2 the first schematic run, on the mirror at L = 4 µm, found 6.7° (60.8° predicted, 54.1° at ff_hot_high). With that error no count was accepted, and the mirror's pole lay on the unity-gain frequency; at L = 2 µm the tool predicts 65.6° at ff_cold_high and the schematic run of those sizes gives 63.54°, so the SG13G2 kit file takes 2.1°, and `make sizing` with it writes the same sizes (*boosted_opamp on SG13G2: schematic results*).
    * - DR25
      - About a quarter of the op-amp's area is MIM capacitor with no diffusion or poly under it, and the routing uses two or three metals, so the kits' minimum densities fail on the first drc run of the finished tile. The tile script only places, arrays, routes and labels.
      - high

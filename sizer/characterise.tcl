@@ -349,6 +349,9 @@ proc crubs::characterise::write_run {kit run folder} {
     close $channel
 }
 
+# Once a run's table is written its raw sweeps are deleted: they hold 3.5 GB
+# for each kit in files of under 1 MB, which signoff would carry into every
+# copy of the project that it makes for a planted fault.
 proc crubs::characterise::write_makefile {runs folders} {
     variable sizer_folder
     set count [llength $folders]
@@ -361,6 +364,7 @@ proc crubs::characterise::write_makefile {runs folders} {
     lappend lines "\t  || { echo \"characterise: ngspice failed in \$*, see \$(CURDIR)/\$*/ngspice.log\"; exit 1; }"
     lappend lines "\t@tclsh [file join $sizer_folder convert_run.tcl] \$* > \$*/convert.log 2>&1 \\"
     lappend lines "\t  || { cat \$*/convert.log; echo \"characterise: table of \$* not written\"; exit 1; }"
+    lappend lines "\t@rm -f \$*/v*_p*_l*.txt"
     lappend lines "\t@touch \$@"
     lappend lines "\t@echo \"characterise: \$\$(ls */done | wc -l) of $count finished, \$*\""
     set channel [open [file join $runs Makefile] w]

@@ -59,3 +59,26 @@ proc write_text {path text} {
 proc relative_error {got want} {
     return [expr {abs($got - $want) / abs($want)}]
 }
+
+# The open-loop figures of a macromodel by hand, as the ac bench reads them:
+# gain_db at 1 uHz, ugf_mhz and pm_deg, for a DC gain and one or two poles in Hz.
+# |A(f)| = A0 / sqrt((1 + (f/p1)^2) (1 + (f/p2)^2)). Unity gain where u = f^2 solves
+# u^2 / (p1 p2)^2 + u (1/p1^2 + 1/p2^2) + 1 - A0^2 = 0, taken in its stable form
+# u = 2 (A0^2 - 1) / (b + sqrt(b^2 + 4 a (A0^2 - 1))); pm = 180 - atan(f/p1) - atan(f/p2).
+# A single pole leaves p2 out (a = 0).
+proc hand_open_loop {gain poles} {
+    set pi [expr {acos(-1)}]
+    set a 0.0
+    if {[llength $poles] == 2} { set a [expr {1.0 / ([lindex $poles 0] * [lindex $poles 1]) ** 2}] }
+    set b 0.0
+    set plateau [expr {20 * log10($gain)}]
+    foreach pole $poles {
+        set b [expr {$b + 1.0 / $pole ** 2}]
+        set plateau [expr {$plateau - 10 * log10(1 + (1e-6 / $pole) ** 2)}]
+    }
+    set c [expr {$gain ** 2 - 1}]
+    set unity [expr {sqrt(2 * $c / ($b + sqrt($b ** 2 + 4 * $a * $c)))}]
+    set phase 0.0
+    foreach pole $poles { set phase [expr {$phase + atan($unity / $pole) * 180 / $pi}] }
+    return [dict create gain_db $plateau ugf_mhz [expr {$unity / 1e6}] pm_deg [expr {180 - $phase}]]
+}

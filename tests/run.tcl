@@ -62,6 +62,8 @@ set passed 0
 set failed 0
 set missed 0
 set unlisted 0
+# the failures that are not listed misses, one a line, for .ci/run's last lines
+set unlisted_lines {}
 foreach result $results {
     lassign $result name verdict message
     if {$verdict eq "pass"} {
@@ -80,11 +82,13 @@ foreach result $results {
     } else {
         incr unlisted
         puts "FAIL  $name: $message"
+        lappend unlisted_lines "$name: [lindex [split $message \n] 0]"
     }
 }
 foreach name [array names listed_miss] {
     if {[lsearch -index 0 $results $name] < 0} {
         puts "FAIL  $misses_file names $name, which no test defines"
+        lappend unlisted_lines "$misses_file names $name, which no test defines"
         incr failed
         incr unlisted
     }
@@ -95,5 +99,8 @@ puts "$missed of the failures are listed misses"
 puts $summary
 set channel [open build/tests/summary.txt w]
 puts $channel $summary
+close $channel
+set channel [open build/tests/unlisted.txt w]
+foreach line $unlisted_lines { puts $channel $line }
 close $channel
 exit [expr {$unlisted > 0 ? 1 : 0}]

@@ -62,27 +62,6 @@ proc bench_cases::verdict {} {
 
 # hand calculations
 
-# |A(f)| = A0 / sqrt((1 + (f/p1)^2) (1 + (f/p2)^2)). Unity gain where u = f^2 solves
-# u^2 / (p1 p2)^2 + u (1/p1^2 + 1/p2^2) + 1 - A0^2 = 0, taken in its stable form
-# u = 2 (A0^2 - 1) / (b + sqrt(b^2 + 4 a (A0^2 - 1))); pm = 180 - atan(f/p1) - atan(f/p2).
-# A single pole leaves p2 out (a = 0).
-proc bench_cases::open_loop {gain poles} {
-    variable pi
-    set a 0.0
-    if {[llength $poles] == 2} { set a [expr {1.0 / ([lindex $poles 0] * [lindex $poles 1]) ** 2}] }
-    set b 0.0
-    set plateau [expr {20 * log10($gain)}]
-    foreach pole $poles {
-        set b [expr {$b + 1.0 / $pole ** 2}]
-        set plateau [expr {$plateau - 10 * log10(1 + (1e-6 / $pole) ** 2)}]
-    }
-    set c [expr {$gain ** 2 - 1}]
-    set unity [expr {sqrt(2 * $c / ($b + sqrt($b ** 2 + 4 * $a * $c)))}]
-    set phase 0.0
-    foreach pole $poles { set phase [expr {$phase + atan($unity / $pole) * 180 / $pi}] }
-    return [dict create gain_db $plateau ugf_mhz [expr {$unity / 1e6}] pm_deg [expr {180 - $phase}]]
-}
-
 # complex numbers as {real imaginary}
 proc bench_cases::times {x y} {
     lassign $x a b
@@ -228,7 +207,7 @@ bench_cases::case_test bench_ac_single_pole_against_hand {
     set figures [run ac single_pole single_pole]
 
     # A0 = gm R = 1 mS x 10 MOhm, p1 = 1 / (2 pi R C)
-    set hand [open_loop 1e4 [list [expr {1 / (2 * $pi * 10e6 * 15.91549e-12)}]]]
+    set hand [hand_open_loop 1e4 [list [expr {1 / (2 * $pi * 10e6 * 15.91549e-12)}]]]
     compare "ac single_pole gain_db" [value $figures gain_db] [dict get $hand gain_db] 0.05
     compare "ac single_pole ugf_mhz" [value $figures ugf_mhz] [dict get $hand ugf_mhz] [expr {0.01 * [dict get $hand ugf_mhz]}]
     compare "ac single_pole pm_deg" [value $figures pm_deg] [dict get $hand pm_deg] 0.5
@@ -241,7 +220,7 @@ bench_cases::case_test bench_ac_two_pole_against_hand {
 
     # A0 = (1 mS x 10 MOhm)(1 mS x 1 kOhm), p1 = 1 / (2 pi 10 MOhm 15.91549 pF), p2 = 1 / (2 pi 1 kOhm 10.61033 pF)
     set poles [list [expr {1 / (2 * $pi * 10e6 * 15.91549e-12)}] [expr {1 / (2 * $pi * 1e3 * 10.61033e-12)}]]
-    set hand [open_loop 1e4 $poles]
+    set hand [hand_open_loop 1e4 $poles]
     compare "ac two_pole gain_db" [value $figures gain_db] [dict get $hand gain_db] 0.05
     compare "ac two_pole ugf_mhz" [value $figures ugf_mhz] [dict get $hand ugf_mhz] [expr {0.01 * [dict get $hand ugf_mhz]}]
     compare "ac two_pole pm_deg" [value $figures pm_deg] [dict get $hand pm_deg] 0.5
@@ -252,7 +231,7 @@ bench_cases::case_test bench_ac_two_pole_against_hand {
 proc bench_cases::plateau_hand {} {
     variable pi
     set poles [list [expr {1 / (2 * $pi * 31.6228e9 * 100.6584e-12)}] [expr {1 / (2 * $pi * 1e3 * 15.91549e-12)}]]
-    return [open_loop [expr {1e-3 * 31.6228e9}] $poles]
+    return [hand_open_loop [expr {1e-3 * 31.6228e9}] $poles]
 }
 
 bench_cases::case_test bench_ac_plateau_against_hand {

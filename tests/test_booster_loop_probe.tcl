@@ -102,10 +102,10 @@ proc booster_loop_probe_test::every_crossing {} {
 }
 
 # The copy moves every booster finger's gate to its probe node and changes nothing else
-proc booster_loop_probe_test::probed_copy {} {
+proc booster_loop_probe_test::probed_copy {{schematic ""}} {
     variable folder
-    set schematic $crubs::probe::schematic
-    set copy [file join $folder boosted_opamp_probed.spice]
+    if {$schematic eq ""} { set schematic $crubs::probe::schematic }
+    set copy [file join $folder [file tail [file dirname $schematic]]_probed.spice]
     crubs::probe::probed_copy $schematic $copy $crubs::probe::loops
     set original [split [read_text $schematic] \n]
 
@@ -132,6 +132,109 @@ proc booster_loop_probe_test::probed_copy {} {
     assert {[lsort $probes] eq [lsort $wanted]} "the probe sources in the copy are: [join $probes {; }]"
 }
 
+# SG13G2: the kit's models and osdi lines, its corners' wcs and bcs, and the
+# seed that finds the ac bench's operating point
+proc booster_loop_probe_test::sg13g2_models {} {
+    set directory $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set lines [crubs::bench::sg13g2_models ss wcs wcs]
+    set wanted [list ".lib $directory/cornerMOShv.lib mos_ss" ".lib $directory/cornerRES.lib res_wcs" \
+        ".lib $directory/cornerCAP.lib cap_wcs"]
+    assert {$lines eq $wanted} "the models of ss with wcs are: [join $lines {; }]"
+    set lines [crubs::bench::sg13g2_models tt]
+    assert {[lindex $lines 1] eq ".lib $directory/cornerRES.lib res_typ" && [lindex $lines 2] eq ".lib $directory/cornerCAP.lib cap_typ"} \
+        "nominal res and cap load: [join [lrange $lines 1 2] {; }]"
+    expect_error "$directory/cornerMOShv.lib: no section mos_xx" { crubs::bench::sg13g2_models xx }
+    expect_error "$directory/cornerCAP.lib: no section cap_high" { crubs::bench::sg13g2_models ss wcs high }
+    expect_error {SG13G2 models: process 'tt mos_ss' is not a corner name} { crubs::bench::sg13g2_models {tt mos_ss} }
+    set osdi [crubs::bench::sg13g2_spiceinit]
+    assert {[llength $osdi] == 4 && [string match "osdi $::env(PDK_ROOT)/ihp-sg13g2/*/psp103.osdi" [lindex $osdi 0]]} \
+        "the osdi lines are: [join $osdi {; }]"
+}
+
+proc booster_loop_probe_test::sg13g2_corners {} {
+    set limits signoff/boosted_opamp_sg13g2.limits.toml
+    foreach {name res} {tt nominal ss_hot_low wcs ff_cold_high bcs} {
+        set corner [crubs::bench::corner $limits $name {wcs bcs}]
+        assert {[dict get $corner res] eq $res && [dict get $corner cap] eq $res} \
+            "$name: res [dict get $corner res] and cap [dict get $corner cap], the limits say $res"
+    }
+    expect_error "$limits: corner ss_hot_low: res 'wcs' is not low or high" { crubs::bench::corner $limits ss_hot_low }
+    expect_error {signoff/boosted_opamp_sky130.limits.toml: corner ss_hot_low: res 'high' is not wcs or bcs} {
+        crubs::bench::corner signoff/boosted_opamp_sky130.limits.toml ss_hot_low {wcs bcs}
+    }
+}
+
+# a line of -spiceinit reaches ngspice, and without it the file is as before
+proc booster_loop_probe_test::spiceinit_lines {} {
+    variable folder
+    set arguments [list -cell tests/cases/macromodels/single_pole.spice \
+        -parameters {vdd 3.3 ibias 10e-6} -may_fail {ugf_mhz pm_deg}]
+    set figures [crubs::bench::run benches/ac.sp $folder/spiceinit {*}$arguments \
+        -spiceinit {{echo spiceinit_mark = 7}}]
+    assert {[dict exists $figures spiceinit_mark] && [dict get $figures spiceinit_mark] == 7} \
+        "ngspice did not run the added .spiceinit line (printed: [dict keys $figures])"
+    crubs::bench::run benches/ac.sp $folder/plain {*}$arguments
+    assert {[read_text $folder/plain/.spiceinit] eq "set num_threads=1\n"} \
+        "without -spiceinit the .spiceinit is: [read_text $folder/plain/.spiceinit]"
+}
+
+proc booster_loop_probe_test::kit_choice {} {
+    try {
+        crubs::probe::use_kit sg13g2
+        assert {$crubs::probe::schematic eq "design/sg13g2/boosted_opamp.spice"} "sg13g2 probes $crubs::probe::schematic"
+        assert {$crubs::probe::report eq "doc/sizing_sg13g2.md"} "sg13g2 reads $crubs::probe::report"
+        expect_error {no kit 'nokit' (kits: sky130, sg13g2)} { crubs::probe::use_kit nokit }
+        assert {$crubs::probe::kit eq "sg13g2"} "a refused kit changed the kit to $crubs::probe::kit"
+    } finally {
+        crubs::probe::use_kit sky130
+    }
+    assert {$crubs::probe::schematic eq "design/sky130/boosted_opamp.spice"} "sky130 probes $crubs::probe::schematic"
+}
+
+proc booster_loop_probe_test::seed_refusals {} {
+    variable folder
+    expect_error {benches/ac.sp: no '* seed:' line to seed the operating point with} {
+        crubs::probe::seed_nodeset "* title\nVdrive drive 0 dc 0 ac 1\n" $folder/unseeded {} {}
+    }
+    expect_error {run.log: ngspice found the operating point only by its transient operating point} {
+        crubs::probe::stepped_check run.log "Warning: source stepping failed\nNote: Transient op started\n"
+    }
+    crubs::probe::stepped_check run.log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+}
+
+# the whole probe at tt on the SG13G2 schematic: the seed finds the point
+# by gmin stepping, and both loops cross over between 1 MHz and 100 MHz
+proc booster_loop_probe_test::sg13g2_run {} {
+    variable folder
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not on the path" }
+    try {
+        crubs::probe::use_kit sg13g2
+        set crubs::probe::folder $folder/sg13g2
+        set copy $folder/sg13g2/boosted_opamp_probed.spice
+        crubs::probe::probed_copy $crubs::probe::schematic $copy $crubs::probe::loops
+        lassign [crubs::probe::run_corner tt $copy] corner figures
+    } finally {
+        crubs::probe::use_kit sky130
+    }
+    foreach name {m4 m8} {
+        set crossing [lindex [dict get $figures $name crossings] end]
+        assert {$crossing ne ""} "the SG13G2 $name loop never crosses unity"
+        set crossover [expr {[dict get $crossing frequency_hz] / 1e6}]
+        set margin [dict get $crossing margin_deg]
+        assert {$crossover > 1 && $crossover < 100} "the SG13G2 $name loop crosses over at $crossover MHz"
+        assert {$margin > 45} "the SG13G2 $name loop has $margin deg of margin"
+    }
+    assert {[string match "*Dynamic gmin stepping completed*" [read_text $folder/sg13g2/tt/seed/run.log]]} \
+        "the SG13G2 seed did not find its point by gmin stepping"
+}
+
 test booster_loop_probe_known_loop { booster_loop_probe_test::known_loop }
 test booster_loop_probe_every_crossing { booster_loop_probe_test::every_crossing }
 test booster_loop_probe_copy { booster_loop_probe_test::probed_copy }
+test booster_loop_probe_sg13g2_copy { booster_loop_probe_test::probed_copy design/sg13g2/boosted_opamp.spice }
+test booster_loop_probe_sg13g2_models { booster_loop_probe_test::sg13g2_models }
+test booster_loop_probe_sg13g2_corners { booster_loop_probe_test::sg13g2_corners }
+test booster_loop_probe_spiceinit_lines { booster_loop_probe_test::spiceinit_lines }
+test booster_loop_probe_kit_choice { booster_loop_probe_test::kit_choice }
+test booster_loop_probe_seed_refusals { booster_loop_probe_test::seed_refusals }
+test booster_loop_probe_sg13g2_run { booster_loop_probe_test::sg13g2_run }

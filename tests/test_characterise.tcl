@@ -79,6 +79,8 @@ foreach kit {sky130 sg13g2} {
         assert {[llength $old] == [llength $new]} "[llength $new] rows against [llength $old]"
         set summary [read_text build/tests/characterise/$kit/runs/summary.txt]
         assert {[regexp -line {^scripts\s+1$} $summary]} "the run summary does not count one script: $summary"
+        set raw [glob -nocomplain build/tests/characterise/$kit/runs/*/v*_p*_l*.txt]
+        assert {[llength $raw] == 0} "[llength $raw] raw sweeps are left after their table was written, such as [lindex $raw 0]"
         set number 2
         foreach a $old b $new {
             incr number

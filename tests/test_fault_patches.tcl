@@ -1,6 +1,6 @@
-# Every planted fault applies to a copy and its build writes the schematic
-# and the tile, so that a fault run can't end in a patch error that reads as
-# a miss
+# Every planted fault applies to a copy, and each build that a [[fault]]
+# entry gives it succeeds there, so that a fault run can't end in a patch or
+# build error that reads as a miss
 source tests/helpers.tcl
 
 namespace eval fault_patch_tests {
@@ -21,38 +21,65 @@ proc fault_patch_tests::apply {patch} {
     return [list $status $output $copy]
 }
 
+# The builds of the [[fault]] entries that name each patch, from both
+# sign-off configurations: dict of patch and its builds. A patch that no
+# entry names (a single fault that no row sees, signoff/pending) is built as
+# the sky130 entries are.
+proc fault_patch_tests::builds {} {
+    set builds [dict create]
+    foreach config [glob signoff/boosted_opamp_*.toml] {
+        set patch ""
+        foreach line [split [read_text $config] \n] {
+            if {[string trim $line] eq {[[fault]]}} { set patch "" }
+            if {[regexp {^patch\s*=\s*"([^"]+)"} $line -> path]} { set patch $path }
+            if {[regexp {^build\s*=\s*"([^"]+)"} $line -> build] && $patch ne ""} {
+                if {![dict exists $builds $patch] || $build ni [dict get $builds $patch]} {
+                    dict lappend builds $patch $build
+                }
+            }
+        }
+    }
+    return $builds
+}
+
 namespace eval fault_patch_tests {
 
 test fault_patches_apply_and_build {
     set patches [lsort [glob -nocomplain tests/faults/*.patch]]
     assert {[llength $patches] > 0} "tests/faults holds no patch"
+    set builds [fault_patch_tests::builds]
+    foreach patch [dict keys $builds] {
+        assert {$patch in $patches} "a \[\[fault\]\] entry names $patch, which is not in tests/faults"
+    }
     set problems {}
     foreach patch $patches {
         if {![string match "deliberate test bug*" [lindex [split [read_text $patch] \n] 0]]} {
             lappend problems "$patch does not begin by saying it is a deliberate test bug"
         }
-        lassign [fault_patch_tests::apply $patch] status output copy
-        if {$status != 0} {
-            lappend problems "$patch does not apply: $output"
-            continue
-        }
-        set result [run_crubs [file join $copy sizer] netlist [list --kit sky130 \
-            --sizes [file join $copy design sky130 boosted_opamp.sizes] \
-            --topology [file join $copy sizer boosted_opamp.topology] \
-            --out [file join $copy build boosted_opamp.spice]]]
-        if {[dict get $result status] != 0} {
-            lappend problems "$patch: the netlist command exited [dict get $result status]: [string trim [dict get $result stderr]]"
-        }
-        # the fault entries' make tile, on the leaf cells that make layout built
-        set built [file join $copy build layout sky130]
-        file mkdir $built
-        foreach leaf [glob build/layout/sky130/*.mag] {
-            if {[file tail $leaf] ne "boosted_opamp.mag"} { file copy $leaf $built }
-        }
-        if {[catch {exec make -C $copy --no-print-directory tile 2>@1} output]} {
-            lappend problems "$patch: make tile failed: $output"
-        } elseif {![file exists [file join $built boosted_opamp.mag]]} {
-            lappend problems "$patch: make tile wrote no boosted_opamp.mag"
+        set commands [expr {[dict exists $builds $patch] ? [dict get $builds $patch] : {{make schematic tile SIZED_KITS=sky130}}}]
+        foreach command $commands {
+            lassign [fault_patch_tests::apply $patch] status output copy
+            if {$status != 0} {
+                lappend problems "$patch does not apply: $output"
+                break
+            }
+            # the entries' make tile, on the leaf cells that make layout built
+            set built [file join $copy build layout sky130]
+            file mkdir $built
+            foreach leaf [glob build/layout/sky130/*.mag] {
+                if {[file tail $leaf] ne "boosted_opamp.mag"} { file copy $leaf $built }
+            }
+            if {[catch {exec bash -c "cd [file normalize $copy] && $command" 2>@1} output]} {
+                lappend problems "$patch: '$command' failed: $output"
+                continue
+            }
+            foreach {word path} {tile build/layout/sky130/boosted_opamp.mag
+                                 SIZED_KITS=sky130 build/schematic/sky130/boosted_opamp.spice
+                                 SIZED_KITS=sg13g2 build/schematic/sg13g2/boosted_opamp.spice} {
+                if {$word in $command && ![file exists [file join $copy $path]]} {
+                    lappend problems "$patch: '$command' wrote no $path"
+                }
+            }
         }
     }
     assert {[llength $problems] == 0} [join $problems \n]

@@ -18,16 +18,23 @@
 #                       ngspice with SIGNOFF_DIR (FOLDER) and SIGNOFF_CORNER
 #                       set, whose printed figures are added
 #     -corner NAME      for SIGNOFF_CORNER
+#     -spiceinit LINES  lines added to the run's .spiceinit (the kit's osdi)
 #   returns a dict name -> list of printed values, in printed order
 #
-#   crubs::bench::corner LIMITS_FILE NAME
+#   crubs::bench::corner LIMITS_FILE NAME ?RESCAP_NAMES?
 #     the corner's process, vdd, temp and ibias, and res and cap (nominal
-#     where the corner names none), from a locked limits file
+#     where the corner names none), from a locked limits file; res and cap
+#     must be one of RESCAP_NAMES, low and high by default (sky130)
 #   crubs::bench::sky130_models PROCESS ?RES CAP?
 #     the lines that load the kit's models at a process corner, with the
 #     resistor and capacitor corners as signoff loads them
 #   crubs::bench::corner_models CORNER
 #     the same for a corner that crubs::bench::corner returned
+#   crubs::bench::sg13g2_models PROCESS ?RES CAP?
+#     the lines that load SG13G2's hv MOS, resistor and MIM models at a
+#     corner, with res and cap as wcs, bcs or nominal
+#   crubs::bench::sg13g2_spiceinit
+#     the osdi lines that SG13G2's PSP models need in .spiceinit
 
 namespace eval crubs::bench {}
 
@@ -45,7 +52,7 @@ proc crubs::bench::read_file {path} {
 
 proc crubs::bench::run {deck folder args} {
     set options [dict create -cell "" -parameters {} -models {} -temperature "" \
-        -before {} -replace {} -may_fail {} -post "" -corner ""]
+        -before {} -replace {} -may_fail {} -post "" -corner "" -spiceinit {}]
     foreach {key value} $args {
         if {![dict exists $options $key]} { fail "bench run: unknown option $key" }
         dict set options $key $value
@@ -81,6 +88,7 @@ proc crubs::bench::run {deck folder args} {
     # one thread per ngspice run
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
+    foreach line ${-spiceinit} { puts $channel $line }
     close $channel
 
     set here [pwd]
@@ -130,7 +138,7 @@ proc crubs::bench::figures {text} {
 }
 
 # A corner of a locked limits file: dict name process vdd temp ibias
-proc crubs::bench::corner {limits name} {
+proc crubs::bench::corner {limits name {rescap_names {low high}}} {
     set text [read_file $limits]
     set found {}
     set inside 0
@@ -167,8 +175,8 @@ proc crubs::bench::corner {limits name} {
             }
             foreach key {res cap} {
                 if {![dict exists $corner $key]} { dict set corner $key nominal }
-                if {[dict get $corner $key] ni {nominal low high}} {
-                    fail "$limits: corner $name: $key '[dict get $corner $key]' is not low or high"
+                if {[dict get $corner $key] ni [list nominal {*}$rescap_names]} {
+                    fail "$limits: corner $name: $key '[dict get $corner $key]' is not [join $rescap_names { or }]"
                 }
             }
             return $corner
@@ -207,6 +215,38 @@ proc crubs::bench::sky130_models {process {res nominal} {cap nominal}} {
 
 proc crubs::bench::corner_models {corner} {
     return [sky130_models [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
+}
+
+# The same lines as signoff loads for SG13G2, less the libraries that the
+# op-amp does not use (lv MOS, HBT, diodes and the bond pad)
+proc crubs::bench::sg13g2_models {process {res nominal} {cap nominal}} {
+    if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+    set directory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    foreach {what value} [list process $process res $res cap $cap] {
+        if {![regexp {^\w+$} $value]} { fail "SG13G2 models: $what '$value' is not a corner name" }
+    }
+    set lines {}
+    foreach {file section} [list cornerMOShv.lib mos_$process \
+            cornerRES.lib res_[expr {$res eq "nominal" ? "typ" : $res}] \
+            cornerCAP.lib cap_[expr {$cap eq "nominal" ? "typ" : $cap}]] {
+        set library [file join $directory $file]
+        if {![regexp -nocase -line "^\\.lib\\s+$section\\s*\$" [read_file $library]]} {
+            fail "$library: no section $section"
+        }
+        lappend lines ".lib $library $section"
+    }
+    return $lines
+}
+
+proc crubs::bench::sg13g2_spiceinit {} {
+    if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+    set lines {}
+    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $name.osdi]
+        if {![file readable $path]} { fail "$path: not found" }
+        lappend lines "osdi $path"
+    }
+    return $lines
 }
 
 # Entry point of a probe script: runs MAIN on the arguments; a refusal of a

@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
-# Loop gain of the M4 and M8 booster loops on a probed copy of the sky130 schematic (Tian's method)
-# Run from the project root; the corners default to tt and ff_cold_high.
+# Loop gain of the M4 and M8 booster loops on a probed copy of the schematic (Tian's method)
+# Run from the project root as: tclsh benches/probes/booster_loop.tcl ?--kit sg13g2? ?CORNER ...?
+# The kit defaults to sky130 and the corners to tt and ff_cold_high.
 package require Tcl 8.6
 package require md5
 
 source [file join [file dirname [file normalize [info script]]] .. .. tools bench.tcl]
+source [file join [file dirname [file normalize [info script]]] .. seeded.tcl]
 
 namespace eval crubs::probe {
     variable pi [expr {acos(-1.0)}]
@@ -22,6 +24,16 @@ namespace eval crubs::probe {
     variable folder build/probes/booster_loop
     variable corners {tt ff_cold_high}
     variable sweep {dec 50 1e-6 1e10}
+
+    # SG13G2 loads PSP through osdi and finds the ac bench's operating point
+    # only after a seed run (benches/seeded.tcl), so its runs take both
+    variable kit sky130
+    variable kits {
+        sky130 {schematic design/sky130/boosted_opamp.spice limits signoff/boosted_opamp_sky130.limits.toml
+            report doc/sizing_sky130.md folder build/probes/booster_loop rescap {low high} seeded 0}
+        sg13g2 {schematic design/sg13g2/boosted_opamp.spice limits signoff/boosted_opamp_sg13g2.limits.toml
+            report doc/sizing_sg13g2.md folder build/probes/booster_loop_sg13g2 rescap {wcs bcs} seeded 1}
+    }
 }
 
 proc crubs::probe::fail {message} {
@@ -245,14 +257,68 @@ proc crubs::probe::sizing_lines {report corner names} {
 
 # Kit run
 
+proc crubs::probe::use_kit {name} {
+    variable kits
+    variable kit
+    variable schematic
+    variable limits
+    variable report
+    variable folder
+    if {![dict exists $kits $name]} { fail "no kit '$name' (kits: [join [dict keys $kits] {, }])" }
+    set kit $name
+    foreach key {schematic limits report folder} { set $key [dict get $kits $name $key] }
+}
+
+# The seed of the bench's "* seed:" lines, then op, on the schematic itself,
+# where Newton converges and on the probed copy it did not: every node
+# voltage that it prints, less the device models' inner nodes, as a .nodeset
+# file in the run's folder. The probe nodes get none, because their 0 V
+# sources set them and ngspice reads "probe" in a .nodeset as its own keyword.
+proc crubs::probe::seed_nodeset {text run_folder control arguments} {
+    variable bench
+    variable schematic
+    set commands [regexp -all -inline -line {^\*\s*seed:\s*(.*)$} $text]
+    set commands [lmap {line command} $commands { string trim $command }]
+    if {[llength $commands] == 0} { fail "$bench: no '* seed:' line to seed the operating point with" }
+    set seed_control [join [list .control {*}$commands op "print all" .endc] \n]
+    set seed_folder [file join $run_folder seed]
+    crubs::bench::run $bench $seed_folder {*}$arguments -cell $schematic \
+        -replace [dict create $control $seed_control]
+
+    set log [file join $seed_folder run.log]
+    set log_text [crubs::bench::read_file $log]
+    stepped_check $log $log_text
+    if {[catch {seeded::parse_point $log $log_text} point]} { fail $point }
+    set nodeset ".nodeset"
+    dict for {node value} $point {
+        if {[string first # $node] < 0} { append nodeset "\n+ v($node)=$value" }
+    }
+    set path [file normalize [file join $run_folder nodeset.spice]]
+    set channel [open $path w]
+    puts $channel "* written by benches/probes/booster_loop.tcl from seed/run.log\n$nodeset"
+    close $channel
+    return $path
+}
+
+# A seeded run must find its point by Newton or gmin stepping: ngspice's
+# transient operating point leaves the servo's 1 F capacitor unsettled and
+# the amplifier off its point (signoff/pending, crubs:bench:sg13g2_operating_point)
+proc crubs::probe::stepped_check {log text} {
+    if {[regexp -line {^Note: Transient op started} $text]} {
+        fail "$log: ngspice found the operating point only by its transient operating point"
+    }
+}
+
 proc crubs::probe::run_corner {corner_name copy} {
     variable limits
     variable bench
     variable folder
     variable loops
     variable sweep
+    variable kits
+    variable kit
 
-    set corner [crubs::bench::corner $limits $corner_name]
+    set corner [crubs::bench::corner $limits $corner_name [dict get $kits $kit rescap]]
 
     # the ac bench with no drive of its own and the probe's injections in
     # place of its measures
@@ -264,11 +330,25 @@ proc crubs::probe::run_corner {corner_name copy} {
 
     set run_folder [file join $folder $corner_name]
     file delete -force $run_folder
-    crubs::bench::run $bench $run_folder -cell $copy \
+    set arguments [list -cell $copy \
         -parameters [dict create vdd [dict get $corner vdd] ibias [dict get $corner ibias]] \
-        -temperature [dict get $corner temp] \
-        -models [crubs::bench::corner_models $corner] \
-        -replace $replace
+        -temperature [dict get $corner temp]]
+    if {$kit eq "sky130"} {
+        lappend arguments -models [crubs::bench::corner_models $corner]
+    } else {
+        lappend arguments -models [crubs::bench::sg13g2_models \
+            [dict get $corner process] [dict get $corner res] [dict get $corner cap]] \
+            -spiceinit [crubs::bench::sg13g2_spiceinit]
+    }
+    if {[dict get $kits $kit seeded]} {
+        set nodeset [seed_nodeset $text $run_folder $control $arguments]
+        lappend arguments -before [list ".include $nodeset"]
+    }
+    crubs::bench::run $bench $run_folder {*}$arguments -replace $replace
+    if {[dict get $kits $kit seeded]} {
+        set log [file join $run_folder run.log]
+        stepped_check $log [crubs::bench::read_file $log]
+    }
 
     set figures [dict create]
     foreach name [dict keys $loops] {
@@ -315,6 +395,11 @@ proc crubs::probe::main {arguments} {
     variable corners
     variable report
 
+    if {[lindex $arguments 0] eq "--kit"} {
+        if {[llength $arguments] < 2} { fail "--kit needs a kit name" }
+        use_kit [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
     if {[llength $arguments] > 0} { set corners $arguments }
     file mkdir $folder
     set copy [file join $folder boosted_opamp_probed.spice]

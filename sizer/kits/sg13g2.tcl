@@ -73,10 +73,13 @@ device pmos {
 # stage at gm/ID 10 left M8 17 mV at ff_hot_high and stopped every count
 # (DR23); with the cascodes at 10 and 6, M10 at gm/ID 4 and L = 0.4 um and
 # both boosters at L = 2 um (which lifts node 1a for M1, whose booster is one
-# finger already) two units per Cc give 60.3 deg at ff_cold_high.
+# finger already) two units per Cc gave 60.3 deg at ff_cold_high. The mirror
+# at L = 4 um put its pole (DR11) at 14.9 MHz, on the unity-gain frequency;
+# at L = 2 um the same count gives 65.6 deg there (size run m1, against 63.3
+# deg at 3 um and 66.7 deg at 1.5 um), and the predicted offset is 0.611 mV.
 role input_pair   {device nmos gmid 15  length 2 multiple 4 finger_widths {2 5}}
 role cascode_n    {device nmos gmid 10  length 1 multiple 2 finger_widths {2 5}}
-role mirror       {device pmos gmid 5   length 4 multiple 2 finger_widths {2 5}}
+role mirror       {device pmos gmid 5   length 2 multiple 2 finger_widths {2 5}}
 role cascode_p    {device pmos gmid 6   length 1 multiple 2 finger_widths {2 5}}
 role booster_n    {device nmos gmid 4.5 length 2 multiple 1 finger_widths {2 5}}
 role booster_p    {device pmos gmid 4.5 length 2 multiple 1 finger_widths {2 5}}
@@ -103,10 +106,11 @@ capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26
 wiring_allowance {n1 50 n2 30 n3 50 n4 50 out 100}
 
 # The tool's phase margin minus the schematic's where the two differ most,
-# from the first SG13G2 schematic run: the sizes that these roles gave with
-# sky130's 5.0 deg, written to a schematic and run through the ac bench at
-# every corner, of which four found their operating point (signoff/pending)
-phase_margin_error 6.7 {signoff sim signoff/boosted_opamp_sg13g2.toml ac --schematic on the sizes of these roles sized with 5.0 deg (build/study/sg13g2/sch2), ff_hot_high: 60.8 deg from the tool, 54.1 deg on the schematic; tt, ff_cold_high and fs_cold_low found no operating point}
+# from the first SG13G2 schematic run of these roles: the sizes that they
+# gave, written to a schematic and run through the seeded ac bench at every
+# corner. The run before it, on the mirror at L = 4 um, differed by 6.7 deg
+# (60.8 against 54.1 at ff_hot_high, build/study/sg13g2/sch2).
+phase_margin_error 2.1 {signoff sim of the ac bench --schematic on the sizes of these roles (build/study/sg13g2/m1), ff_cold_high: 65.6 deg from the tool, 63.54 deg on the schematic}
 
 sweep vgs {0 2.7 0.025}
 sweep vds {0.025 1.0 0.025} {1.1 3.6 0.1}

@@ -25,12 +25,12 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds the sky130 layouts from their scripts into build/layout/sky130, characterises sky130 if its tables are missing, sizes the default op-amp into build/sizing/sky130 and prints the summary of its report, then signoff/pending |
+| `make` | the main job: builds the sky130 layouts from their scripts into build/layout/sky130, characterises each kit whose tables are missing, sizes the default op-amp into build/sizing/KIT and prints the summary of each report, then signoff/pending |
 | `make test` | what CI runs: the layouts, the sizing (with the tables first), the schematic, our own tests, then `signoff run` whole on both configurations |
 | `make layout` | only the sky130 layouts: the leaf cells, then the op-amp's tile and its floorplan picture, into build/layout/sky130 |
 | `make tables` | the gm/ID tables of sky130 and SG13G2 at every locked corner, into build/tables/KIT (`JOBS=N` ngspice runs at once) |
-| `make sizing` | only the sizing of the default op-amp (spec/boosted_opamp.spec) on each sized kit, characterising first if no finished characterise run is in build/; that is sky130 alone until the SG13G2 sizing meets the specification (signoff/pending, crubs:sizer:sg13g2), and `make sizing SIZED_KITS=sg13g2` runs it |
-| `make schematic` | only the transistor-level schematic, written into build/schematic/sky130 from the committed sizes file and the topology table, without the sizer |
+| `make sizing` | only the sizing of the default op-amp (spec/boosted_opamp.spec) on sky130 and SG13G2, characterising a kit first if no finished characterise run of it is in build/ (`SIZED_KITS=sg13g2` for one kit) |
+| `make schematic` | only the transistor-level schematics, written into build/schematic/KIT from each kit's committed sizes file and the topology table, without the sizer (`SIZED_KITS=sg13g2` for one kit) |
 | `make lock` | copies the locked limits into signoff/ after the lock changes (for a developer, never run by CI) |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in signoff/pending, which is how both configurations end today. `make test` fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR, or when one of our own tests fails that is not a listed miss in tests/misses.txt.
@@ -99,30 +99,32 @@ The tool predicts with the node equations of the whole signal path, every device
 
 | Output | Contents |
 |---|---|
-| design/sky130/boosted_opamp.sizes | every device's role, model, finger width, fingers, length and current, and each capacitor's role, units and side |
-| doc/sizing_sky130.md | the report: open loop per corner, compensation, booster loops, slew, headroom per device and corner, fault predictions, linear settling, offset, current, area and the devices |
-| sizer/model/small_signal.sp | the small-signal netlist, one `.lib` section per corner |
-| design/sky130/boosted_opamp.window | the start-up window per corner, which the startup bench's post script reads |
+| design/K/boosted_opamp.sizes | every device's role, model, finger width, fingers, length and current, and each capacitor's role, units and side |
+| doc/sizing_K.md | the report: open loop per corner, compensation, booster loops, slew, headroom per device and corner, fault predictions, linear settling, offset, current, area and the devices |
+| sizer/model/small_signal.sp (sky130), sizer/model/sg13g2/small_signal.sp | the small-signal netlist, one `.lib` section per corner |
+| design/K/boosted_opamp.window | the start-up window per corner, which the startup bench's post script reads |
 
-All four are written into build/sizing/sky130/ by `make sizing`, and the committed copies are those files. The sky130 configuration's `[[rebuilt]]` entries have `signoff` hold them equal, so after a change to the tool or the specification, run `make sizing` and copy the four files back.
+All four are written into build/sizing/K/ by `make sizing`, and the committed copies are those files. Each configuration's `[[rebuilt]]` entries have `signoff` hold them equal, so after a change to the tool, a kit file or the specification, run `make sizing` and copy the four files of each kit back.
+
+On SG13G2 the tool takes two units of cap_cmim (26 µm square, 1.018 pF) per Cc, 2.036 pF: four units need 250 µA of M9 for the linear step where the budget leaves 190 µA. The kit file's roles were chosen by size runs of the default specification (build/study/sg13g2). With the PMOS mirror at L = 4 µm its pole (DR11) lay at 14.9 MHz, on the unity-gain frequency, and the schematic reached only 53.4° at ff_cold_high; at L = 2 µm the tool predicts 65.6° there and the schematic gives 63.5°. The kit's measured phase-margin error, 2.1°, comes from that schematic run, and `make sizing` with it writes the same sizes.
 
 ## Schematic and benches
 
-design/sky130/boosted_opamp.spice is the transistor-level schematic of the sky130 op-amp. It is generated: `make schematic` writes it into build/schematic/sky130 from the committed sizes file and the topology table sizer/boosted_opamp.topology, which names every port, net, transistor and capacitor with its role and terminals. The small-signal netlist and the tool's model are written from the same table, so the three can't differ in a connection. Every finger is its own instance (X<device>_<n>, nf = 1, with the diffusion strips of the tables), parallel fingers are repeated instances and never `m=`, and the capacitors are cap_mim_m3_1 units. The MIM's top plate is the capacitor's first terminal in the table, and each Cc has its bottom plate, which couples to the substrate, on the output. `make schematic` writes the leaf cells' schematics into build/schematic/sky130/cells from the same table (see Layout). The sky130 configuration's `[[rebuilt]]` entries hold the committed copies equal to the built ones, so after `make sizing` changes a size, run `make schematic` and copy the files back. tests/test_schematic.tcl holds the written instances to the sizes file and the table, and checks the writer's refusals and those of the table's cell and place lines.
+design/sky130/boosted_opamp.spice and design/sg13g2/boosted_opamp.spice are the transistor-level schematics of the op-amp on each kit. Each is generated: `make schematic` writes it into build/schematic/KIT from the kit's committed sizes file and the topology table sizer/boosted_opamp.topology, which names every port, net, transistor and capacitor with its role and terminals. The small-signal netlist and the tool's model are written from the same table, so the three can't differ in a connection. Every finger is its own instance (X<device>_<n>, nf = 1 on sky130 with the diffusion strips of the tables, ng = 1 on SG13G2), parallel fingers are repeated instances and never `m=`, and the capacitors are cap_mim_m3_1 units on sky130 and cap_cmim units on SG13G2. The MIM's top plate is the capacitor's first terminal in the table, and each Cc has its bottom plate, which couples to the substrate, on the output. `make schematic` writes the leaf cells' schematics into build/schematic/KIT/cells from the same table (see Layout). Each configuration's `[[rebuilt]]` entries hold the committed copies equal to the built ones, so after `make sizing` changes a size, run `make schematic` and copy the files back. tests/test_schematic.tcl holds the written instances to the sizes file and the table, and checks the writer's refusals and those of the table's cell and place lines.
 
-The benches in benches/ are ngspice decks that `signoff` runs on `boosted_opamp` at every corner of the locked limits (`signoff sim signoff/boosted_opamp_sky130.toml BENCH`, `--corner C` for one):
+The benches in benches/ are ngspice decks that `signoff` runs on `boosted_opamp` at every corner of the locked limits, the same five for both kits (`signoff sim signoff/boosted_opamp_KIT.toml BENCH`, `--corner C` for one, `--schematic` on SG13G2 until its layout exists):
 
 | Bench | Set-up | Prints |
 |---|---|---|
-| ac.sp | open loop, servo of 1 GOhm and 1 F from out to inn, drive on inn through the 1 F, inp at AC ground | `gain_db` at 1 uHz, `ugf_mhz`, `pm_deg` of v(out)/(v(inp) - v(inn)) |
+| ac.sp | open loop, servo of 1 GOhm and 1 F from out to inn, drive on inn through the 1 F, inp at AC ground; run by benches/seeded.tcl after a seed run with the servo closed hard, whose node voltages are the deck's .nodeset | `gain_db` at 1 uHz, `ugf_mhz`, `pm_deg` of v(out)/(v(inp) - v(inn)) |
 | step.sp | follower, 100 mV up at 200 ns and down at 1200 ns, 1 ns edges, each edge judged in its own window | `settle_ns` (1 %) and `overshoot_pct` per edge, `follower_error_mv` |
 | op.sp | follower at VDD/2 | `idd_ua` with the reference, the VDS of M1, M2, M4, M5, M6 and M8 |
 | mc.sp | follower at VDD/2, one mismatch sample per run | `offset_mv` |
-| startup.sp | VDD, reference and input ramp in 1 us and then in 100 us, 20 ns step cap | the protected node voltages 5 us after each ramp; its post script benches/startup_window.tcl prints `startup_ok` against design/sky130/boosted_opamp.window |
+| startup.sp | VDD, reference and input ramp in 1 us and then in 100 us, 20 ns step cap | the protected node voltages 5 us after each ramp; its post script benches/startup_window.tcl prints `startup_ok` against design/KIT/boosted_opamp.window |
 
-tests/test_benches.tcl runs the same decks on the macromodels of tests/cases/macromodels (single pole, two poles, a 150 dB plateau, a follower that rings, a bistable model, a common-mode feedforward term) and compares each figure with its hand calculation. tools/bench.tcl assembles a bench as `signoff` does and runs it with plain ngspice, for those tests and for the probes in benches/probes/: the booster-loop probe (booster_loop.tcl), the follower's loop gain against the ac bench (follower_loop.tcl), M10's current on each edge against the sizing's slew line (slew_current.tcl) and the runs with each booster output started at a rail (rail_start.tcl). The probes write into build/probes/, and CI does not run them. The figures of every run are in doc/schematic_sky130.md.
+tests/test_benches.tcl runs the same decks on the macromodels of tests/cases/macromodels (single pole, two poles, a 150 dB plateau, a follower that rings, a bistable model, a common-mode feedforward term) and compares each figure with its hand calculation. tools/bench.tcl assembles a bench as `signoff` does and runs it with plain ngspice, for those tests and for the probes in benches/probes/: the booster-loop probe (booster_loop.tcl), the follower's loop gain against the ac bench (follower_loop.tcl), M10's current on each edge against the sizing's slew line (slew_current.tcl) and the runs with each booster output started at a rail (rail_start.tcl). The probes write into build/probes/, and CI does not run them; the booster-loop probe takes `--kit sg13g2`. The figures of every run are in doc/schematic_sky130.md and doc/schematic_sg13g2.md. tests/test_seeded.tcl runs the seeded ac bench on the two-pole and plateau macromodels against their hand figures and the plain deck, and checks its refusals.
 
-The three planted faults are patches in tests/faults/, each a `[[fault]]` of the sky130 configuration that `signoff` applies to a copy: Cc halved (phase margin), MGB2's gate tied to MGB1's with its shifter diode lifted (DC gain) and every Cgb removed (settling). Each patches what the schematic is written from, the committed sizes file or the topology table, and its build is `make schematic`, never the sizer, which would size around the fault (DR26). tests/test_fault_patches.tcl applies every patch to a copy and writes its schematic there, so that a patch gone stale fails the own tests and can't pass for a fault that no row sees.
+The three planted faults are patches in tests/faults/, each a `[[fault]]` of both configurations that `signoff` applies to a copy: Cc halved (phase margin), MGB2's gate tied to MGB1's with its shifter diode lifted (DC gain, and our own boosted_gain) and every Cgb removed (settling). Each patches what the schematic is written from, a kit's committed sizes file or the topology table, and its build writes that kit's views alone (`make schematic tile SIZED_KITS=sky130`, `make schematic SIZED_KITS=sg13g2`), never the sizer, which would size around the fault (DR26). The tied booster is one patch of the shared table for both kits; Cc halved and Cgb removed have a patch per kit (sg13g2_*.patch). tests/test_fault_patches.tcl applies every patch to a copy and runs each build that an entry gives it there, so that a patch gone stale fails the own tests and can't pass for a fault that no row sees.
 
 ## Layout
 
@@ -154,8 +156,8 @@ layout/sky130/tile.tcl places the leaf cells in two rows on one routing channel,
 | layout/K/ | leaf-cell and tile scripts and their layouts per kit |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | spec/ | the specification that the size command reads |
-| sizer/ | the sizing tool, with the topology table, its kit files in sizer/kits/ and the generated small-signal netlist in sizer/model/ |
-| benches/ | the ngspice benches, the startup bench's post script and the probes |
+| sizer/ | the sizing tool, with the topology table, its kit files in sizer/kits/, the generated small-signal netlists in sizer/model/ (SG13G2's in sizer/model/sg13g2/) and the shifter leakage decks |
+| benches/ | the ngspice benches, the seeded run of the ac bench, the startup bench's post script and the probes |
 | tools/ | our own netlist checks, the common-centroid and wiring checks, the floorplan renderer and the bench runner |
 | tests/ | our own tests (`tclsh tests/run.tcl`), test inputs we wrote in tests/cases/, inputs taken from elsewhere in tests/fixtures/, planted bugs in tests/planted/ |
 | doc/ | the design review table, the sizing report, the schematic and layout results with the floorplan picture, and the design notes |

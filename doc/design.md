@@ -54,6 +54,19 @@ The leakage onto s1 is at most 0.43 nA, which is 2.2 × 10⁻⁴ of Is. Onto s3 
 
 With the shifter, that current only changes the diode's current, so VGS(diode) moves by about ln(1 + I_leak/Is) / (gm/ID). At the hot corners Is is 1.8 µA (ss_hot_low) and 2.2 µA (ff_hot_high), and the tool's look-up puts MLS1 at gm/ID 15.3 and 15.8 S/A and MLS3 at 14.8 and 14.6 S/A there (for MLS1 at ss_hot_low, `tclsh sizer/crubs.tcl lookup --kit sky130 --device nmos --width 5 --corner ss_hot_low --length 1 --vds 0.862 --vsb 0.892 --id 1.2e-7`, at the sizing run's operating point). The step then moves by at most 16 µV on s1 and 1.5 µV on s3. With the battery, the same 0.43 nA would discharge a 1 pF Cb at I_leak/Cb = 0.43 V/ms, which is 430 V over one second. In practice the gate leaves a 100 mV window in about 0.23 ms and runs to wherever the junctions balance, because nothing else sets that node.
 
+### Leakage at 125 °C on SG13G2
+
+On SG13G2 the same deck is sizer/model/shifter_leakage_sg13g2.sp, run at 125 °C on cornerMOShv.lib, section mos_ss for ss_hot_low and mos_ff for ff_hot_high, from a folder whose .spiceinit loads the kit's OSDI files. Its node voltages come from the op bench on design/sg13g2/boosted_opamp.spice at those corners, through tools/bench.tcl: s1 at 1.773 / 2.239 V, s3 at 1.575 / 2.529 V and n3a at 2.192 / 3.060 V. The kit's subcircuits give every finger of ng = 1 the strip of a single-finger device (0.34 µm × W), so the schematic's own lines carry their junctions, and the deck writes them the same way. PSP's junction model JUNCAP2 splits each junction into its bottom, its edge along the isolation oxide and its edge along the gate. Most of a PMOS finger's current comes from the gate edge, which no layout shortens, so here the PMOS junctions dominate and the net current flows into both gate nodes. The test `shifter_leakage_sg13g2_matches_juncap` evaluates JUNCAP2's reverse-current equations from the kit's model cards and agrees with the deck to five digits; it holds them to 2 %. The body current that the deck also prints carries the weak avalanche of each off channel (16 % more than the junction for MLS1 and 45 % for MSP3 at ff_hot_high), which the real bias does not share, so the table gives the junction currents. The gmin of 1 fS changes nothing here, because ngspice puts no gmin across the junctions of an OSDI model.
+
+| Device | Junction | Reverse bias, ss_hot_low / ff_hot_high (V) | Current at 125 °C, ss_hot_low / ff_hot_high (pA) | Direction |
+|---|---|---|---|---|
+| MLS1 | n+ drain to substrate | 1.77 / 2.24 | 3.2 / 3.6 | out of s1 |
+| MSN1 | p+ drain to n-well on VDD | 0.93 / 1.36 | 24 / 38 | into s1 |
+| MLS3 | p+ drain to its n-well on n3a | 0.62 / 0.53 | 27 / 27 | into s3 |
+| MSP3 | n+ drain to substrate | 1.58 / 2.53 | 0.085 / 0.11 | out of s3 |
+
+The net leakage is 21 / 34 pA into s1, 1.1 × 10⁻⁵ / 1.7 × 10⁻⁵ of Is, and 27 pA into s3, 1.3 × 10⁻⁵ / 1.4 × 10⁻⁵ of Is, against sky130's 0.43 nA out of s1. With Is at 1.8 µA and 2.2 µA, the tool's look-up puts MLS1 at gm/ID 22.4 and 23.3 S/A and MLS3 at 12.1 and 11.9 S/A (for MLS1 at ss_hot_low, `tclsh sizer/crubs.tcl lookup --kit sg13g2 --device nmos --width 5 --corner ss_hot_low --length 1 --vds 0.754354 --vsb 1.00625 --id 1.2e-7`, at the sizing run's operating point). The step moves by at most 0.66 µV on s1 and 1.2 µV on s3, against sky130's 16 µV. One current is larger than all of these and is not leakage: at ff_hot_high MSP3, which carries 2.34 µA at VDS = 2.53 V in operation, adds 2.3 nA of weak avalanche, which raises MLS3's current by 0.1 % and moves its step by about 90 µV. The tables take the plain drain current, so the sizing does not carry it. The well junction of MLS3's own n-well, which the kit's subcircuit does not model, leaks onto n3a and not onto s3.
+
 ### Temperature
 
 The difference of the two gate-source voltages follows the process, not the temperature. Strong and weak inversion have different slopes, so the protected VDS grows with temperature (DR23). The pairs below share process, supply and reference current and differ only in temperature, from −40 °C to 125 °C. Voltages are magnitudes in V, protected voltages in mV, at VDD/2.

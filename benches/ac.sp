@@ -7,10 +7,13 @@
 * never enters one (DR22), and the gain is read on the plateau at 1 uHz (DR16).
 *
 * benches/seeded.tcl runs it after a seed run whose servo is closed hard by
-* the lines below; the seed's node voltages are the .nodeset of this deck's
-* own run, whose servo is unchanged.
+* the lines below, and whose transient fallback, where ngspice's DC solve
+* needs it, runs 2 ms in 1 us steps: a booster output that no loop holds
+* (the booster_tied fault) settles over milliseconds. The seed's node
+* voltages are the .nodeset of this deck's own run, whose servo is unchanged.
 * seed: alter Rservo 1
 * seed: alter Cservo 1e-12
+* seed: optran 1 1 1 1u 2m 0
 *
 * Prints gain_db, ugf_mhz and pm_deg. A response that never falls through
 * 0 dB leaves ugf_mhz and pm_deg without a number (may_fail).

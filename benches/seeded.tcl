@@ -2,22 +2,32 @@
 # Command of a seeded bench: tclsh benches/seeded.tcl DECK
 #
 # Runs DECK, a bench deck as signoff would run it, after a seed run that finds
-# its DC operating point the easy way. The seed run is the same deck with its
-# .control block replaced by the deck's "* seed:" lines, then op; every node
+# its DC operating point. The seed run is the same deck with its .control
+# block replaced by the deck's "* seed:" lines, if any, then op; every node
 # voltage of that point becomes a .nodeset of the measuring run, which is the
-# deck unchanged. ngspice's gmin and source stepping fail on the ac bench's
-# 1 GOhm servo at some SG13G2 corners, and its transient operating point then
-# holds inn near 0 V through the 1 F servo capacitor (signoff/pending row
-# crubs:bench:sg13g2_operating_point); the seed closes the servo hard, where
-# the plain Newton iteration converges.
+# deck unchanged, so that its own operating point is a Newton solution from
+# the seed's. ngspice's gmin and source stepping fail on the ac bench's 1 GOhm
+# servo at some SG13G2 corners, and its transient operating point then holds
+# inn near 0 V through the 1 F servo capacitor; the ac bench's seed lines
+# close the servo hard. Where the DC solve of the op, step and mc benches'
+# follower falls back to ngspice's transient operating point, that point can
+# be unsettled (378.3 uA at ff_cold_high on SG13G2, where a Newton solution
+# gives 364.4 uA), so every seed line of the benches lets the fallback run
+# 2 ms, over which even a booster output that no loop holds settles, and the
+# measuring run settles the point by Newton from the seed's.
 #
 # signoff runs it once per corner and sample with SIGNOFF_HEADER (models,
-# temperature, parameters), SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR (the
-# run's folder) set. It writes seed.sp, seed.log, nodeset.spice, run.sp and
-# run.log there and prints each of the deck's measures as "name = value". A
-# measure that finds nothing is left out, for the bench's may_fail. Bad input,
-# a seed that finds no operating point and any other ngspice error exit 1
-# with the reason, and print no figure.
+# temperature, parameters, the sample's seed), SIGNOFF_NETLIST (the cells)
+# and SIGNOFF_DIR (the run's folder) set. It writes seed.sp, seed.log,
+# nodeset.spice, run.sp and run.log there and prints each figure of the deck
+# (its meas and print names) as "name = value", as often and in the order
+# the measuring run prints it. A measure that finds nothing is left out, for
+# the bench's may_fail. A measuring run that still falls back to the
+# transient operating point is said on stderr, which signoff keeps in the
+# run's command log, and its figures are printed as a plain deck's would be.
+# A seed run that finds no operating point is said on stderr too, and the
+# deck then runs unseeded, as signoff would run it. Bad input and any ngspice
+# error of the measuring run exit 1 with the reason, and print no figure.
 package require Tcl 8.6
 
 namespace eval seeded {}
@@ -43,7 +53,8 @@ proc seeded::write_text {path text} {
 
 # DECK's text -> dict of title, body (the lines between the title and the
 # .control block), seed (the commands of the "* seed:" lines), control (the
-# .control block, .endc included) and measures (the names of its meas lines)
+# .control block, .endc included) and measures (the names of its meas lines
+# and of the plain vectors of its print lines)
 proc seeded::parse_deck {path text} {
     set lines [split $text \n]
     set title [lindex $lines 0]
@@ -82,6 +93,10 @@ proc seeded::parse_deck {path text} {
                     set state after
                 } elseif {[regexp -nocase {^meas(?:ure)?\s+\S+\s+(\S+)} $trimmed -> name]} {
                     lappend measures [string tolower $name]
+                } elseif {[regexp -nocase {^print\s+(.*)$} $trimmed -> names]} {
+                    foreach name $names {
+                        if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { lappend measures [string tolower $name] }
+                    }
                 }
             }
             after {
@@ -98,8 +113,8 @@ proc seeded::parse_deck {path text} {
     }
     if {$state eq "control"} { error "$path: the .control block has no .endc" }
     if {$control eq ""} { error "$path: no .control block" }
-    if {$seed eq ""} { error "$path: no '* seed:' line, so there is nothing to seed the operating point with" }
-    if {$measures eq ""} { error "$path: the .control block measures nothing" }
+    if {$measures eq ""} { error "$path: the .control block measures and prints nothing" }
+    set measures [lsort -unique $measures]
     return [dict create title $title body [join $body \n] seed $seed \
         control [join $control \n] measures $measures]
 }
@@ -135,19 +150,15 @@ proc seeded::log_errors {text} {
     return $errors
 }
 
-# the deck's measures printed in LOG -> list of "name value" pairs, in the
-# deck's order
+# the deck's figures printed in LOG -> list of "name value" pairs, every one
+# in the order printed
 proc seeded::figures {measures text} {
-    set found [dict create]
+    set pairs {}
     foreach line [split $text \n] {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)} $line -> name value]} continue
         set name [string tolower $name]
         if {$name ni $measures || ![string is double -strict $value]} continue
-        dict set found $name $value
-    }
-    set pairs {}
-    foreach name $measures {
-        if {[dict exists $found $name]} { lappend pairs $name [dict get $found $name] }
+        lappend pairs $name $value
     }
     return $pairs
 }
@@ -194,17 +205,26 @@ proc seeded::run {deck_path} {
     set deck [parse_deck $deck_path [read_text $deck_path]]
     set includes ".include [file normalize $env(SIGNOFF_HEADER)]\n.include [file normalize $env(SIGNOFF_NETLIST)]"
 
-    # seed: the deck's circuit with the seed commands, then op
-    set seed_log [run_deck $folder seed "the seed run" [list "[dict get $deck title] (seed)" $includes \
-        [dict get $deck body] .control {*}[dict get $deck seed] op "print all" .endc .end ""]]
-    set point [parse_point [file join $folder seed.log] $seed_log]
-
-    # measuring run: the deck unchanged, every node set to the seed's value
-    set nodeset ".nodeset"
-    dict for {node value} $point { append nodeset "\n+ v($node)=$value" }
-    write_text [file join $folder nodeset.spice] "* written by benches/seeded.tcl from seed.log\n$nodeset\n"
+    # seed: the deck's circuit with the seed commands, then op; where it finds
+    # no point the deck runs unseeded, as signoff would run it
+    if {[catch {
+        set seed_log [run_deck $folder seed "the seed run" [list "[dict get $deck title] (seed)" $includes \
+            [dict get $deck body] .control {*}[dict get $deck seed] op "print all" .endc .end ""]]
+        set point [parse_point [file join $folder seed.log] $seed_log]
+    } message]} {
+        puts stderr "seeded: $message; the deck runs unseeded"
+        write_text [file join $folder nodeset.spice] "* written by benches/seeded.tcl: the seed run found no point, so no node is set\n"
+    } else {
+        # measuring run: the deck unchanged, every node set to the seed's value
+        set nodeset ".nodeset"
+        dict for {node value} $point { append nodeset "\n+ v($node)=$value" }
+        write_text [file join $folder nodeset.spice] "* written by benches/seeded.tcl from seed.log\n$nodeset\n"
+    }
     set run_log [run_deck $folder run "the measuring run" [list [dict get $deck title] $includes \
         ".include nodeset.spice" [dict get $deck body] [dict get $deck control] .end ""]]
+    if {[regexp -line {^Note: Transient op started} $run_log]} {
+        puts stderr "seeded: the measuring run (run.sp in $folder) found its operating point only through ngspice's transient fallback, even from the seed's, so a node may be unsettled"
+    }
     return [figures [dict get $deck measures] $run_log]
 }
 

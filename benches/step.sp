@@ -12,6 +12,13 @@
 *
 * Prints settle_ns and overshoot_pct once per edge, rising edge first, and
 * follower_error_mv before the first edge.
+*
+* benches/seeded.tcl runs it after a seed run of the same follower whose
+* transient fallback, where ngspice's DC solve needs it, runs 2 ms in 1 us
+* steps in place of ngspice's 10 us in 100 ns steps, which left the SG13G2
+* follower unsettled or failed in some mismatch samples; the seed's node
+* voltages are the .nodeset of this deck's own run.
+* seed: optran 1 1 1 1u 2m 0
 
 Vsupply vdd 0 {vdd}
 Ireference vdd ibias {ibias}

@@ -38,7 +38,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - Tying MGB2's gate to a fixed bias line cuts M4 off, the output sits at VSS and the ac bench has no crossing, which is a crash and not a catch.
      - high
      - Tie MGB2's gate to MGB1's gate and lift MGB2's shifter diode off node 1, so the gain falls by about 35 dB with the operating point held.
-     - `signoff sim` of the ac bench on the patched copy at every corner, then the `booster_tied` `[[fault]]` (tests/faults/booster_tied.patch, now a patch of the topology table), caught by the faults check on the gain row at ss_cold_low and sf_cold_low in the sign-off run. No run is void. Where the operating point collapses the bench prints a gain near −130 dB and lists no crossing.
+     - `signoff sim` of the ac bench on the patched copy at every corner, then the `booster_tied` `[[fault]]` (tests/faults/booster_tied.patch, now a patch of the topology table), caught by the faults check on the gain row at ss_cold_low and sf_cold_low in the sign-off run, and at ss_cold_low alone since the ac bench seeds its operating point (sf_cold_low then holds at 126.7 dB). No run is void. Where the operating point collapses the bench prints a gain near −130 dB and lists no crossing.
    * - DR6
      - With body effect on the shifter diode the protected VDS is only about 0.21 V, leaving 20 mV above VDSAT for M1 and M6.
      - high
@@ -48,7 +48,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - A follower hides a booster stuck at a rail, because the output error stays near 0.3 mV with 35 dB of gain lost.
      - medium
      - The startup bench also checks every protected VDS and booster output against the sizing report's window 5 µs after the ramp. Those nets are labelled in the top cell.
-     - The bistable macromodel tests/cases/macromodels/bistable.spice, on which the startup bench reports `startup_ok` = 0 in its wrong state and 1 in its right one (tests/test_benches.tcl), the window tests of benches/startup_window.tcl, and benches/probes/rail_start.tcl, which starts each booster output at each rail by `.ic` at tt, ss_cold_low and ff_hot_high. On the schematic of this change every run ends in the right state, with every node within 2 mV of the state after the 1 µs ramp. The first schematic of the earlier sizes showed a limit cycle after some ramps, which MD7 (a start-up diode across M7, kept in these sizes) removed. The bench now also reads the output over the microsecond before its reading.
+     - The bistable macromodel tests/cases/macromodels/bistable.spice, on which the startup bench reports `startup_ok` = 0 in its wrong state and 1 in its right one (tests/test_benches.tcl), the window tests of benches/startup_window.tcl, and benches/probes/rail_start.tcl, which starts each booster output at each rail by `.ic` at tt, ss_cold_low and ff_hot_high. On the schematic of this change every run ends in the right state, with every node within 2 mV of the state after the 1 µs ramp. The first schematic of the earlier sizes showed a limit cycle after some ramps, which MD7 (a start-up diode across M7, kept in these sizes) removed. The bench now also reads the output over the microsecond before its reading. On SG13G2 the schematic with MD7 at two fingers stayed in a limit cycle of about 4 MHz after the 1 µs ramp at ss_cold_low and fs_cold_low under the bench's 20 ns step cap, and with one finger or none it cycled under a 2 ns cap too; the SG13G2 kit file gives MD7 three fingers (startup_size), with which every corner reaches its state after both ramps at either cap and after each booster output is started at each rail (64 runs at tt, ss_cold_low, fs_cold_low and ff_hot_high, by hand on copies of the schematic, since rail_start.tcl is written for sky130), MD7 stays at least 194 mV under its threshold in operation, and the phase margin moves by at most 0.06°. `kits_startup_size_reaches_the_sizes` in tests/test_kits.tcl holds the sizes files to it.
    * - DR8
      - With only sky130 built, a missing SG13G2 configuration ends in SIGNOFF ERROR and its spec rows in SIGNOFF FAIL.
      - high
@@ -73,7 +73,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The 100 µs start-up ramp with a 1 ns step takes about 25 minutes per kit.
      - medium
      - Cap the step at 20 ns and run the short form at tt and the two extreme corners.
-     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the sign-off run of the schematic change took 34 s for its spec check and 135 s for its faults check on 8 cores. The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README (CI time): 1893 s for `make test` on two cores, within the hour.
+     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the sign-off run of the schematic change took 34 s for its spec check and 135 s for its faults check on 8 cores. The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README (CI time): 1893 s for `make test` on two cores, within the hour. With SG13G2 sized and judged, a clean clone took 3251 s for `make test` on two cores before the follower benches were seeded, so the three caught single faults of sky130 (cc2_halved, cgb2_removed, cgb4_removed) now carry `release = true`; the specification's faults still run on every landing.
    * - DR13
      - The per-size sky130 models are micro-binned and refuse off-bin sizes.
      - low
@@ -93,7 +93,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The dominant pole lies below 1 Hz, so a gain read at 1 Hz is not the DC gain, and with MGB2 tied the gain stays above 100 dB where the operating point holds.
      - high
      - Read `gain_db` on the plateau at 1 µHz. Keep the `booster_tied` fault as the specification names it, record per corner whether the operating point holds, and list it where the gain row does not fail. The design is not made weaker.
-     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault runs on the schematic at all seven corners in the sign-off run. The operating point holds at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low with 125.6 dB to 132.2 dB, where the gain row does not fail and the phase margin falls under 55° at four of them (row crubs:fault:booster_tied). It collapses at ss_cold_low and sf_cold_low, where the gain row fails. On the layout the fault leaves 125.6 dB to 132.2 dB where the operating point holds and collapses at the same two corners, so the gain row sees it there alone. Our own row `boosted_gain` sees it at all seven corners. Its minimum of 137 dB lies 4.7 dB under the least extracted gain of the working op-amp (141.7 dB at ss_hot_low; 141.7 to 156.0 dB over the corners) and 4.8 dB over the highest gain that one lost booster leaves (132.2 dB, booster_tied on the layout at ff_cold_high, and MGB1 or MGB2 lost on the schematic at the same corner in the lost-booster probe of build/study/lost_booster, which ran with signoff's simulator start-up). The extracted gain equals the schematic's to 0.1 dB at every corner, so wiring does not move it. The floor holds for the simulator start-up that signoff's runs use: with that of tools/bench.tcl, which lacks ngbehavior=hsa, the same probe read the working op-amp at 137.45 dB at ff_hot_high, only 0.45 dB over it (row crubs:sizer:simulator_start_up). The `booster_tied` and `booster_tied_boosted_gain` entries both catch the fault in the sign-off run of the tile change. On SG13G2 the same minimum of 137 dB lies 17.2 dB under the least gain of the schematic (154.2 dB at ss_hot_low; 154.2 to 158.9 dB over the corners) and 18.5 dB over the highest gain that the tied booster leaves (118.5 dB at ff_hot_high, the fault's run in the SG13G2 sign-off run), so one floor serves both kits until the SG13G2 layout sets it again from extracted figures. There the tied booster leaves 113.5 dB to 118.5 dB at five corners and fails the gain row at ff_cold_high and sf_cold_low, where MGB2's output runs to a rail and turns M4 off; `boosted_gain` fails at all seven.
+     - The ac bench reads `gain_db` at 1 µHz, and the plateau case (150 dB, dominant pole at 0.05 Hz) fails a gain read at the source (76 dB) or at 1 Hz (124 dB) in tests/test_benches.tcl. The `booster_tied` fault runs on the schematic at all seven corners in the sign-off run. The operating point holds at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low with 125.6 dB to 132.2 dB, where the gain row does not fail and the phase margin falls under 55° at four of them (row crubs:fault:booster_tied). It collapses at ss_cold_low and sf_cold_low, where the gain row fails. On the layout the fault leaves 125.6 dB to 132.2 dB where the operating point holds and collapses at the same two corners, so the gain row sees it there alone; with the seeded ac bench the point holds at sf_cold_low as well (126.7 dB), and the gain row sees the fault at ss_cold_low alone. Our own row `boosted_gain` sees it at all seven corners. Its minimum of 137 dB lies 4.7 dB under the least extracted gain of the working op-amp (141.7 dB at ss_hot_low; 141.7 to 156.0 dB over the corners) and 4.8 dB over the highest gain that one lost booster leaves (132.2 dB, booster_tied on the layout at ff_cold_high, and MGB1 or MGB2 lost on the schematic at the same corner in the lost-booster probe of build/study/lost_booster, which ran with signoff's simulator start-up). The extracted gain equals the schematic's to 0.1 dB at every corner, so wiring does not move it. The floor holds for the simulator start-up that signoff's runs use: with that of tools/bench.tcl, which lacks ngbehavior=hsa, the same probe read the working op-amp at 137.45 dB at ff_hot_high, only 0.45 dB over it (row crubs:sizer:simulator_start_up). The `booster_tied` and `booster_tied_boosted_gain` entries both catch the fault in the sign-off run of the tile change. On SG13G2 the same minimum of 137 dB lies 17.2 dB under the least gain of the schematic (154.2 dB at ss_hot_low; 154.2 to 158.9 dB over the corners) and 18.5 dB over the highest gain that the tied booster leaves (118.5 dB at ff_hot_high, the fault's run in the SG13G2 sign-off run), so one floor serves both kits until the SG13G2 layout sets it again from extracted figures. There, with MD7 at three fingers and the seeded ac bench, the tied booster leaves 115.2 dB to 118.5 dB at tt, ss_hot_low, ff_cold_high and ff_hot_high, where the operating point is a Newton solution, and fails the gain row at ss_cold_low, sf_cold_low and fs_cold_low only through points that ngspice reached by its transient fallback (−85.7 dB to −114.3 dB), in which MGB2's output, which no loop holds, had not settled; so the gain row's catch on SG13G2 is not a settled one (row crubs:fault:sg13g2_booster_tied_dc_gain). `boosted_gain` fails at every corner where the point is settled.
    * - DR17
      - The starting second stage is too weak for 55° over corners, M10's gate is most of C2, and the booster loops cross over below the node-1 pole.
      - high
@@ -123,7 +123,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - At 1 µHz the servo loop is closed, so a gain referred to the source reads 76 dB whatever the amplifier's gain.
      - medium
      - Take `gain_db` as v(out)/(v(inp) − v(inn)) at the op-amp's own pins.
-     - The ac bench takes v(out)/(v(inp) − v(inn)) at the op-amp's pins, and its plateau case fails a source-referred gain (76 dB against 150 dB, `bench_ac_plateau_source_read_misses`). On the SG13G2 schematic ngspice found no DC point for the 1 GOhm servo at four corners, and its transient fallback held inn near 0 V through the 1 F, so the bench now runs through benches/seeded.tcl: a seed run with the servo closed hard (1 Ohm, 1 pF) gives every node's voltage as a .nodeset of the unchanged deck. tests/test_seeded.tcl holds it to the hand figures of the two-pole and plateau macromodels, to the plain deck within 1 ppm, and to its refusals (no seed line, a cut .control block, a missing deck, netlist or header, a seed run that ends in an error, a garbled or empty seed log). On the sky130 tile every figure of the spec check equals that of the plain deck to the printed digit but one (UGF at ff_hot_high, 15.38992 against 15.38993 MHz).
+     - The ac bench takes v(out)/(v(inp) − v(inn)) at the op-amp's pins, and its plateau case fails a source-referred gain (76 dB against 150 dB, `bench_ac_plateau_source_read_misses`). On the SG13G2 schematic ngspice found no DC point for the 1 GOhm servo at four corners, and its transient fallback held inn near 0 V through the 1 F, so the bench now runs through benches/seeded.tcl: a seed run with the servo closed hard (1 Ohm, 1 pF) gives every node's voltage as a .nodeset of the unchanged deck. The followers of the op, step and mc benches run through it too, seeded by their own follower; every seed's transient fallback runs 2 ms in 1 µs steps (ngspice's default of 10 µs in 100 ns steps failed in one SG13G2 mismatch sample and left the tied booster's output, which no loop holds, unsettled), because where their op falls back to ngspice's transient operating point the point can be unsettled (378.3 µA at ff_cold_high on SG13G2, where the Newton solution from it gives 364.4 µA); a measuring run that still needs the fallback says so in its command log. tests/test_seeded.tcl holds it to the hand figures of the two-pole and plateau macromodels, to the plain deck within 1 ppm, and to its refusals (no seed line, a cut .control block, a missing deck, netlist or header, a seed run that ends in an error, a garbled or empty seed log). On the sky130 tile every figure of the spec check equals that of the plain deck to the printed digit but one (UGF at ff_hot_high, 15.38992 against 15.38993 MHz).
    * - DR23
      - Node 2 sits at VDD − VSG10 at M9's current, and the shifter's two gate-source voltages drift apart with temperature.
      - medium
@@ -153,4 +153,4 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - CI took about 46 CPU-minutes for one kit at schematic level with three faults. The plan adds the SG13G2 benches, DRC, LVS and extraction of about a dozen cells per kit, every bench on extracted netlists, and up to ten fault entries per kit, each a copy with a build, an extraction and its row's bench at seven corners. Across both kits that is about 140 fault runs and 20 builds, which adds 40 to 50 minutes on two cores.
      - medium
      - A fault's build remakes only what its patch touches. Single faults that are caught carry `release = true` where CI time needs it, while the specification's two faults and `cgb_removed` run on every landing. The tool takes the widest characterised finger that a role's matching allows, which cuts the instance count. The budget table follows a timed run on two cores.
-     - `size_fingers_widest_within_factor` and `size_fingers_whole_multiples_of_the_role` in tests/test_size.tcl, and the schematic of this change with 414 instances instead of 769 (M1 as 36 fingers of 5 µm, M9 as 115). The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README (CI time): 1893 s for `make test` on two cores, within the hour.
+     - `size_fingers_widest_within_factor` and `size_fingers_whole_multiples_of_the_role` in tests/test_size.tcl, and the schematic of this change with 414 instances instead of 769 (M1 as 36 fingers of 5 µm, M9 as 115). The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README (CI time): 1893 s for `make test` on two cores, within the hour. With SG13G2 sized and judged, a clean clone took 3251 s for `make test` on two cores before the follower benches were seeded, so the three caught single faults of sky130 (cc2_halved, cgb2_removed, cgb4_removed) now carry `release = true`; the specification's faults still run on every landing.

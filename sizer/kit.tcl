@@ -45,10 +45,10 @@ proc crubs::kit::load {name} {
 
     set reading [dict create file $path name "" library "" sections {} \
         spiceinit {} defaults {} devices {} sweep {} floor "" corners {} supply_max "" \
-        roles {} capacitor {} wiring {} phase_margin_error {}]
+        roles {} capacitor {} wiring {} phase_margin_error {} startup_sizes {}]
     set child [interp create -safe]
     foreach command {kit library section spiceinit defaults device sweep floor corner
-            supply_max role capacitor wiring_allowance phase_margin_error} {
+            supply_max role capacitor wiring_allowance phase_margin_error startup_size} {
         interp alias $child $command {} crubs::kit::on_$command
     }
 
@@ -192,6 +192,28 @@ proc crubs::kit::on_phase_margin_error {degrees run} {
     }
     if {[string trim $run] eq ""} { error "phase_margin_error: the run that measured it is not named" }
     dict set reading phase_margin_error [dict create degrees [expr {double($degrees)}] run $run]
+}
+
+# startup_size NAME {finger_width W fingers N length L}: the kit's own size of
+# a start-up device, which the sizer otherwise takes at its fixed size
+proc crubs::kit::on_startup_size {name body} {
+    variable reading
+    if {[catch {dict size $body}]} { error "startup_size $name: keys and values do not pair up" }
+    foreach key [dict keys $body] {
+        if {$key ni {finger_width fingers length}} {
+            error "startup_size $name: unknown key '$key' (finger_width, fingers, length)"
+        }
+    }
+    foreach key {finger_width fingers length} {
+        if {![dict exists $body $key]} { error "startup_size $name: no $key" }
+        set value [dict get $body $key]
+        if {![crubs::is_finite $value] || $value <= 0} { error "startup_size $name: $key '$value' is not a positive number" }
+    }
+    if {![string is integer -strict [dict get $body fingers]]} {
+        error "startup_size $name: fingers '[dict get $body fingers]' is not a whole number"
+    }
+    if {[dict exists $reading startup_sizes $name]} { error "startup_size $name: given twice" }
+    dict set reading startup_sizes $name $body
 }
 
 # role NAME {device D gmid G length L multiple M finger_widths {W ...}}: the

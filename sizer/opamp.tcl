@@ -53,7 +53,8 @@ namespace eval crubs::opamp {
     # limit cycle (the schematic's startup runs at ss_cold_low and
     # fs_cold_low); MD7 keeps M5 and M6 fed until MGB3 recovers. In normal
     # operation its VSG is M7's VSD, under its threshold. Its size is fixed,
-    # as finger width, fingers and length.
+    # as finger width, fingers and length, unless the kit file gives its own
+    # (startup_size).
     variable startup_sizes {
         MD7 {2 2 1}
     }
@@ -102,12 +103,20 @@ proc crubs::opamp::table_rows {startup values lacking} {
 
 # start-up device name -> dict of role polarity drain gate source bulk
 # finger_width fingers length
-proc crubs::opamp::startup_rows {} {
+proc crubs::opamp::startup_rows {{kit {}}} {
     variable startup_sizes
     set values [dict map {name size} $startup_sizes {
         lassign $size finger_width fingers length
         dict create finger_width $finger_width fingers $fingers length $length
     }]
+    if {$kit ne "" && [dict exists $kit startup_sizes]} {
+        dict for {name size} [dict get $kit startup_sizes] {
+            if {![dict exists $values $name]} {
+                crubs::bad_input "[dict get $kit file]: startup_size $name: not a start-up device ([join [dict keys $values] {, }])"
+            }
+            dict set values $name $size
+        }
+    }
     return [table_rows 1 $values "fixed size in the sizer, as a start-up device"]
 }
 

@@ -33,6 +33,8 @@ proc crubs::size::command {arguments} {
     }
     set kit [crubs::kit::load [dict get $options kit]]
     set name [dict get $kit name]
+    # a start-up size that the kit file gives must name a start-up device
+    crubs::opamp::startup_rows $kit
     set spec [crubs::spec::read [dict get $options spec]]
     set tables [dict get $options tables]
     if {$tables eq ""} { set tables [file join build tables $name] }
@@ -1209,7 +1211,7 @@ proc crubs::size::sizes_text {state} {
             [dict get $device finger_width] [dict get $device fingers] [dict get $device length] \
             [expr {[dict get $currents $name] * 1e6}]]
     }
-    foreach {name device} [crubs::opamp::startup_rows] {
+    foreach {name device} [crubs::opamp::startup_rows [dict get $state kit]] {
         lappend lines [format "device %-4s role %-12s model %s finger_width %g fingers %d length %g current_ua 0" \
             $name [dict get $device role] [model $state [dict get $device polarity]] \
             [dict get $device finger_width] [dict get $device fingers] [dict get $device length]]
@@ -1541,7 +1543,7 @@ proc crubs::size::report_text {state} {
     dict for {device values} [dict get $state geometry] {
         append text "| $device | [crubs::opamp::purpose $device] | [dict get $values role] | [dict get $values finger_width] | [dict get $values fingers] | [dict get $values length] | [format %.1f [expr {[dict get $currents $device] * 1e6}]] | [format %.2f [dict get $tt figures $device gm_id]] |\n"
     }
-    foreach {device values} [crubs::opamp::startup_rows] {
+    foreach {device values} [crubs::opamp::startup_rows [dict get $state kit]] {
         append text "| $device | [crubs::opamp::purpose $device] | [dict get $values role] | [dict get $values finger_width] | [dict get $values fingers] | [dict get $values length] | off | - |\n"
     }
     append text "\nMD7 is off at every operating point (its VSG is M7's VSD, in the headroom table), so it is in neither the operating point nor the signal model. It keeps the mirror fed while MGB3's output is railed at power-up.\n"

@@ -52,11 +52,18 @@ proc expect_error {pattern body} {
     }
 }
 
+# each file's seconds, for the CI time in the README
+set durations {}
 foreach file [lsort [glob -nocomplain tests/test_*.tcl]] {
+    set start [clock milliseconds]
     if {[catch {source $file} message]} {
         lappend results [list [file rootname [file tail $file]] fail "could not load: $message"]
     }
+    lappend durations [format "%-40s %7.1f s" $file [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
+set channel [open build/tests/durations.txt w]
+puts $channel [join $durations \n]
+close $channel
 
 set passed 0
 set failed 0

@@ -638,3 +638,17 @@ bench_cases::case_test bench_tool_reports_ngspice_error {
 # printed against hand, for the record
 write_text build/tests/benches_against_hand.txt [join [concat \
     [list [format "%-40s %14s %14s %10s" figure printed hand tolerance]] $bench_cases::table] \n]\n
+
+# No bench is copied per kit: the [[bench]] entries of the two sign-off
+# configurations are the same but for the startup post script's window file
+test bench_entries_are_the_same_on_both_kits {
+    set entries {}
+    foreach kit {sky130 sg13g2} {
+        set text [read_text signoff/boosted_opamp_$kit.toml]
+        set blocks [regexp -all -inline {\[\[bench\]\]\n(?:[a-z_]+ = [^\n]*\n)+} $text]
+        assert {[llength $blocks] == 5} "signoff/boosted_opamp_$kit.toml has [llength $blocks] \[\[bench\]\] entries, not 5"
+        dict set entries $kit [string map [list design/$kit/ design/KIT/] [join $blocks \n]]
+    }
+    assert {[dict get $entries sky130] eq [dict get $entries sg13g2]} \
+        "the \[\[bench\]\] entries differ between the kits:\n[dict get $entries sky130]\n---\n[dict get $entries sg13g2]"
+}

@@ -224,8 +224,8 @@ proc booster_loop_probe_test::sg13g2_run {} {
         assert {$crossover > 1 && $crossover < 100} "the SG13G2 $name loop crosses over at $crossover MHz"
         assert {$margin > 45} "the SG13G2 $name loop has $margin deg of margin"
     }
-    assert {[string match "*Dynamic gmin stepping completed*" [read_text $folder/sg13g2/tt/seed/run.log]]} \
-        "the SG13G2 seed did not find its point by gmin stepping"
+    assert {![string match "*Transient op started*" [read_text $folder/sg13g2/tt/run.log]]} \
+        "the SG13G2 probe run, seeded, still needed ngspice's transient operating point"
 }
 
 test booster_loop_probe_known_loop { booster_loop_probe_test::known_loop }

@@ -223,10 +223,35 @@ foreach {name arguments message} [list \
         "tests/cases/kits/capacitor_missing_key.tcl:3: capacitor: missing key 'side_extension'" \
     capacitance_unknown {--kit tests/cases/kits/capacitance_unknown.tcl} \
         "tests/cases/kits/capacitance_unknown.tcl:5: corner tt: capacitance 'typical' is not nominal, low or high" \
+    startup_fraction {--kit tests/cases/kits/startup_fraction.tcl} \
+        "tests/cases/kits/startup_fraction.tcl:3: startup_size MD7: fingers '2.5' is not a whole number" \
+    startup_unknown_key {--kit tests/cases/kits/startup_unknown_key.tcl} \
+        "tests/cases/kits/startup_unknown_key.tcl:3: startup_size MD7: unknown key 'width' (finger_width, fingers, length)" \
+    startup_no_length {--kit tests/cases/kits/startup_no_length.tcl} \
+        "tests/cases/kits/startup_no_length.tcl:3: startup_size MD7: no length" \
 ] {
     test kits_$name [list apply {{arguments message} {
         expect_refusal [run_crubs sizer characterise $arguments] 2 $message
     }} $arguments $message]
+}
+
+# the SG13G2 kit file's MD7 reaches its sizes file, sky130's keeps the
+# sizer's own; a start-up size naming a device that is not one is refused
+# before any table is read
+test kits_startup_size_reaches_the_sizes {
+    foreach {kit fingers} {sg13g2 3 sky130 2} {
+        set line [lsearch -inline -regexp [split [read_text design/$kit/boosted_opamp.sizes] \n] {^device MD7 }]
+        assert {[regexp {fingers (\d+) } $line -> found] && $found == $fingers} \
+            "design/$kit/boosted_opamp.sizes: MD7 has '$line', expected $fingers fingers"
+    }
+    set text [read_text sizer/kits/sg13g2.tcl]
+    set changed [regsub {startup_size MD7 } $text {startup_size M9 } text]
+    assert {$changed == 1} "sizer/kits/sg13g2.tcl: no startup_size MD7 line"
+    set path build/tests/kits/startup_wrong_device.tcl
+    file mkdir build/tests/kits
+    write_text $path $text
+    expect_refusal [run_crubs sizer size [list --kit $path --spec spec/boosted_opamp.spec --tables build/tests/kits/none]] 2 \
+        "$path: startup_size M9: not a start-up device (MD7)"
 }
 
 }

@@ -581,3 +581,70 @@ test leaf_cell_refuses_terminal_port_across_nets {
 }
 
 }
+
+# The SG13G2 schematic: only sg13_hv_nmos, sg13_hv_pmos and cap_cmim, every
+# transistor with an explicit l and w inside the kit file's ranges and ng = 1.
+# PATH's problems, one a line.
+proc schematic_tests::sg13g2_problems {path} {
+    set kit [crubs::kit::load sg13g2]
+    set ranges [dict create]
+    foreach device {nmos pmos} {
+        set settings [crubs::kit::device $kit $device]
+        dict set ranges [dict get $settings model] [list \
+            [dict get $settings length_min] [dict get $settings length_max] \
+            [dict get $settings width_min] [dict get $settings width_max]]
+    }
+    set problems {}
+    set count 0
+    foreach line [split [read_text $path] \n] {
+        if {![regexp -nocase {^X} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set model [lindex [lsearch -all -inline -not $words *=*] end]
+        if {$model eq "cap_cmim"} { incr count; continue }
+        if {![dict exists $ranges $model]} {
+            lappend problems "[lindex $words 0]: model '$model', not sg13_hv_nmos, sg13_hv_pmos or cap_cmim"
+            continue
+        }
+        incr count
+        lassign [dict get $ranges $model] length_min length_max width_min width_max
+        set parameters [dict create]
+        foreach word [lsearch -all -inline $words *=*] {
+            if {[regexp {^(\w+)=([0-9.]+)u?$} $word -> key value]} { dict set parameters $key $value }
+        }
+        foreach {key low high} [list l $length_min $length_max w $width_min $width_max] {
+            if {![dict exists $parameters $key]} {
+                lappend problems "[lindex $words 0]: no explicit $key"
+            } elseif {[dict get $parameters $key] < $low || [dict get $parameters $key] > $high} {
+                lappend problems "[lindex $words 0]: $key=[dict get $parameters $key] um outside the kit's $low to $high um"
+            }
+        }
+        if {![dict exists $parameters ng] || [dict get $parameters ng] != 1} {
+            lappend problems "[lindex $words 0]: not ng=1"
+        }
+    }
+    if {$count == 0} { lappend problems "$path: no instance" }
+    return $problems
+}
+
+test schematic_sg13g2_devices_inside_kit_ranges {
+    set problems [schematic_tests::sg13g2_problems design/sg13g2/boosted_opamp.spice]
+    assert {[llength $problems] == 0} [join [lrange $problems 0 9] \n]
+}
+
+# a copy with one NMOS finger just under the kit's shortest length, and one
+# with a stranger's model, must both be seen
+test schematic_sg13g2_range_check_sees_a_short_finger {
+    set lines [schematic_tests::lines_of design/sg13g2/boosted_opamp.spice]
+    set at [lsearch -regexp $lines {^XM1_1 }]
+    assert {$at >= 0} "no XM1_1 in design/sg13g2/boosted_opamp.spice"
+    set short [schematic_tests::copy_of design/sg13g2/boosted_opamp.spice short.spice \
+        [lreplace $lines $at $at [regsub {l=\S+} [lindex $lines $at] {l=0.44u}]]]
+    set problems [schematic_tests::sg13g2_problems $short]
+    assert {[llength $problems] == 1 && [string match "XM1_1: l=0.44 um outside*" [lindex $problems 0]]} \
+        "problems found: $problems"
+    set stranger [schematic_tests::copy_of design/sg13g2/boosted_opamp.spice stranger.spice \
+        [lreplace $lines $at $at [string map {sg13_hv_nmos sg13_lv_nmos} [lindex $lines $at]]]]
+    set problems [schematic_tests::sg13g2_problems $stranger]
+    assert {[llength $problems] == 1 && [string match "XM1_1: model 'sg13_lv_nmos'*" [lindex $problems 0]]} \
+        "problems found: $problems"
+}

@@ -130,9 +130,46 @@ test seeded_ac_nodeset_holds_the_seed {
     if {[string first "alter Rservo 1" $seed] < 0} { error "the seed run does not close the servo" }
 }
 
-test seeded_refuses_a_deck_without_seed_line {
-    seeded_tests::expect_refusal [seeded_tests::command no_seed $seeded_tests::cases/no_seed.sp \
-        $seeded_tests::macromodels/two_pole.spice] "seeded: *no_seed.sp: no '\\* seed:' line*"
+# a deck without seed lines seeds from its own circuit: the seed's op and the
+# measuring run's both hold out at VDD/2 through the 1 GOhm servo
+test seeded_deck_without_seed_line_seeds_from_its_own_op {
+    set result [seeded_tests::command no_seed $seeded_tests::cases/no_seed.sp $seeded_tests::macromodels/two_pole.spice]
+    set figures [seeded_tests::figures $result]
+    set seed [read_text [file join [dict get $result folder] seed.sp]]
+    if {[string first "alter" $seed] >= 0} { error "the seed run alters the circuit without a seed line" }
+    set point [seeded::parse_point seed.log [read_text [file join [dict get $result folder] seed.log]]]
+    seeded_tests::within "the seed's out" [dict get $point out] 1.65 1e-3
+    seeded_tests::within "gain_db at 1 Hz" [dict get $figures gain_db] 79.9 1.0
+}
+
+test seeded_refuses_a_deck_without_figure {
+    seeded_tests::expect_refusal [seeded_tests::command no_figure $seeded_tests::cases/no_figure.sp \
+        $seeded_tests::macromodels/two_pole.spice] "seeded: *no_figure.sp: the .control block measures and prints nothing"
+}
+
+# the op and step benches through the command on the two-pole macromodel
+# print what the plain decks print, every value in its order
+test seeded_op_and_step_match_the_plain_decks {
+    foreach deck {op step} may_fail {{} settle_ns} {
+        set result [seeded_tests::command ${deck}_two_pole benches/$deck.sp $seeded_tests::macromodels/two_pole.spice]
+        if {[dict get $result status] != 0} { error "$deck: exited [dict get $result status]: [dict get $result stderr]" }
+        set printed {}
+        foreach line [split [string trim [dict get $result stdout]] \n] {
+            regexp {^(\w+) = (\S+)$} $line -> name value
+            dict lappend printed $name $value
+        }
+        set plain [crubs::bench::run benches/$deck.sp [file join $seeded_tests::folder ${deck}_plain] \
+            -cell $seeded_tests::macromodels/two_pole.spice -parameters $seeded_tests::parameters -may_fail $may_fail]
+        dict for {name values} $plain {
+            if {![dict exists $printed $name]} { error "$deck: the command printed no $name" }
+            if {[llength [dict get $printed $name]] != [llength $values]} {
+                error "$deck: $name printed [llength [dict get $printed $name]] times, the plain deck [llength $values]"
+            }
+            foreach got [dict get $printed $name] want $values {
+                seeded_tests::within "$deck $name" $got $want [expr {1e-6 * abs($want) + 1e-12}]
+            }
+        }
+    }
 }
 
 test seeded_refuses_a_cut_control_block {
@@ -155,9 +192,27 @@ test seeded_refuses_an_unset_header {
         $seeded_tests::macromodels/two_pole.spice {SIGNOFF_HEADER {}}] "seeded: SIGNOFF_HEADER is not set"
 }
 
-test seeded_refuses_a_seed_that_fails {
-    seeded_tests::expect_refusal [seeded_tests::command broken benches/ac.sp \
-        $seeded_tests::cases/broken.spice] "seeded: the seed run (seed.sp in *) exited *"
+# a netlist that ngspice can't read fails the seed, which says so, and then
+# the measuring run, which fails the command
+test seeded_refuses_a_netlist_that_fails {
+    set result [seeded_tests::command broken benches/ac.sp $seeded_tests::cases/broken.spice]
+    seeded_tests::expect_refusal $result "seeded: the seed run (seed.sp in *) exited *; the deck runs unseeded*seeded: the measuring run (run.sp in *) exited *"
+}
+
+# a seed that finds no point leaves the deck to run unseeded: a seed line
+# that ngspice refuses stands in for it here
+test seeded_seed_without_point_runs_the_deck_unseeded {
+    set deck [file join $seeded_tests::folder bad_seed.sp]
+    write_text $deck [string map {"* seed: alter Cservo 1e-12" "* seed: alter Cservo 1e-12\n* seed: alter Rnone 1"} [read_text benches/ac.sp]]
+    set result [seeded_tests::command bad_seed $deck $seeded_tests::macromodels/two_pole.spice]
+    set figures [seeded_tests::figures $result]
+    if {![string match "seeded: the seed run*; the deck runs unseeded*" [string trim [dict get $result stderr]]]} {
+        error "the seed's failure was not said: [dict get $result stderr]"
+    }
+    if {[string first ".nodeset" [read_text [file join [dict get $result folder] nodeset.spice]]] >= 0} {
+        error "nodeset.spice sets nodes without a seed point"
+    }
+    seeded_tests::within "gain_db unseeded" [dict get $figures gain_db] 80.0 0.05
 }
 
 test seeded_point_leaves_out_branches_and_internal_nodes {
@@ -184,5 +239,7 @@ test seeded_log_errors_pass_failed_measures_only {
     set errors [seeded::log_errors $text]
     if {$errors ne [list "error: singular matrix"]} { error "errors read: $errors" }
     set figures [seeded::figures {gain_db ugf_mhz pm_deg} "pm_deg = 60.5\ngain_db             =  1.5e+02\n"]
-    if {$figures ne {gain_db 1.5e+02 pm_deg 60.5}} { error "figures read: $figures" }
+    if {$figures ne {pm_deg 60.5 gain_db 1.5e+02}} { error "figures read: $figures" }
+    set figures [seeded::figures {settle_ns} "settle_ns = 41.2\nsettle_ns = 38.5 at= 1.2e-06\n"]
+    if {$figures ne {settle_ns 41.2 settle_ns 38.5}} { error "repeated figures read: $figures" }
 }

@@ -287,7 +287,6 @@ proc crubs::probe::seed_nodeset {text run_folder control arguments} {
 
     set log [file join $seed_folder run.log]
     set log_text [crubs::bench::read_file $log]
-    stepped_check $log $log_text
     if {[catch {seeded::parse_point $log $log_text} point]} { fail $point }
     set nodeset ".nodeset"
     dict for {node value} $point {
@@ -300,9 +299,10 @@ proc crubs::probe::seed_nodeset {text run_folder control arguments} {
     return $path
 }
 
-# A seeded run must find its point by Newton or gmin stepping: ngspice's
-# transient operating point leaves the servo's 1 F capacitor unsettled and
-# the amplifier off its point (signoff/pending, crubs:bench:sg13g2_operating_point)
+# The probe's run, seeded, must find its point by Newton or gmin stepping:
+# ngspice's transient operating point leaves the servo's 1 F capacitor
+# unsettled and the amplifier off its point. The seed itself may take the
+# transient fallback, which the bench's seed lines let run 2 ms.
 proc crubs::probe::stepped_check {log text} {
     if {[regexp -line {^Note: Transient op started} $text]} {
         fail "$log: ngspice found the operating point only by its transient operating point"

@@ -89,6 +89,16 @@ role bias_n       {device nmos gmid 10  length 2 multiple 1 finger_widths {2 5}}
 role bias_p       {device pmos gmid 10  length 2 multiple 1 finger_widths {2 5}}
 role second_stage {device pmos gmid 4   length 0.4 multiple 1 finger_widths {2 5}}
 
+# MD7, the start-up diode across M7, with three fingers where sky130's has
+# two. With two, the schematic stayed in a limit cycle of about 4 MHz after
+# the 1 us VDD ramp at ss_cold_low and fs_cold_low under the startup bench's
+# 20 ns step cap, and with one or none it cycled under a 2 ns cap too; with
+# three every corner reaches its state after both ramps at either cap, and
+# after each booster output is started at each rail, while MD7 stays at
+# least 194 mV under its threshold in operation and the phase margin moves by
+# at most 0.06 deg (runs on copies of the schematic, build/helper_startup_sg13g2)
+startup_size MD7 {finger_width 2 fingers 3 length 1}
+
 # MIM unit of the compensation capacitors. The density is cap_carea of
 # models/cornerCAP.lib at cap_typ, 10 % more at cap_wcs (the slow corners'
 # high set) and 10 % less at cap_bcs (the fast corners' low set). The side
@@ -106,11 +116,11 @@ capacitor {model cap_cmim density 1.5e-15 side_extension 0.0533 unit_side 26
 wiring_allowance {n1 50 n2 30 n3 50 n4 50 out 100}
 
 # The tool's phase margin minus the schematic's where the two differ most,
-# from the first SG13G2 schematic run of these roles: the sizes that they
-# gave, written to a schematic and run through the seeded ac bench at every
+# from the SG13G2 schematic runs of these roles: the sizes that they gave,
+# written to a schematic and run through the seeded ac bench at every
 # corner. The run before it, on the mirror at L = 4 um, differed by 6.7 deg
 # (60.8 against 54.1 at ff_hot_high, build/study/sg13g2/sch2).
-phase_margin_error 2.1 {signoff sim of the ac bench --schematic on the sizes of these roles (build/study/sg13g2/m1), ff_cold_high: 65.6 deg from the tool, 63.54 deg on the schematic}
+phase_margin_error 2.1 {signoff run signoff/boosted_opamp_sg13g2.toml on the schematic of these roles with MD7 at three fingers, ff_cold_high: 65.58 deg from the tool, 63.48 deg on the schematic (63.54 deg with two fingers, build/study/sg13g2/m1)}
 
 sweep vgs {0 2.7 0.025}
 sweep vds {0.025 1.0 0.025} {1.1 3.6 0.1}

@@ -1,4 +1,4 @@
-* seeded case: an ac deck with no seed line, which the command must refuse
+* seeded case: an ac deck with no seed line, whose seed run is its own circuit as it stands
 Vsupply vdd 0 {vdd}
 Ireference vdd ibias {ibias}
 Vcommon inp 0 {vdd/2}

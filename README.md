@@ -116,7 +116,7 @@ The benches in benches/ are ngspice decks that `signoff` runs on `boosted_opamp`
 
 | Bench | Set-up | Prints |
 |---|---|---|
-| ac.sp | open loop, servo of 1 GOhm and 1 F from out to inn, drive on inn through the 1 F, inp at AC ground; run by benches/seeded.tcl after a seed run with the servo closed hard, whose node voltages are the deck's .nodeset | `gain_db` at 1 uHz, `ugf_mhz`, `pm_deg` of v(out)/(v(inp) - v(inn)) |
+| ac.sp | open loop, servo of 1 GOhm and 1 F from out to inn, drive on inn through the 1 F, inp at AC ground; run by benches/seeded.tcl after a seed run with the servo closed hard, whose node voltages are the deck's .nodeset (step, op and mc run through it too, seeded by their own follower; each seed lets ngspice's transient fallback run 2 ms) | `gain_db` at 1 uHz, `ugf_mhz`, `pm_deg` of v(out)/(v(inp) - v(inn)) |
 | step.sp | follower, 100 mV up at 200 ns and down at 1200 ns, 1 ns edges, each edge judged in its own window | `settle_ns` (1 %) and `overshoot_pct` per edge, `follower_error_mv` |
 | op.sp | follower at VDD/2 | `idd_ua` with the reference, the VDS of M1, M2, M4, M5, M6 and M8 |
 | mc.sp | follower at VDD/2, one mismatch sample per run | `offset_mv` |

@@ -71,7 +71,7 @@ Our own row boosted_gain (at least 137 dB, reasoned under DR16 in the design rev
 
 ## Faults on the layout
 
-Each patch changes the committed sizes file or the topology table and no leaf cell, so its entry's build, `make schematic tile`, writes the schematic and the tile again from the leaf cells already built, without the sizer. Every patched copy's tile passed drc and lvs in the fault runs. In the cgb_removed copy the cgb_n and cgb_p cells, which the patch takes out of the table, were not drawn, so those two checks ended in an error for their missing files. Phase margin in degrees per corner, from the fault runs. The sign-off run's faults check gave the same worst figure for every entry.
+Each patch changes the committed sizes file or the topology table and no leaf cell, so its entry's build, `make schematic tile` (since the SG13G2 change `make schematic tile SIZED_KITS=sky130`, which leaves the SG13G2 schematic unbuilt), writes the schematic and the tile again from the leaf cells already built, without the sizer. Every patched copy's tile passed drc and lvs in the fault runs. In the cgb_removed copy the cgb_n and cgb_p cells, which the patch takes out of the table, were not drawn, so those two checks ended in an error for their missing files. Phase margin in degrees per corner, from the fault runs. The sign-off run's faults check gave the same worst figure for every entry.
 
 | Fault | tt | ss_hot_low | ss_cold_low | ff_cold_high | ff_hot_high | sf_cold_low | fs_cold_low | Seen by |
 |---|---|---|---|---|---|---|---|---|
@@ -84,6 +84,6 @@ Each patch changes the committed sizes file or the topology table and no leaf ce
 | cgb3_removed | 60.5 | 65.5 | 61.5 | 55.6 | 59.1 | 58.8 | 58.6 | no row |
 | cgb4_removed | 60.7 | 67.5 | 62.6 | 52.9 | 59.2 | 58.1 | 59.2 | phase margin, ff_cold_high |
 
-booster_tied leaves 131.45, 125.58, 132.18, 130.05 and 128.74 dB at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low, where its operating point holds, and collapses at ss_cold_low and sf_cold_low (−127.98 and −130.18 dB, no unity-gain frequency). The gain row sees it at the two collapsed corners, and boosted_gain at all seven.
+booster_tied leaves 131.45, 125.58, 132.18, 130.05 and 128.74 dB at tt, ss_hot_low, ff_cold_high, ff_hot_high and fs_cold_low, where its operating point holds, and collapses at ss_cold_low and sf_cold_low (−127.98 and −130.18 dB, no unity-gain frequency). The gain row sees it at the two collapsed corners, and boosted_gain at all seven. Since the ac bench runs after a seeded operating point (benches/seeded.tcl), the faults check of the SG13G2 change finds the point at sf_cold_low too, 126.68 dB, and the collapse at ss_cold_low alone (−127.98 dB), where the gain row still sees the fault; every other figure of the fault is the same.
 
-Without any Cgb the extracted follower still settles, at most 121.6, 120.4, 107.0, 170.3, 115.0, 116.3 and 109.5 ns at the seven corners in the order above, so the settling row does not see cgb_removed (DR19). It stays as an entry against that row and a listed miss in signoff/pending, and a second entry against the phase margin sees it. cc1_halved, cgb1_removed and cgb3_removed turn no row and stand in signoff/pending as rows crubs:fault:NAME with their figures (DR27). Settling with cgb2_removed, the slowest single fault, is at most 110.2 to 130.1 ns per corner.
+Without any Cgb the extracted follower still settles, at most 121.6, 120.4, 107.0, 170.3, 115.0, 116.3 and 109.5 ns at the seven corners in the order above, so the settling row does not see cgb_removed (DR19). It stays as an entry against that row and a listed miss in signoff/pending, and a second entry against the phase margin sees it. cc1_halved, cgb1_removed and cgb3_removed turn no row and stand in signoff/pending as rows crubs:fault:NAME with their figures (DR27). Since the SG13G2 change cc2_halved, cgb2_removed and cgb4_removed, which the phase-margin row sees, are entries that run in release runs only (`release = true`), for CI time on two cores (DR28). Settling with cgb2_removed, the slowest single fault, is at most 110.2 to 130.1 ns per corner.

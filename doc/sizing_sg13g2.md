@@ -23,7 +23,7 @@ The open-loop figures are those of v(out)/(v(inp) - v(inn)) with the drive on in
 
 ## Compensation capacitor
 
-The tool sized the op-amp for every even count of cap_cmim units per Cc from two up, until M9's current budget no longer covered the linear step or nothing was left for M9. Each unit is 1.018 pF at nominal density (26 um square), and CL is 10 pF. A count is judged on its final sizes, after the rounding of every device to its role's finger multiple and the headroom check, with the wiring allowance of the kit on nodes 1, 2 and 3, n4 and out. It is accepted where every row is predicted met and the worst-corner phase margin clears the 55 deg row by the kit's measured error of 2.1 deg (signoff sim of the ac bench --schematic on the sizes of these roles (build/study/sg13g2/m1), ff_cold_high: 65.6 deg from the tool, 63.54 deg on the schematic). Of the accepted counts the tool takes the one nearest the design targets (65 deg at the worst corner and 18 MHz at tt), and the least supply current among counts equally near.
+The tool sized the op-amp for every even count of cap_cmim units per Cc from two up, until M9's current budget no longer covered the linear step or nothing was left for M9. Each unit is 1.018 pF at nominal density (26 um square), and CL is 10 pF. A count is judged on its final sizes, after the rounding of every device to its role's finger multiple and the headroom check, with the wiring allowance of the kit on nodes 1, 2 and 3, n4 and out. It is accepted where every row is predicted met and the worst-corner phase margin clears the 55 deg row by the kit's measured error of 2.1 deg (signoff run signoff/boosted_opamp_sg13g2.toml on the schematic of these roles with MD7 at three fingers, ff_cold_high: 65.58 deg from the tool, 63.48 deg on the schematic (63.54 deg with two fingers, build/study/sg13g2/m1)). Of the accepted counts the tool takes the one nearest the design targets (65 deg at the worst corner and 18 MHz at tt), and the least supply current among counts equally near.
 
 | Units per Cc | Cc (pF) | Worst PM (deg) | Least UGF (MHz) | Highest supply current (uA) | Outcome |
 |---|---|---|---|---|---|
@@ -223,6 +223,6 @@ The offset budget takes the pair and the PMOS mirror referred to the input throu
 | MR | reference diode | bias_n | 2 | 5 | 2 | 10.0 | 8.62 |
 | MRP | PMOS bias branch | bias_n | 2 | 1 | 2 | 2.0 | 8.68 |
 | MPR | PMOS bias diode | bias_p | 5 | 2 | 2 | 2.0 | 10.20 |
-| MD7 | start-up bypass of M7, off in operation | startup_bypass | 2 | 2 | 1 | off | - |
+| MD7 | start-up bypass of M7, off in operation | startup_bypass | 2 | 3 | 1 | off | - |
 
 MD7 is off at every operating point (its VSG is M7's VSD, in the headroom table), so it is in neither the operating point nor the signal model. It keeps the mirror fed while MGB3's output is railed at power-up.

@@ -73,7 +73,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - The 100 µs start-up ramp with a 1 ns step takes about 25 minutes per kit.
      - medium
      - Cap the step at 20 ns and run the short form at tt and the two extreme corners.
-     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the sign-off run of the schematic change took 34 s for its spec check and 135 s for its faults check on 8 cores. The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README (CI time): 1893 s for `make test` on two cores, within the hour. With SG13G2 sized and judged, a clean clone took 3251 s for `make test` on two cores before the follower benches were seeded, so the three caught single faults of sky130 (cc2_halved, cgb2_removed, cgb4_removed) now carry `release = true`; the specification's faults still run on every landing.
+     - The startup bench caps its step at 20 ns. It runs both ramps at all seven corners, not only at tt and two extremes, and the sign-off run of the schematic change took 34 s for its spec check and 135 s for its faults check on 8 cores. The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README (CI time): 1893 s for `make test` on two cores, within the hour. With SG13G2 sized and judged, a clean clone took 3251 s for `make test` on two cores before the follower benches were seeded, so the three caught single faults of sky130 (cc2_halved, cgb2_removed, cgb4_removed) now carry `release = true`; the specification's faults still run on every landing. With the follower benches seeded, commit 22ddccc took 3611 s for `make test` and 60 min 13 s for .ci/run on two cores, 13 s over the hour (row crubs:ci:two_core_budget).
    * - DR13
      - The per-size sky130 models are micro-binned and refuse off-bin sizes.
      - low
@@ -153,4 +153,4 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - CI took about 46 CPU-minutes for one kit at schematic level with three faults. The plan adds the SG13G2 benches, DRC, LVS and extraction of about a dozen cells per kit, every bench on extracted netlists, and up to ten fault entries per kit, each a copy with a build, an extraction and its row's bench at seven corners. Across both kits that is about 140 fault runs and 20 builds, which adds 40 to 50 minutes on two cores.
      - medium
      - A fault's build remakes only what its patch touches. Single faults that are caught carry `release = true` where CI time needs it, while the specification's two faults and `cgb_removed` run on every landing. The tool takes the widest characterised finger that a role's matching allows, which cuts the instance count. The budget table follows a timed run on two cores.
-     - `size_fingers_widest_within_factor` and `size_fingers_whole_multiples_of_the_role` in tests/test_size.tcl, and the schematic of this change with 414 instances instead of 769 (M1 as 36 fingers of 5 µm, M9 as 115). The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README (CI time): 1893 s for `make test` on two cores, within the hour. With SG13G2 sized and judged, a clean clone took 3251 s for `make test` on two cores before the follower benches were seeded, so the three caught single faults of sky130 (cc2_halved, cgb2_removed, cgb4_removed) now carry `release = true`; the specification's faults still run on every landing.
+     - `size_fingers_widest_within_factor` and `size_fingers_whole_multiples_of_the_role` in tests/test_size.tcl, and the schematic of this change with 414 instances instead of 769 (M1 as 36 fingers of 5 µm, M9 as 115). The CI time of `make test` on two cores is measured with each change that adds to CI; the tile change's figure is in the README (CI time): 1893 s for `make test` on two cores, within the hour. With SG13G2 sized and judged, a clean clone took 3251 s for `make test` on two cores before the follower benches were seeded, so the three caught single faults of sky130 (cc2_halved, cgb2_removed, cgb4_removed) now carry `release = true`; the specification's faults still run on every landing. With the follower benches seeded, commit 22ddccc took 3611 s for `make test` and 60 min 13 s for .ci/run on two cores, 13 s over the hour (row crubs:ci:two_core_budget).

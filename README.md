@@ -37,7 +37,7 @@ On a fresh machine:
 
 ### CI time
 
-`.ci/run` must end within 60 minutes on two cores. On commit 203558e, a clean clone with an empty HOME under `taskset -c 0,1` took 31 min 37 s, of which `make test` took 1893 s: characterising sky130 from nothing 672 s, and the sky130 sign-off run drc 24.5 s, lvs 7.5 s, pex 7.2 s, spec 175.5 s (every bench at every corner on the extracted netlist, with the 30 mismatch samples) and faults 464.1 s (eight entries, each a patched copy built by `make schematic layout`, extracted and simulated at every corner; the entries now build with `make schematic tile`, which skips the leaf cells). The sizing, the layouts and our own tests took most of the rest.
+`.ci/run` must end within 60 minutes on two cores. On commit 22ddccc, with both kits sized and judged, a clean clone with an empty HOME under `taskset -c 0,1` took 60 min 13 s, of which `make test` took 3611 s: the layouts, characterising sky130 (543 s) and SG13G2 (530 s) from nothing and both sizings about 22 minutes, our own tests 384 s (test_size.tcl 298 s of them), the sky130 sign-off run about 9.5 minutes (drc 20 s, lvs 8 s, pex 8 s, spec 166 s, faults 392 s for five entries) and the SG13G2 run about 22.5 minutes (spec 354 s, faults 995 s for four entries, each with the clean copy's whole spec again). A sky130 sign-off run on the other six cores overlapped the first seven minutes. That is 13 s over the hour, and it stands in signoff/pending as row crubs:ci:two_core_budget. The tile change, with sky130 alone, had taken 31 min 37 s (commit 203558e).
 
 ## Sizing tool
 

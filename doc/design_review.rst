@@ -48,7 +48,7 @@ DR1 to DR13 come from the first review of the plan. DR14 and DR15 come from the 
      - A follower hides a booster stuck at a rail, because the output error stays near 0.3 mV with 35 dB of gain lost.
      - medium
      - The startup bench also checks every protected VDS and booster output against the sizing report's window 5 µs after the ramp. Those nets are labelled in the top cell.
-     - The bistable macromodel tests/cases/macromodels/bistable.spice, on which the startup bench reports `startup_ok` = 0 in its wrong state and 1 in its right one (tests/test_benches.tcl), the window tests of benches/startup_window.tcl, and benches/probes/rail_start.tcl, which starts each booster output at each rail by `.ic` at tt, ss_cold_low and ff_hot_high. On the schematic of this change every run ends in the right state, with every node within 2 mV of the state after the 1 µs ramp. The first schematic of the earlier sizes showed a limit cycle after some ramps, which MD7 (a start-up diode across M7, kept in these sizes) removed. The bench now also reads the output over the microsecond before its reading. On SG13G2 the schematic with MD7 at two fingers stayed in a limit cycle of about 4 MHz after the 1 µs ramp at ss_cold_low and fs_cold_low under the bench's 20 ns step cap, and with one finger or none it cycled under a 2 ns cap too; the SG13G2 kit file gives MD7 three fingers (startup_size), with which every corner reaches its state after both ramps at either cap and after each booster output is started at each rail (64 runs at tt, ss_cold_low, fs_cold_low and ff_hot_high, by hand on copies of the schematic, since rail_start.tcl is written for sky130), MD7 stays at least 194 mV under its threshold in operation, and the phase margin moves by at most 0.06°. `kits_startup_size_reaches_the_sizes` in tests/test_kits.tcl holds the sizes files to it.
+     - The bistable macromodel tests/cases/macromodels/bistable.spice, on which the startup bench reports `startup_ok` = 0 in its wrong state and 1 in its right one (tests/test_benches.tcl), the window tests of benches/startup_window.tcl, and benches/probes/rail_start.tcl, which starts each booster output at each rail by `.ic` at tt, ss_cold_low and ff_hot_high. On the schematic of this change every run ends in the right state, with every node within 2 mV of the state after the 1 µs ramp. The first schematic of the earlier sizes showed a limit cycle after some ramps, which MD7 (a start-up diode across M7, kept in these sizes) removed. The bench now also reads the output over the microsecond before its reading. On SG13G2 (startup bench runs on copies of the schematic, build/helper_startup_sg13g2) the schematic with MD7 at two fingers stayed in a limit cycle of about 4 MHz after the 1 µs ramp at ss_cold_low and fs_cold_low under the bench's 20 ns step cap, and with one finger or none it cycled under a 2 ns cap too; the SG13G2 kit file gives MD7 three fingers (startup_size), with which every corner reaches its state after both ramps at either cap and after each booster output is started at each rail (64 runs at tt, ss_cold_low, fs_cold_low and ff_hot_high, of scripts on copies of the schematic in build/helper_startup_sg13g2, since rail_start.tcl is written for sky130; row crubs:probe:rail_start_sg13g2), MD7 stays at least 194 mV under its threshold in operation, and the phase margin moves by at most 0.06°. `kits_startup_size_reaches_the_sizes` in tests/test_kits.tcl holds the sizes files to it.
    * - DR8
      - With only sky130 built, a missing SG13G2 configuration ends in SIGNOFF ERROR and its spec rows in SIGNOFF FAIL.
      - high

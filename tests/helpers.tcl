@@ -60,7 +60,7 @@ proc relative_error {got want} {
     return [expr {abs($got - $want) / abs($want)}]
 }
 
-# The open-loop figures of a macromodel by hand, as the ac bench reads them:
+# The open-loop figures of a macromodel in closed form, as the ac bench reads them:
 # gain_db at 1 uHz, ugf_mhz and pm_deg, for a DC gain and one or two poles in Hz.
 # |A(f)| = A0 / sqrt((1 + (f/p1)^2) (1 + (f/p2)^2)). Unity gain where u = f^2 solves
 # u^2 / (p1 p2)^2 + u (1/p1^2 + 1/p2^2) + 1 - A0^2 = 0, taken in its stable form

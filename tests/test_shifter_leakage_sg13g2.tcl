@@ -1,4 +1,4 @@
-# Shifter leakage deck on SG13G2 at ss and ff, 125 C: MLS1 (NMOS) and MSN1 (PMOS) drain-junction currents against JUNCAP2's equations evaluated by hand from the kit's model cards, within 2 %, with the deck's fingers held to the committed sizes
+# Shifter leakage deck on SG13G2 at ss and ff, 125 C: MLS1 (NMOS) and MSN1 (PMOS) drain-junction currents against JUNCAP2's reverse-current equations evaluated in this test from the kit's model cards, within 2 %, with the deck's fingers held to the committed sizes
 
 source tests/helpers.tcl
 
@@ -96,7 +96,7 @@ proc shifter_leakage_sg13g2::bias {deck name hot_high} {
 proc shifter_leakage_sg13g2::compare {what got expected} {
     variable tolerance
     if {!(abs($got / $expected - 1) < $tolerance)} {
-        error "$what is [format %.4g $got] A, JUNCAP2 by hand gives [format %.4g $expected] A"
+        error "$what is [format %.4g $got] A, JUNCAP2's equations give [format %.4g $expected] A"
     }
 }
 
@@ -320,7 +320,7 @@ test shifter_leakage_sg13g2_tolerance_edges {
         compare "inside above" 1.019e-12 1e-12
         compare "inside below" 0.981e-12 1e-12
         foreach got {1.021e-12 0.979e-12 2e-12 0.5e-12} {
-            expect_error "*JUNCAP2 by hand gives 1e-12 A" { compare "outside" $got 1e-12 }
+            expect_error "*JUNCAP2's equations give 1e-12 A" { compare "outside" $got 1e-12 }
         }
     }
 }

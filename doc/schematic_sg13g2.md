@@ -33,7 +33,7 @@ From the sign-off run. Settling is given for the rising edge, then the falling e
 
 Every row of the specification holds at every corner on the schematic, and so do our own rows. The least margins are the phase margin at ff_cold_high, 8.5° over the row, and the unity-gain frequency at ss_hot_low, 2.13 MHz over. Our own row boosted_gain, at least 137 dB, holds with 154.2 dB at ss_hot_low, and the startup row holds at every corner after both ramps. The stretch row of offset, 30 mismatch samples at tt, gives σ = 0.547 mV against 1 mV.
 
-The ac, step, op and mc benches run through benches/seeded.tcl: a seed run whose node voltages become the .nodeset of the unchanged deck, so that every operating point is a Newton solution. Without it ngspice found no DC point for the ac bench's 1 GOhm servo at tt, ff_cold_high, sf_cold_low and fs_cold_low, and its transient fallback held inn near 0 V, so the gain read −131 dB to −136 dB; at ss_hot_low, where the plain deck converged, both give the same figures. The followers of the other benches reached their point only through that fallback at tt, ss_cold_low, ff_cold_high and fs_cold_low and in 10 of the 30 mismatch samples, and the point was not settled: the op bench read 378.3 µA at ff_cold_high and 318.1 µA at tt where the Newton solution gives 364.4 µA and 327.4 µA, and one mismatch sample found no point at all until the seed's fallback was given 2 ms. In this run no measuring run needed the fallback. On the sky130 tile the seeded benches give every figure of the plain decks to the printed digit but the last.
+The ac, step, op and mc benches run through benches/seeded.tcl: a seed run whose node voltages become the .nodeset of the unchanged deck, so that every operating point is a Newton solution. Without it ngspice found no DC point for the ac bench's 1 GOhm servo at tt, ff_cold_high, sf_cold_low and fs_cold_low, and its transient fallback held inn near 0 V, so the gain read −131 dB to −136 dB; at ss_hot_low, where the plain deck converged, both give the same figures. The followers of the other benches reached their point only through that fallback at tt, ss_cold_low, ff_cold_high and fs_cold_low and in 10 of the 30 mismatch samples, and the point was not settled: in the first sign-off run of these sizes, with the plain decks (log kept as build/study/sg13g2_signoff1.log), the op bench read 378.3 µA at ff_cold_high and 318.1 µA at tt where the Newton solution of the seeded run gives 364.4 µA and 327.4 µA, and one mismatch sample found no point at all until the seed's fallback was given 2 ms. In this run no measuring run needed the fallback. On the sky130 tile the seeded benches give every figure of the plain decks to the printed digit but the last.
 
 ## Choice of Cc
 
@@ -118,7 +118,7 @@ Every loop has at least 70° of margin. The sizing's model puts M4's loop 17 % t
 
 With MD7 at two fingers, as on sky130, the first sign-off run of these sizes found the op-amp out of its state 5 µs after the 1 µs VDD ramp at ss_cold_low and fs_cold_low: the output swung from −0.43 V to +0.91 V of its target in the last microsecond, MGB3's output sat near VDD and M1's VDS was 1 mV to 10 mV. Runs on copies of the schematic traced it (build/helper_startup_sg13g2). MSP3 and MSP4 pull s3 and s4 down while the supply rises, so MGB3 and MGB4 rail first and turn M7 and M8 off. When the NMOS side wakes, M3 pulls the mirror's gate n4 down, M6 floods node 2 and the output falls, and g3 is then pulled down until M3 lets go and MGB3 rails again: a cycle of about 240 ns, the DR7 cycle of the earlier sky130 sizes, in which MD7 helps only while n4 is low. Under the bench's 20 ns step cap the cycle went on, and under a 2 ns cap it died out; with MD7 at one finger or none it went on under the 2 ns cap as well. The SG13G2 kit file therefore gives MD7 three fingers of 2 µm by 1 µm (startup_size), with which the 1 µs and 100 µs ramps reach the right state at all seven corners under either cap. Four fingers stopped the 100 µs ramp at ss_cold_low with ngspice's "timestep too small" at node ibias.
 
-Each booster output started at each rail by `.ic`, with VDD already up, at tt, ss_cold_low, fs_cold_low and ff_hot_high under 20 ns and 2 ns caps (64 runs, by hand on copies of the schematic, since benches/probes/rail_start.tcl is written for sky130) ends in the right state with three fingers, every node within 0.05 mV of the state that the 1 µs ramp reaches. With two fingers, two of the 64 did not (ss_cold_low with g4 at vss cycled, fs_cold_low with g3 at vss stopped at a timestep too small). MD7 stays at least 194 mV under its threshold at every corner in operation, the least at sf_cold_low (0.651 V against 0.845 V), and leaks 0.12 nA to 0.39 nA per finger against 30 µA in M7. The third finger moves the phase margin by at most 0.06° and the gain and unity-gain frequency by under 0.01 dB and 0.05 %.
+Each booster output started at each rail by `.ic`, with VDD already up, at tt, ss_cold_low, fs_cold_low and ff_hot_high under 20 ns and 2 ns caps (64 runs of scripts on copies of the schematic in build/helper_startup_sg13g2, since benches/probes/rail_start.tcl is written for sky130) ends in the right state with three fingers, every node within 0.05 mV of the state that the 1 µs ramp reaches. With two fingers, two of the 64 did not (ss_cold_low with g4 at vss cycled, fs_cold_low with g3 at vss stopped at a timestep too small). MD7 stays at least 194 mV under its threshold at every corner in operation, the least at sf_cold_low (0.651 V against 0.845 V), and leaks 0.12 nA to 0.39 nA per finger against 30 µA in M7. The third finger moves the phase margin by at most 0.06° and the gain and unity-gain frequency by under 0.01 dB and 0.05 %.
 
 ## Planted faults
 
